@@ -1,0 +1,71 @@
+"""One stage of the differential-drive rectifier: the cross-coupled pair between two coupling capacitors."""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..geometry import Cell, Rect
+from ..primitives.cross_coupled import TRACK, cross_coupled
+from ..primitives.mim_array import mim_array
+
+GAP = 2000             # bottom plate to the pair's outermost shape
+STACK = 600            # via stack pad
+
+
+@dataclass(frozen=True)
+class StageSize:
+    n_width: int = 1000          # nfet finger width, two fingers
+    p_width: int = 2000          # pfet finger width, two fingers
+    length: int = 150
+    fingers: int = 2
+    dummies: int = 1
+    cap_unit: int = 4810         # MiM unit side
+    cap_units: int = 4
+    cap_pattern: str = "AA/AA"
+
+
+def rect_stage(body="substrate", size=StageSize(), name="rect_stage"):
+    """Left half RFP, right half RFN, mirror images about the pair's centre."""
+    pair = cross_coupled("xc", size.n_width, size.p_width, size.length, size.fingers, "AB", size.dummies, body)
+    reach = tech.CAPM_11 + STACK
+    cap = mim_array("cc", size.cap_unit, size.cap_unit, size.cap_units, size.cap_pattern, reach=reach)
+    cell = Cell(name + ("_dnw" if body == "dnwell" else ""))
+
+    # pair at the origin, capacitors either side
+    center = pair.info["center"]
+    half = pair.info["half"]
+    y_n1, y_n2 = pair.info["tracks"]
+    track = (y_n1 + y_n2 + TRACK) // 2
+    plate = cap.info["plate"]
+    top_x, top_y = cap.pins["TOP"][0]
+    cap_y = track - top_y
+    cap_x = center - half - GAP - top_x + reach
+    cell.instance(pair, 0, 0)
+    left = cell.instance(cap, cap_x, cap_y)
+    right = cell.instance(cap, 2 * center - cap_x, cap_y, mirror_x=True)
+
+    # via stacks from the top plates down to the tracks
+    pad = STACK // 2
+    for sign, instance, y_track, exit_x in ((1, left, y_n1, center - half), (-1, right, y_n2, center + half)):
+        x_end, _ = instance.transform(top_x, top_y)
+        x_stack = x_end - sign * pad
+        y_mid = y_track + TRACK // 2
+        cell.add(Rect("metal4", x_stack - pad, min(track, y_mid) - pad, x_stack + pad, max(track, y_mid) + pad))
+        cell.add(Rect("metal3", x_stack - pad, y_mid - pad, x_stack + pad, y_mid + pad))
+        cell.add(Rect("metal2", x_stack - pad, y_mid - pad, x_stack + pad, y_mid + pad))
+        cell.add(Rect("via3", x_stack - 160, y_mid - 160, x_stack + 160, y_mid + 160))
+        cell.add(Rect("via2", x_stack - 140, y_mid - 140, x_stack + 140, y_mid + 140))
+        cell.add(Rect("metal2", min(x_stack, exit_x), y_track, max(x_stack, exit_x), y_track + TRACK))
+
+    # ports on metal
+    for text, instance in (("RFP", left), ("RFN", right)):
+        spot = instance.place(Rect("metal3", plate.x0, plate.y0, plate.x0 + 1000, plate.y0 + 1000))
+        cell.add(spot)
+        cell.label(text, spot, port=True)
+    for text, key in (("LO", "LO"), ("HI", "HI"), ("BODY", "BODY")):
+        x, y = pair.pins[key][0]
+        spot = Rect("metal1", x - 200, y - 100, x + 200, y + 100)
+        cell.add(spot)
+        cell.label(text, spot, port=True)
+
+    cell.info = {"kind": "rect_stage", "size": size, "body": body, "pair": pair, "cap": cap}
+    return cell

@@ -1,0 +1,68 @@
+"""Build every netlist, Tcl script, .mag and GDS under a build folder: python -m amprect.build [--out build]."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import magic, netlist, tech
+from .blocks.rect_stage import rect_stage
+from .primitives.cross_coupled import cross_coupled
+from .primitives.guard_ring import guard_ring
+from .primitives.mim_array import mim_array
+from .primitives.mos import mos_row
+
+
+def cells():
+    """Top cells that the project builds, each with what it draws below it."""
+    return {
+        "rect_stage": rect_stage("substrate"),
+        "rect_stage_dnw": rect_stage("dnwell"),
+    }
+
+
+def samples():
+    """One sample of each primitive on its own, for the tests."""
+    return {
+        "sample_nrow": mos_row("sample_nrow", "nfet_01v8", 1000, 150, 2, "ABBA", 1),
+        "sample_prow": mos_row("sample_prow", "pfet_01v8", 2000, 150, 2, "AB", 2),
+        "sample_xc": cross_coupled("sample_xc", 1000, 2000, 150, 2, "AB", 1),
+        "sample_mim": mim_array("sample_mim", 4810, 4810, 4, "AA/AA"),
+        "sample_ring": guard_ring("sample_ring", 3000, 2000, pattern="P"),
+    }
+
+
+def build(tops, out):
+    out = Path(out)
+    tech.pdk_root()
+    written = []
+    for top in tops:
+        for cell in top.subcells() + [top]:
+            netlist.write(cell, out / "spice")
+        scripts = magic.write_scripts(top, out)
+        magic.run(scripts, out)
+        written.append(top.name)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m amprect.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--samples", action="store_true", help="build the primitive samples instead")
+    parser.add_argument("names", nargs="*")
+    args = parser.parse_args(argv)
+    table = samples() if args.samples else cells()
+    names = args.names or list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(table)}")
+    try:
+        for name in build([table[name] for name in names], args.out):
+            print(f"built {name}")
+    except (tech.TechError, magic.MagicError) as error:
+        print(f"amprect.build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+"""SPICE subcircuits of our cells, rendered from the Jinja2 templates."""
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def microns(nm):
+    return f"{nm / 1000:g}"
+
+
+def mos_devices(info, bulk):
+    """One line per finger, dummies included, each terminal named by its column's net."""
+    devices = []
+    for unit in info["units"]:
+        for gate in range(unit.first_gate, unit.first_gate + unit.gates):
+            left, right = info["column_nets"][gate], info["column_nets"][gate + 1]
+            if unit.letter:
+                drain = left if left != "S" else right
+                source = "S"
+                terminals = {"d": drain, "g": "G" + unit.letter, "s": source, "b": bulk}
+            else:
+                terminals = {"d": "S", "g": "S", "s": "S", "b": bulk}
+            devices.append(terminals)
+    return devices
+
+
+def render(cell):
+    """The subcircuit text of one cell, with the subcircuits it instantiates above it."""
+    env = environment()
+    info = cell.info
+    kind = info["kind"]
+    if kind == "mos_row":
+        letters = sorted({unit.letter for unit in info["units"] if unit.letter})
+        ports = [f"{terminal}{letter}" for letter in letters for terminal in "DG"] + ["S", "B"]
+        return env.get_template("mos_row.spice.j2").render(
+            name=cell.name, device=info["device"], pattern=info["pattern"], fingers=info["fingers"],
+            dummies=info["dummies"], ports=ports, devices=mos_devices(info, "B"), model=info["model"],
+            w=microns(info["w"]), l=microns(info["l"]))
+    if kind == "cross_coupled":
+        text = render(info["n"]) + render(info["p"])
+        return text + env.get_template("cross_coupled.spice.j2").render(
+            name=cell.name, nrow=info["n"].name, prow=info["p"].name)
+    if kind == "mim_array":
+        return env.get_template("mim_array.spice.j2").render(
+            name=cell.name, units=info["units"], w=microns(info["w"]), l=microns(info["l"]), model=info["model"])
+    if kind == "guard_ring":
+        return env.get_template("guard_ring.spice.j2").render(name=cell.name, kind=info["tap"])
+    if kind == "rect_stage":
+        children = render(info["cap"]) + render(info["pair"])
+        return env.get_template("rect_stage.spice.j2").render(
+            name=cell.name, body=info["body"], children=children.rstrip("\n"), cap=info["cap"].name,
+            pair=info["pair"].name)
+    raise ValueError(f"no template for cell {cell.name} of kind {kind!r}")
+
+
+def write(cell, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.spice"
+    path.write_text(render(cell))
+    return path

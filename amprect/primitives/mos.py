@@ -1,0 +1,209 @@
+"""One row of MOS fingers with a shared source rail, dummies at both ends and a pad per unit terminal."""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..geometry import Cell, Rect
+from ..pattern import PatternError, parse
+
+LETTERS = "ABCD"
+
+# vertical plan, measured from the bottom of the diffusion
+ENDCAP = tech.POLY_8
+BAR_GAP = 340            # unit gate bar above the diffusion, clear of the short dummy gates
+BAR_HEIGHT = 270         # poly around a 170 poly contact
+PAD_GAP = 200            # bar top to the pad row
+PAD_HEIGHT = 370         # met1 pad, above the minimum area
+RAIL_HEIGHT = 400
+
+
+@dataclass(frozen=True)
+class Unit:
+    letter: str          # device letter, or "" for a dummy
+    first_gate: int      # index of its first gate
+    gates: int
+
+
+def check_size(device, width, length, fingers):
+    spec = tech.device(device)
+    if "polarity" not in spec:
+        raise tech.TechError(f"{device} is not a MOS device")
+    if width < spec["wmin"]:
+        raise tech.TechError(f"{device} finger width {width} nm is under the kit minimum of {spec['wmin']} nm")
+    if length < spec["lmin"]:
+        raise tech.TechError(f"{device} gate length {length} nm is under the kit minimum of {spec['lmin']} nm")
+    if width % tech.GRID or length % tech.GRID:
+        raise tech.TechError(f"{device} W and L must lie on the {tech.GRID} nm grid")
+    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise tech.TechError(f"fingers must be an even count of 2 or more so that both ends are source, not {fingers}")
+    return spec
+
+
+def units(row, fingers, dummies):
+    """Units from left to right, with dummies of one gate each at both ends."""
+    out = [Unit("", index, 1) for index in range(dummies)]
+    gate = dummies
+    for letter in row:
+        out.append(Unit(letter, gate, fingers))
+        gate += fingers
+    out += [Unit("", gate + index, 1) for index in range(dummies)]
+    return out
+
+
+def groups(row_units):
+    """Runs of adjacent units of the same letter, which share one gate bar."""
+    runs = []
+    for unit in row_units:
+        if unit.letter and runs and runs[-1][0].letter == unit.letter:
+            runs[-1].append(unit)
+        elif unit.letter:
+            runs.append([unit])
+    return runs
+
+
+def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=None):
+    """Draw one row; returns the cell with its pins (x, y of each pad) and netlist info.
+
+    The source rail runs under the row, the gate bars and pads above it. A caller that
+    needs the row upside down places it with mirror_y.
+    """
+    spec = check_size(device, width, length, fingers)
+    layout = parse(pattern, LETTERS, dummies)
+    if len(layout.rows) != 1:
+        raise PatternError(f"pattern {pattern!r} has {len(layout.rows)} rows; a MOS row takes one")
+    row = layout.rows[0]
+
+    diff = "ndiff" if spec["polarity"] == "n" else "pdiff"
+    diffc = "ndiffc" if spec["polarity"] == "n" else "pdiffc"
+    cell = Cell(name)
+
+    # columns and gates
+    contact = tech.LICON_1
+    pitch = length + contact + 2 * tech.LICON_11
+    row_units = units(row, fingers, dummies)
+    gate_count = sum(unit.gates for unit in row_units)
+    column_x = [tech.LICON_5C + contact // 2 + index * pitch for index in range(gate_count + 1)]
+    gate_x0 = [column_x[index] + contact // 2 + tech.LICON_11 for index in range(gate_count)]
+    diff_x1 = column_x[-1] + contact // 2 + tech.LICON_5C
+    cell.add(Rect(diff, 0, 0, diff_x1, width))
+
+    # diffusion contacts, one stripe per column
+    stripe_y0 = tech.LICON_5C
+    stripe_y1 = width - tech.LICON_5C
+    for x in column_x:
+        cell.add(Rect(diffc, x - contact // 2, stripe_y0, x + contact // 2, stripe_y1))
+
+    # nets of each column: a unit of f gates is S D S ... S
+    column_net = ["S"] * (gate_count + 1)
+    for unit in row_units:
+        if unit.letter:
+            for k in range(1, unit.gates, 2):
+                column_net[unit.first_gate + k] = "D" + unit.letter
+
+    bar_y0 = width + BAR_GAP
+    bar_y1 = bar_y0 + BAR_HEIGHT
+    pad_y0 = bar_y1 + PAD_GAP
+    pad_y1 = pad_y0 + PAD_HEIGHT
+
+    # unit gates up to their bar, dummy gates short
+    for unit in row_units:
+        for gate in range(unit.first_gate, unit.first_gate + unit.gates):
+            x0 = gate_x0[gate]
+            top = bar_y0 if unit.letter else width + ENDCAP
+            bottom = -ENDCAP if unit.letter else -(BAR_GAP + BAR_HEIGHT)
+            cell.add(Rect("poly", x0, bottom, x0 + length, top))
+
+    # one bar per run, its contact on a source column that no other bar needs
+    pins = {}
+    center = (column_x[0] + column_x[-1]) / 2
+    for run in groups(row_units):
+        first = run[0].first_gate
+        last = run[-1].first_gate + run[-1].gates - 1
+        inner = [c for c in range(first + 1, last + 1) if column_net[c] == "S"]
+        left_free = first == 0 or _is_dummy_gate(row_units, first - 1)
+        right_free = last + 1 == gate_count or _is_dummy_gate(row_units, last + 1)
+        if inner:
+            column = min(inner, key=lambda c: (abs(column_x[c] - center), c))
+        elif left_free and (column_x[first] < center or not right_free):
+            column = first
+        elif right_free:
+            column = last + 1
+        else:
+            raise PatternError(
+                f"pattern {pattern!r}: unit {run[0].letter} at gate {first} has no free source column for its gate "
+                "contact; use more fingers or more dummies")
+        x = column_x[column]
+        bar_x0 = min(gate_x0[first], x - contact // 2 - tech.LICON_8A)
+        bar_x1 = max(gate_x0[last] + length, x + contact // 2 + tech.LICON_8A)
+        cell.add(Rect("poly", bar_x0, bar_y0, bar_x1, bar_y1))
+        contact_y0 = bar_y0 + tech.LICON_8
+        cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
+        cell.add(Rect("locali", x - contact // 2, contact_y0 - tech.LI_5, x + contact // 2, pad_y1))
+        key = "G" + run[0].letter
+        pins.setdefault(key, []).append((x, pad_y0, pad_y1))
+
+    # drain straps up to the pad row
+    for column, net in enumerate(column_net):
+        if net != "S":
+            x = column_x[column]
+            cell.add(Rect("locali", x - contact // 2, stripe_y0 - tech.LI_5, x + contact // 2, pad_y1))
+            pins.setdefault(net, []).append((x, pad_y0, pad_y1))
+
+    # pads on metal 1
+    for key, places in pins.items():
+        for x, y0, y1 in places:
+            cell.add(Rect("viali", x - contact // 2, y0 + 100, x + contact // 2, y1 - 100))
+            cell.add(Rect("metal1", x - contact // 2 - tech.MET1_4, y0, x + contact // 2 + tech.MET1_4, y1))
+
+    # source straps and rail
+    rail_y1 = -(BAR_GAP + BAR_HEIGHT) - tech.LI_3
+    rail_y0 = rail_y1 - RAIL_HEIGHT
+    for column, net in enumerate(column_net):
+        if net == "S":
+            x = column_x[column]
+            cell.add(Rect("locali", x - contact // 2, rail_y0, x + contact // 2, stripe_y1 + tech.LI_5))
+    cell.add(Rect("locali", 0, rail_y0, diff_x1, rail_y1))
+    cell.add(Rect("viali", contact, rail_y0 + 115, diff_x1 - contact, rail_y1 - 115))
+    cell.add(Rect("metal1", 0, rail_y0 + 55, diff_x1, rail_y1 - 55))
+
+    # dummy gates tied to the rail through a bar under each end
+    for side in (_dummy_span(row_units, left=True), _dummy_span(row_units, left=False)):
+        if side is None:
+            continue
+        gate_first, gate_last, column = side
+        x = column_x[column]
+        bar_x0 = min(gate_x0[gate_first], x - contact // 2 - tech.LICON_8A)
+        bar_x1 = max(gate_x0[gate_last] + length, x + contact // 2 + tech.LICON_8A)
+        y1 = -BAR_GAP
+        cell.add(Rect("poly", bar_x0, y1 - BAR_HEIGHT, bar_x1, y1))
+        contact_y0 = y1 - BAR_HEIGHT + tech.LICON_8
+        cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
+
+    cell.pins = {key: places for key, places in pins.items()}
+    cell.pins["S"] = [(diff_x1 // 2, rail_y0, rail_y1)]
+    cell.info = {
+        "device": device, "model": spec["model"], "polarity": spec["polarity"],
+        "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
+        "units": row_units, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
+        "rail": (rail_y0, rail_y1), "top": pad_y1, "bottom": rail_y0, "column_nets": column_net,
+        "kind": "mos_row",
+    }
+    return cell
+
+
+def _is_dummy_gate(row_units, gate):
+    for unit in row_units:
+        if unit.first_gate <= gate < unit.first_gate + unit.gates:
+            return not unit.letter
+    return False
+
+
+def _dummy_span(row_units, left):
+    dummies = [unit for unit in row_units if not unit.letter]
+    if not dummies:
+        return None
+    gate_count = sum(unit.gates for unit in row_units)
+    count = len(dummies) // 2
+    if left:
+        return (0, count - 1, 0)
+    return (gate_count - count, gate_count - 1, gate_count)
