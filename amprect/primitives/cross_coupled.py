@@ -81,7 +81,7 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
 
     # pfet rail tied to its ring, so the well sits at HI
     rail_y0, rail_y1 = (p_origin - y for y in reversed(prow.info["rail"]))
-    ring_metal = p_top - ring + pring.info["width"] // 2
+    ring_metal = p_top - pring.info["width"] // 2
     cell.add(Rect("metal1", 0, (rail_y0 + rail_y1) // 2, prow.info["diffusion"][2], ring_metal))
 
     # N1 and N2 verticals from the nfet pads to the pfet pads
