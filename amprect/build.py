@@ -31,9 +31,10 @@ def samples():
     }
 
 
-def build(tops, out):
-    out = Path(out)
+def build(tops, out, kit=tech.KIT):
+    tech.check_kit(kit)
     tech.pdk_root()
+    out = Path(out)
     written = []
     for top in tops:
         for cell in top.subcells() + [top]:
@@ -47,6 +48,7 @@ def build(tops, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amprect.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--kit", default=tech.KIT)
     parser.add_argument("--samples", action="store_true", help="build the primitive samples instead")
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
@@ -56,7 +58,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(table)}")
     try:
-        for name in build([table[name] for name in names], args.out):
+        for name in build([table[name] for name in names], args.out, args.kit):
             print(f"built {name}")
     except (tech.TechError, magic.MagicError) as error:
         print(f"amprect.build: {error}", file=sys.stderr)

@@ -1,0 +1,259 @@
+Design review
+=============
+
+amprect builds a two-stage differential-drive CMOS rectifier for a UHF tag
+front end, with a supply monitor beside it that raises READ_OK and WRITE_OK
+when the rectified supply reaches the read level (1.0 V) and the write level
+(1.6 V). The table below keeps the outcome of the review of the plan
+(*Design review of the architecture*, Findings) against the design in
+*amprect architecture*. Each row gives a finding with its failing case, its
+severity, the fix or the reason there is none, and the test or run that
+covers it.
+
+The reviewers worked on schematic-level decks with ideal capacitors, so every
+margin quoted here is a margin before layout parasitics. Most covering tests
+belong to parts that are not built yet. The project now contains the
+rectifier stage cell ``rect_stage`` (layout and netlist, in both body
+placements), the primitives it is drawn from (MOS row, cross-coupled pair,
+cap_mim_m3_1 unit array and guard ring), and ``signoff run
+signoff/rectifier.toml`` with DRC, LVS and extraction on the stage and the
+planted mim_spacing fault, which DRC must catch.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 26 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The guard-ring invariant passes when a ring is deleted.
+     - With the p+ ring of the stage 1 nfets deleted, a rule that checks only
+       the rings it finds has nothing to check and passes, and LVS stays
+       clean because the substrate still reaches VSS through the stage 2
+       ring. Checked ring by ring on the stage cell, the same rule fails the
+       clean layout, because the pfets lie outside the p+ ring.
+     - high
+     - The rule is held over devices on the flattened block. Every nfet gate
+       must lie inside a closed p+ ring and every pfet gate inside a closed
+       n+ ring, every tap shape on a ring layer must belong to a closed ring,
+       and a cell with MOS devices but no ring fails.
+     - The guard ring primitive is built. Not built yet: the ring invariant
+       and its tests for a ring deleted whole, a one-grid gap and a ring
+       around one device of a pair (open in signoff/pending as
+       amprect:invariant:guard_ring), and the guard ring deleted fault
+       (amprect:fault:guard_ring_deleted).
+   * - 2
+     - The monitor cannot reach the read level at -40 C with pfet_01v8.
+     - At -40 C the pnp emitter sits at 0.80 V and a pfet_01v8 mirror at
+       100 nA and L = 1 um needs 1.0 to 1.08 V of VSG, so the core regulates
+       only from 1.3 to 1.4 V and READ_OK first rises above its 0.8 to 1.2 V
+       window. The nMOS-input comparators at a 0.6 V common mode keep only
+       70 to 90 mV for their tails.
+     - high
+     - Every pMOS in the reference, its amplifier and the comparators is
+       pfet_01v8_lvt (VSG about 0.54 V at -40 C, L at least 0.35 um), and
+       the comparator inputs are nfet_01v8_lvt. The core then regulates from
+       about 0.92 V at -40 C. The lvt mirrors are drawn about 3.5 times
+       larger for matching.
+     - Not built yet: the bench that holds VREF at its final value from
+       VDD = 0.9 V at tt and ss at -40 C, and the read_rise row at every
+       corner (open in signoff/pending under supply_monitor:*).
+   * - 3
+     - A reference that has not started asserts both flags.
+     - A current-mode core can rest with no current and VREF near 0 V. At
+       VDD = 0.85 V both taps (0.51 V and 0.32 V) lie above VREF, so any
+       biased comparator raises READ_OK and WRITE_OK and the tag could start
+       a write at half its supply.
+     - medium
+     - The core has a start-up circuit. A reference-ready signal (the core
+       current, mirrored and compared with a fraction of its design value) is
+       ANDed into both flags, and a pull-down holds the flags low from
+       VDD = 0 V. Cases 1 and 2 of the second review tighten this.
+     - Not built yet: the binding startup_quiet row on a fast ramp from 0 V
+       at every corner, and slow ramps at -40 C and 85 C (open in
+       signoff/pending under supply_monitor:*).
+   * - 4
+     - Stage 2 nfets in the substrate are overstressed at the binding point.
+     - With its body at VSS, a stage 2 nfet gate swings about 2.1 V above
+       the body at -10 dBm and 3.3 V at -5 dBm, beyond the 1.98 V that a
+       thin-oxide device may carry. Inside a stage, VGS, VGD and VDS already
+       reach 1.80 to 1.98 V at -5 dBm before extraction.
+     - high
+     - Stage 2 nfets are placed in an isolated p-well tied to VMID inside a
+       deep n-well tied to VOUT. The vstress row names the voltages it takes
+       (VGS, VGD and VDS of every MOS, and the voltage across every MiM) and
+       stays a stretch row until the shunt limiter of the next release holds
+       VOUT down.
+     - The deep n-well placement is drawn as rect_stage_dnw and is in
+       signoff/rectifier.toml. Not built yet: the sweep bench, so sign-off
+       prints the stretch row vstress as not measured, and the deep
+       n-well measurement for the sizing record, which is not run yet
+       (amprect:study:deep_nwell).
+   * - 5
+     - The pfet-shrink fault never fails the VOUT row, and the harmonic row
+       catches it only in stage 1.
+     - One stage 1 pfet at one eighth gives VOUT 1.82 to 1.87 V and -25 to
+       -29 dBc over the five corners, while one stage 2 pfet gives -32 to
+       -43 dBc, which mismatch alone reaches (-40 dBc worst of 22 samples).
+       Shrinking the RFP half in both stages still leaves 1.60 V and -25 dBc
+       at tt, so the VOUT row misses by more than 0.7 V everywhere.
+     - high
+     - The patch shrinks the pfets of the RFP half in both stages. The entry
+       on the VOUT row stays in as a listed miss with its measured figure,
+       because the design is not weakened to catch a fault, and the harmonic
+       row is the catch. Note that a listed entry holds the release until it
+       is resolved.
+     - Not built yet: the pfet_shrink entries on spec:vout_m10dbm and
+       spec:h2_corners, run on the extracted netlist at every corner (open in
+       signoff/pending as amprect:fault:pfet_shrink).
+   * - 6
+     - The open-capacitor fault is missed by the harmonic row in stage 1.
+     - A floating stage 1 Cc top plate gives -34 to -42 dBc with VOUT 1.06
+       to 1.48 V, inside the -30 dBc row, and only LVS sees it. A stage 2 Cc
+       gives -25 to -32 dBc and is caught at four corners of five, and a
+       second set of decks put both placements within 3 dB of the row.
+     - high
+     - The planted opening is on a stage 2 Cc. The stage 1 placement stays as
+       a second entry caught by LVS, listed as a miss on the harmonic row if
+       it misses there. Each fault is run on the extracted netlist at every
+       corner before its entry is written.
+     - Not built yet: the cap_open entries on lvs and spec:h2_corners (open in
+       signoff/pending as amprect:fault:cap_open).
+   * - 7
+     - The steady-state test accepts an output still far from its final
+       value.
+     - Requiring VOUT to move less than 0.1% over 20 periods leaves an error
+       that grows with the output time constant (1.4 to 4 us at 1 MOhm).
+       From 0 V it passed at 4.0 us with VOUT 0.889 V against 0.937 V final
+       (PCE 49.9% against 62.7%), from an overshooting .ic at 0.990 V it read
+       75%, and the power for 1.0 V read 0.67 dB high. The two-period energy
+       test alone passes at 50 kOhm with VOUT at half its final value.
+     - medium
+     - The final VOUT and VMID are extrapolated from three equally spaced
+       period averages, and the last average must lie within 0.1% of that
+       value. Power is averaged over the last 8 settled periods, because the
+       energy of a single period scatters by up to 2.5% at low power. Each
+       bench has its own limit on simulated time (sens 12 us from cold).
+     - Not built yet: the settle routine and its tests, in which the two
+       recorded cases at 1 MOhm (from 0 V and from an overshoot) must not be
+       declared settled and a settled waveform must (open in signoff/pending
+       as amprect:measure:absorbed_power).
+   * - 8
+     - The CI budget for the sens bench is five to nine times low.
+     - A true settle at 1 MOhm takes about 10 us a transient, which is about
+       26 core-minutes over five corners against the 3 budgeted for sens and
+       zin together.
+     - medium
+     - The budget carries sens at 26 core-minutes, about 70 core-minutes in
+       all, or about 35 minutes on 2 cores. The real figure is measured on
+       the extraction when the benches land.
+     - Not built yet: the CI wall time on 2 cores is measured once the
+       benches run on the extracted block. The sens bench does not exist
+       yet, so sign-off prints its stretch row p1v_1meg as not measured.
+   * - 9
+     - VOUT leaves the monitor's range 0.3 dB above the binding point.
+     - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm
+       (3.12 V at -40 C), so the monitor's 1.8 V devices can carry up to
+       3.1 V while its benches stop at 2.0 V.
+     - medium
+     - Until the shunt limiter exists, the front end is rated to about
+       -9.7 dBm absorbed in both datasheets. That figure holds at 50 kOhm
+       only, and case 3 of the second review replaces it. The monitor's bench
+       ramps VDD to 3.2 V and prints its largest device voltage as a stretch
+       row.
+     - Not built yet: the monitor's vstress_3v2 row (open in signoff/pending
+       under supply_monitor:*). The limiter belongs to the next release
+       (amprect:release2:shunt_limiter).
+   * - 10a
+     - The pnp cluster letters were swapped.
+     - The 1:8 cluster AAA/ABA/AAA has eight A and one B, the reverse of how
+       the letters were named.
+     - low
+     - A names the eight devices and B the unit.
+     - Not built yet: the pnp_05v5 cluster comes with the monitor (open in
+       signoff/pending with the supply_monitor entries).
+   * - 10b
+     - The area estimate left out Ci.
+     - The MiM area estimate did not count Ci.
+     - low
+     - With Ci and the kit's spacing the capacitors take about 5,100 um2 of
+       MiM, well inside the 30,000 um2 limit.
+     - Not built yet: the area row on the two-stage block (open in
+       signoff/pending as rectifier:spec:area).
+   * - 10c
+     - The fundamental-power check does not close.
+     - The power from the fundamental differs from the time integral by the
+       power returned at the harmonics (2.3% at -10.2 dBm).
+     - low
+     - The check adds the harmonic power, and the two must agree within
+       0.5%.
+     - Not built yet: the FFT check in the measurement code (open in
+       signoff/pending as amprect:measure:fundamental_check).
+
+Second review
+-------------
+
+A second review read the plan for the supply monitor (*amprect
+architecture*, Supply monitor) and found three more cases. The monitor is not
+designed yet, so these were found by reading the plan only. Nothing was
+simulated for them here, and they will be run when the monitor is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 32 20
+
+   * - Case
+     - Failing case
+     - Rule for the monitor
+     - Status
+   * - 1
+     - The reference can stick in a resistor-only state. Equal resistors sit
+       across both pnp branches of the current-mode core, so until the pnps
+       conduct, both amplifier inputs equal I*R at any current and the
+       amplifier offset decides where the loop goes. At -40 C this region
+       reaches about 0.65 V, 54% of the design current, with VREF near
+       0.33 V. If offset pulls the current down and start-up lets go once
+       current flows, the core rests at the start-up's release point. READ_OK
+       then never rises when the ready fraction lies above that current, and
+       rises falsely when it lies below. The corner runs carry no mismatch
+       and the monitor's mismatch rows are stretch, so nothing binding sees
+       it.
+     - Start-up is released only once the pnps carry current, and the ready
+       threshold lies above the largest resistor-only current. A binding
+       start-up run applies the worst-case amplifier offset of both signs at
+       every corner.
+     - Not built yet, open in signoff/pending
+       (supply_monitor:spec:startup_offset).
+   * - 2
+     - WRITE_OK can rise far too early on a fast ramp, because ready senses
+       the core current and not VREF. With 100 nA into VREF's resistor,
+       0.6 V needs 6 MOhm, which with 0.5 pF is a 3 us time constant. When
+       VDD reaches 1.2 V in 1 us (the rectifier can charge its 4 pF faster),
+       ready is high while VREF is still near 0.3 V, and the write tap
+       (0.375 of 1.2 V, or 0.45 V) lies above it. WRITE_OK is then high at
+       1.2 V where it should stay low up to 1.6 V, while startup_quiet (no
+       flag below 0.8 V) and the slow-ramp threshold rows all pass.
+     - Both flags are held low until VREF itself has settled. A binding
+       fast-ramp row requires WRITE_OK low below 1.28 V at the rectifier's
+       fastest rise, including ramps that stop at 1.2 V.
+     - Not built yet, open in signoff/pending
+       (supply_monitor:spec:write_fast_ramp).
+   * - 3
+     - The -9.7 dBm absolute maximum is unsafe at loads lighter than
+       50 kOhm, because it comes from VOUT reaching 2.0 V at 50 kOhm. At
+       1 MOhm the target is 1.0 V at -23.4 dBm (4.6 uW absorbed, about 22%
+       efficient). At the same efficiency 2.0 V into 1 MOhm takes 4 uW out
+       and about 18 uW absorbed, which is -17.4 dBm and about 8 dB below the
+       published maximum.
+     - The absolute maximum is stated as VOUT at most 2.0 V at any load, with
+       the external clamp this needs until the limiter exists. Absorbed-power
+       limits are given per load, measured at 50 kOhm and 1 MOhm.
+     - Not built yet, open in signoff/pending
+       (supply_monitor:spec:abs_max_load).

@@ -1,0 +1,41 @@
+# amprect
+
+amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier. Its stage cell, `rect_stage`, is drawn now: a cross-coupled inverter pair between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images.
+
+Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs the package if needed, builds every netlist, Tcl script, .mag and GDS under `build/`, then runs sign-off |
+| `make test` | runs the unit tests (pytest) |
+
+`bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `signoff run signoff/rectifier.toml` and prints the open items.
+
+## Tools
+
+The project needs these on the machine:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC in KLayout and Magic, LVS in netgen, extraction, the specification table and the planted faults) |
+| Magic | drawing every cell from the generated Tcl, and writing GDS |
+| netgen, KLayout, ngspice | called by `signoff` |
+| the sky130A PDK under `$PDK_ROOT` | rules, Magic technology, models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds the parts of the specification that are not built yet, a row each with its reason.
+
+The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI), with pytest for the tests. Every package named in the requirements is served, so none is replaced.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `magic`, `netlist`, `build`, `primitives/`, `blocks/` |
+| `templates/` | one SPICE template per primitive and block |
+| `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
+| `doc/` | `design_review.rst`, the table of review findings and what covers each |
+| `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
+
+The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
