@@ -7,6 +7,7 @@ from pathlib import Path
 from . import magic, netlist, tech
 from .blocks.rect_stage import rect_stage
 from .primitives.cross_coupled import cross_coupled
+from .primitives.fingers import mos_fingers
 from .primitives.guard_ring import guard_ring
 from .primitives.mim_array import mim_array
 from .primitives.mos import mos_row
@@ -25,6 +26,9 @@ def samples():
     return {
         "sample_nrow": mos_row("sample_nrow", "nfet_01v8", 1000, 150, 2, "ABBA", 1),
         "sample_prow": mos_row("sample_prow", "pfet_01v8", 2000, 150, 2, "AB", 2),
+        "sample_fingers": mos_fingers("sample_fingers", "nfet_01v8", 1000, 150, 2, "ABBA", 1),
+        "sample_fingers_dnw": mos_fingers("sample_fingers_dnw", "nfet_01v8", 1000, 150, 2, "AB", 1, "dnwell"),
+        "sample_pfingers": mos_fingers("sample_pfingers", "pfet_01v8", 2000, 150, 4, "AB", 1),
         "sample_xc": cross_coupled("sample_xc", 1000, 2000, 150, 2, "AB", 1),
         "sample_mim": mim_array("sample_mim", 4810, 4810, 4, "AA/AA"),
         "sample_ring": guard_ring("sample_ring", 3000, 2000, pattern="P"),

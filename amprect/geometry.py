@@ -94,6 +94,12 @@ class Cell:
             index = 1 + sum(1 for label in self.labels if label.port)
         self.labels.append(Label(text, rect, index))
 
+    def pin(self, text, layer, x, y, size=200):
+        """A port label on a small patch of metal centred on (x, y), which must lie on drawn metal."""
+        patch = box(layer, x, y, size, size)
+        self.add(patch)
+        self.label(text, patch, port=True)
+
     def instance(self, cell, x=0, y=0, mirror_x=False, mirror_y=False):
         inst = Instance(cell, x, y, mirror_x, mirror_y)
         self.instances.append(inst)

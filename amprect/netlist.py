@@ -44,6 +44,14 @@ def render(cell):
             name=cell.name, device=info["device"], pattern=info["pattern"], fingers=info["fingers"],
             dummies=info["dummies"], ports=ports, devices=mos_devices(info, "B"), model=info["model"],
             w=microns(info["w"]), l=microns(info["l"]))
+    if kind == "mos_fingers":
+        row = info["row"]
+        letters = sorted({unit.letter for unit in row.info["units"] if unit.letter})
+        ports = [f"{terminal}{letter}" for letter in letters for terminal in "DG"] + ["S", "BODY"]
+        if info["body"] == "dnwell":
+            ports.append("WELL")
+        return render(row) + env.get_template("mos_fingers.spice.j2").render(
+            name=cell.name, row=row.name, ports=ports, body=info["body"])
     if kind == "cross_coupled":
         text = render(info["n"]) + render(info["p"])
         return text + env.get_template("cross_coupled.spice.j2").render(

@@ -5,6 +5,7 @@ from ..geometry import Cell, Rect
 from ..pattern import PatternError, parse
 from .guard_ring import guard_ring
 from .mos import mos_row
+from .wells import deep_nwell
 
 RING_CLEARANCE = 500
 TRACK = 320            # metal 2 track width
@@ -52,15 +53,7 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
     if body == "dnwell":
         hole = (left - ring - DNW_TAP_GAP, ny0 - ring - DNW_TAP_GAP, left + hole_width + ring + DNW_TAP_GAP,
                 n_top + DNW_TAP_GAP)
-        deep = (hole[0] - tech.NWELL_5A_IN, hole[1] - tech.NWELL_5A_IN, hole[2] + tech.NWELL_5A_IN,
-                hole[3] + tech.NWELL_5A_IN)
-        outer = (deep[0] - tech.NWELL_5A_OUT, deep[1] - tech.NWELL_5A_OUT, deep[2] + tech.NWELL_5A_OUT,
-                 deep[3] + tech.NWELL_5A_OUT)
-        cell.add(Rect("dnwell", *deep))
-        cell.add(Rect("nwell", outer[0], outer[1], hole[0], outer[3]))
-        cell.add(Rect("nwell", hole[2], outer[1], outer[2], outer[3]))
-        cell.add(Rect("nwell", hole[0], outer[1], hole[2], hole[1]))
-        cell.add(Rect("nwell", hole[0], hole[3], hole[2], outer[3]))
+        deep, outer = deep_nwell(cell, hole)
         channel_y0 = hole[3]
     else:
         channel_y0 = n_top
@@ -114,6 +107,12 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
         "BODY": [(nring.pins["TAP"][0][0] + left, ny0 + nring.pins["TAP"][0][1])],
         "HI_RING": [(pring.pins["TAP"][0][0] + left, p_origin - py1 + pring.pins["TAP"][0][1])],
     }
+
+    # ports
+    cell.pin("N1", "metal2", center - half + 200, y_n1 + TRACK // 2)
+    cell.pin("N2", "metal2", center + half - 200, y_n2 + TRACK // 2)
+    for key in ("LO", "HI", "BODY"):
+        cell.pin(key, "metal1", *cell.pins[key][0])
     cell.info = {"kind": "cross_coupled", "n": nrow, "p": prow, "first": first, "body": body, "center": center, "half": half,
                  "tracks": (y_n1, y_n2), "bottom": ny0 - ring, "top": p_top + well}
     return cell

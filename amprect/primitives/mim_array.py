@@ -60,6 +60,10 @@ def mim_array(name, width, length, fingers, pattern, dummies=0, reach=0, spacing
     cell.add(Rect("metal4", width // 2, middle_y - STRAP // 2, array_x1 + tech.CAPM_3 + reach, middle_y + STRAP // 2))
 
     cell.pins = {"TOP": [(array_x1 + tech.CAPM_3 + reach, middle_y)], "BOTTOM": [plate]}
+
+    # ports
+    cell.pin("TOP", "metal4", array_x1 + tech.CAPM_3 + reach - 200, middle_y)
+    cell.pin("BOTTOM", "metal3", plate.x0 + 200, plate.y0 + 200)
     cell.info = {"kind": "mim_array", "w": width, "l": length, "units": fingers, "model": spec["model"], "pattern": str(layout),
                  "plate": plate, "capm_right": array_x1, "farads": fingers * unit_capacitance(width, length)}
     return cell

@@ -15,6 +15,8 @@ BAR_HEIGHT = 270         # poly around a 170 poly contact
 PAD_GAP = 200            # bar top to the pad row
 PAD_HEIGHT = 370         # met1 pad, above the minimum area
 RAIL_HEIGHT = 400
+TRACK = 320            # metal 2 track joining the pads of one net
+TRACK_GAP = 300
 
 
 @dataclass(frozen=True)
@@ -179,13 +181,24 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=N
         contact_y0 = y1 - BAR_HEIGHT + tech.LICON_8
         cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
 
+    # nets with more than one pad joined on metal 2, one track each
+    top = pad_y1
+    for level, key in enumerate(sorted(key for key, places in pins.items() if len(places) > 1)):
+        y0 = pad_y1 + TRACK_GAP + level * (TRACK + TRACK_GAP)
+        xs = [x for x, _, _ in pins[key]]
+        cell.add(Rect("metal2", min(xs) - 160, y0, max(xs) + 160, y0 + TRACK))
+        for x in xs:
+            cell.add(Rect("metal1", x - 130, pad_y0, x + 130, y0 + TRACK))
+            cell.add(Rect("via1", x - 130, y0 + TRACK // 2 - 130, x + 130, y0 + TRACK // 2 + 130))
+        top = y0 + TRACK
+
     cell.pins = {key: places for key, places in pins.items()}
     cell.pins["S"] = [(diff_x1 // 2, rail_y0, rail_y1)]
     cell.info = {
         "device": device, "model": spec["model"], "polarity": spec["polarity"],
         "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
         "units": row_units, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
-        "rail": (rail_y0, rail_y1), "top": pad_y1, "bottom": rail_y0, "column_nets": column_net,
+        "rail": (rail_y0, rail_y1), "top": top, "bottom": rail_y0, "column_nets": column_net,
         "kind": "mos_row",
     }
     return cell
