@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import magic, netlist, tech
+from .pattern import PatternError
 from .blocks.rect_stage import rect_stage
 from .primitives.cross_coupled import cross_coupled
 from .primitives.fingers import mos_fingers
@@ -37,7 +38,7 @@ def samples():
 
 def build(tops, out, kit=tech.KIT):
     tech.check_kit(kit)
-    tech.pdk_root()
+    magic.ready()
     out = Path(out)
     written = []
     for top in tops:
@@ -56,15 +57,15 @@ def main(argv=None):
     parser.add_argument("--samples", action="store_true", help="build the primitive samples instead")
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
-    table = samples() if args.samples else cells()
-    names = args.names or list(table)
-    unknown = [name for name in names if name not in table]
-    if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(table)}")
     try:
+        table = samples() if args.samples else cells()
+        names = args.names or list(table)
+        unknown = [name for name in names if name not in table]
+        if unknown:
+            parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(table)}")
         for name in build([table[name] for name in names], args.out, args.kit):
             print(f"built {name}")
-    except (tech.TechError, magic.MagicError) as error:
+    except (tech.TechError, PatternError, magic.MagicError) as error:
         print(f"amprect.build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -96,16 +96,21 @@ def write_scripts(top, build):
     return paths
 
 
+def ready():
+    """The Magic start-up file, once Magic and the kit are known to be there."""
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    return tech.magicrc()
+
+
 def run(scripts, build, timeout=600):
     """Run each script in build/mag, children first, and check that each cell was written."""
     build = Path(build)
-    if shutil.which("magic") is None:
-        raise MagicError("magic is not on PATH")
-    rcfile = tech.magicrc()
+    rcfile = ready()
     mag = build / "mag"
     gds = build / "gds"
-    mag.mkdir(parents=True, exist_ok=True)
-    gds.mkdir(parents=True, exist_ok=True)
+    for folder in (mag, gds, build / "tcl"):
+        folder.mkdir(parents=True, exist_ok=True)
 
     for path in scripts:
         name = Path(path).stem

@@ -1,0 +1,100 @@
+Primitives and the rectifier stage
+==================================
+
+The rectifier stage is a cross-coupled inverter pair fed through two MiM
+coupling capacitors. RFP reaches N1 through Cc on the left, RFN reaches N2
+through Cc on the right, and the pair switches N1 and N2 between the stage's
+low rail (LO) and high rail (HI). The cell ``rect_stage`` draws it at the
+design note's starting sizes, and every shape in it comes from the
+generators in ``amprect.primitives``.
+
+Stage cell
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - RFP, RFN
+     - metal3
+     - RF inputs, on the bottom plates of the coupling capacitors
+   * - LO
+     - metal1
+     - low rail, the nfet sources
+   * - HI
+     - metal1
+     - high rail, the pfet sources, tied to the pfet n-well through its n+ ring
+   * - BODY
+     - metal1
+     - p+ ring round the nfets: the substrate, or the isolated p-well in ``rect_stage_dnw``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - nfet_01v8
+     - 2 fingers of 1 um per inverter (2 um), L = 0.15 um, one dummy gate at each end
+   * - pfet_01v8
+     - 2 fingers of 2 um per inverter (4 um), L = 0.15 um, one dummy gate at each end
+   * - Cc
+     - 4 units of cap_mim_m3_1, 4.81 um square, 0.2 pF at the kit's typical area and perimeter terms
+   * - area
+     - 440.49 um2 (``rect_stage``), 549.9 um2 (``rect_stage_dnw``)
+
+The areas are the ``area_um2`` figures of ``signoff run
+signoff/rectifier.toml``, where DRC (KLayout and Magic), LVS and extraction
+pass on both cells.
+
+The bottom plate (metal3) of each Cc is the RF side and the top plate (capm
+under metal4) is the internal node, so the bottom plate's parasitic loads the
+driven input. In ``rect_stage_dnw`` the nfets sit in an isolated p-well
+(BODY) inside a deep n-well. The n-well ring over the deep n-well's edge is
+merged with the pfet n-well, so the deep n-well is at HI. Stage 2 of the
+block uses this placement with BODY at VMID and HI at VOUT.
+
+N1 and N2 leave the pair on metal2 tracks of equal length, and the two halves
+of the cell are mirror images about the pair's centre.
+
+Generators
+----------
+
+Every generator takes W, L, finger count, a pattern string and a dummy
+count, returns a cell that ``amprect.magic`` turns into Tcl, and has a SPICE
+template in ``templates/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Draws
+     - Patterns it accepts
+   * - ``mos_row``
+     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail
+     - one row of A to D; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
+   * - ``mos_fingers``
+     - a ``mos_row`` in its closed ring (p+ for nfets, n+ in the n-well for pfets), with the deep n-well option for nfets
+     - as ``mos_row``
+   * - ``cross_coupled``
+     - an nfet row and a pfet row facing each other, each in its ring, with N1 and N2 routed between them
+     - AB or BA, at least one dummy
+   * - ``mim_array``
+     - cap_mim_m3_1 units on one metal3 bottom plate, top plates joined on metal4
+     - one capacitor per array (letter A), no dummy units
+   * - ``guard_ring``
+     - a closed ring of p+ (P) or n+ (N) tap with contacts and local interconnect all round, and metal1 on one side
+     - P or N, no dummies
+
+A bad input raises ``PatternError`` or ``TechError`` before anything is
+written: an empty pattern, an unknown letter, rows of unequal length, a
+negative dummy count, W or L under the kit minimum, an odd finger count, an
+unknown device or kit, or a missing ``PDK_ROOT``.
+
+The samples that ``python -m amprect.build --samples`` builds (one of each
+generator) were run once through ``signoff run`` with a scratch
+configuration limited to DRC and LVS, and passed both. That configuration is
+not committed, because sign-off takes a configuration only with a locked
+limits file of its name, and the primitives' one (with the mirror-ratio row)
+comes with the current mirror.
