@@ -7,6 +7,7 @@ from pathlib import Path
 from . import magic, netlist, tech
 from .pattern import PatternError
 from .blocks.rect_stage import rect_stage
+from .blocks.rectifier import rectifier
 from .primitives.cross_coupled import cross_coupled
 from .primitives.fingers import mos_fingers
 from .primitives.guard_ring import guard_ring
@@ -19,6 +20,7 @@ def cells():
     return {
         "rect_stage": rect_stage("substrate"),
         "rect_stage_dnw": rect_stage("dnwell"),
+        "rectifier": rectifier(),
     }
 
 

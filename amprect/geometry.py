@@ -115,12 +115,14 @@ class Cell:
 
     def subcells(self):
         """Every cell below this one, children before parents, each once."""
-        order = []
+        order = {}
         for inst in self.instances:
             for cell in inst.cell.subcells() + [inst.cell]:
-                if all(cell is not seen for seen in order):
-                    order.append(cell)
-        return order
+                seen = order.setdefault(cell.name, cell)
+                if seen is not cell and (seen.rects != cell.rects or seen.labels != cell.labels
+                                         or seen.instances != cell.instances):
+                    raise ValueError(f"two different cells are both named {cell.name}")
+        return list(order.values())
 
     def flat_rects(self):
         rects = list(self.rects)

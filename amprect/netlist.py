@@ -66,6 +66,12 @@ def render(cell):
         return env.get_template("rect_stage.spice.j2").render(
             name=cell.name, body=info["body"], children=children.rstrip("\n"), cap=info["cap"].name,
             pair=info["pair"].name)
+    if kind == "rectifier":
+        first, second = info["stages"]
+        children = render(first) + render(second) + render(info["store"])
+        return env.get_template("rectifier.spice.j2").render(
+            name=cell.name, children=_unique_subcircuits(children).rstrip("\n"), stage1=first.name,
+            stage2=second.name, store=info["store"].name)
     raise ValueError(f"no template for cell {cell.name} of kind {kind!r}")
 
 
@@ -75,3 +81,21 @@ def write(cell, folder):
     path = folder / f"{cell.name}.spice"
     path.write_text(render(cell))
     return path
+
+
+def _unique_subcircuits(text):
+    """Drop repeated definitions of a subcircuit, which two children that share a cell both carry."""
+    kept, seen, skipping = [], set(), False
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            skipping = words[1] in seen
+            seen.add(words[1])
+            if skipping and kept and kept[-1].startswith("*"):
+                kept.pop()
+        if not skipping:
+            kept.append(line)
+        if words[:1] == [".ends"]:
+            skipping = False
+    return "\n".join(kept) + "\n"

@@ -1,30 +1,19 @@
 """One stage of the differential-drive rectifier: the cross-coupled pair between two coupling capacitors."""
 
-from dataclasses import dataclass
-
 from .. import tech
 from ..geometry import Cell, Rect
+from ..route import via_stack
 from ..primitives.cross_coupled import TRACK, cross_coupled
 from ..primitives.mim_array import mim_array
+from ..sizing.rectifier import size as rectifier_size
 
 GAP = 2000             # bottom plate to the pair's outermost shape
 STACK = 600            # via stack pad
 
 
-@dataclass(frozen=True)
-class StageSize:
-    n_width: int = 1000          # nfet finger width, two fingers
-    p_width: int = 2000          # pfet finger width, two fingers
-    length: int = 150
-    fingers: int = 2
-    dummies: int = 1
-    cap_unit: int = 4810         # MiM unit side
-    cap_units: int = 4
-    cap_pattern: str = "AA/AA"
-
-
-def rect_stage(body="substrate", size=StageSize(), name="rect_stage"):
+def rect_stage(body="substrate", size=None, name="rect_stage"):
     """Left half RFP, right half RFN, mirror images about the pair's centre."""
+    size = size or rectifier_size().stage
     pair = cross_coupled("xc", size.n_width, size.p_width, size.length, size.fingers, "AB", size.dummies, body)
     reach = tech.CAPM_11 + STACK
     cap = mim_array("cc", size.cap_unit, size.cap_unit, size.cap_units, size.cap_pattern, reach=reach)
@@ -50,10 +39,7 @@ def rect_stage(body="substrate", size=StageSize(), name="rect_stage"):
         x_stack = x_end - sign * pad
         y_mid = y_track + TRACK // 2
         cell.add(Rect("metal4", x_stack - pad, min(track, y_mid) - pad, x_stack + pad, max(track, y_mid) + pad))
-        cell.add(Rect("metal3", x_stack - pad, y_mid - pad, x_stack + pad, y_mid + pad))
-        cell.add(Rect("metal2", x_stack - pad, y_mid - pad, x_stack + pad, y_mid + pad))
-        cell.add(Rect("via3", x_stack - 160, y_mid - 160, x_stack + 160, y_mid + 160))
-        cell.add(Rect("via2", x_stack - 140, y_mid - 140, x_stack + 140, y_mid + 140))
+        via_stack(cell, x_stack, y_mid, "metal2", "metal4", STACK)
         cell.add(Rect("metal2", min(x_stack, exit_x), y_track, max(x_stack, exit_x), y_track + TRACK))
 
     # ports on metal
@@ -67,5 +53,6 @@ def rect_stage(body="substrate", size=StageSize(), name="rect_stage"):
         cell.add(spot)
         cell.label(text, spot, port=True)
 
-    cell.info = {"kind": "rect_stage", "size": size, "body": body, "pair": pair, "cap": cap}
+    cell.info = {"kind": "rect_stage", "size": size, "body": body, "pair": pair, "cap": cap,
+                 "plates": {"RFP": left.place(plate), "RFN": right.place(plate)}}
     return cell

@@ -75,7 +75,7 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
     # pfet rail tied to its ring, so the well sits at HI
     rail_y0, rail_y1 = (p_origin - y for y in reversed(prow.info["rail"]))
     ring_metal = p_top - pring.info["width"] // 2
-    cell.add(Rect("metal1", 0, (rail_y0 + rail_y1) // 2, prow.info["diffusion"][2], ring_metal))
+    hi_plate = cell.add(Rect("metal1", 0, (rail_y0 + rail_y1) // 2, prow.info["diffusion"][2], ring_metal))
 
     # N1 and N2 verticals from the nfet pads to the pfet pads
     n_pins, p_pins = nrow.pins, prow.pins
@@ -114,5 +114,5 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
     for key in ("LO", "HI", "BODY"):
         cell.pin(key, "metal1", *cell.pins[key][0])
     cell.info = {"kind": "cross_coupled", "n": nrow, "p": prow, "first": first, "body": body, "center": center, "half": half,
-                 "tracks": (y_n1, y_n2), "bottom": ny0 - ring, "top": p_top + well}
+                 "tracks": (y_n1, y_n2), "bottom": ny0 - ring, "top": p_top + well, "hi_plate": hi_plate}
     return cell

@@ -46,11 +46,11 @@ def mos_fingers(name, device, width, length, fingers, pattern, dummies=1, body="
         tap = guard_ring(f"{name}_well", well[2] - well[0] - 2 * (band + ring_width(1)),
                          well[3] - well[1] - 2 * (band + ring_width(1)), pattern="N", metal_side="bottom")
         cell.instance(tap, well[0] + band + ring_width(1), well[1] + band + ring_width(1))
-        x, y_bottom, y_top = tap.pins["TAP"][0]
-        pins["WELL"] = [(x + well[0] + band + ring_width(1), (y_bottom + y_top) // 2 + well[1] + band + ring_width(1))]
+        x, y = tap.pins["TAP"][0]
+        pins["WELL"] = [(x + well[0] + band + ring_width(1), y + well[1] + band + ring_width(1))]
 
-    x, y_bottom, y_top = ring.pins["TAP"][0]
-    pins["BODY"] = [(x + x0, (y_bottom + y_top) // 2 + y0)]
+    x, y = ring.pins["TAP"][0]
+    pins["BODY"] = [(x + x0, y + y0)]
     cell.pins = {**row.pins, **pins}
 
     # ports on metal 1

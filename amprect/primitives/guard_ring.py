@@ -65,7 +65,7 @@ def guard_ring(name, hole_width, hole_height, width=None, clearance=0, rows=1, p
         a, b, c, d = sides[metal_side]
         cell.add(Rect("viali", a + inset + tech.LICON_1, b + inset, c - inset - tech.LICON_1, d - inset))
         cell.add(Rect("metal1", a + inset, b + inset - tech.MET1_4, c - inset, d - inset + tech.MET1_4))
-        cell.pins["TAP"] = [((a + c) // 2, b, d)]
+        cell.pins["TAP"] = [((a + c) // 2, (b + d) // 2)]
 
     cell.info = {"kind": "guard_ring", "tap": layout.rows[0], "width": width, "clearance": clearance, "rows": rows,
                  "hole": (x0, y0, x1, y1), "outer": (x0 - width, y0 - width, x1 + width, y1 + width)}

@@ -1,0 +1,1 @@
+"""Sizing as code: hand estimates that set the sizes the generators and templates read."""

@@ -1,0 +1,131 @@
+"""First sizing of the two-stage rectifier from hand estimates; python -m amprect.sizing.rectifier prints it."""
+
+import math
+from dataclasses import dataclass, field
+
+from .. import tech
+from ..primitives.mim_array import unit_capacitance
+
+# operating point of the design note
+FREQUENCY = 880e6
+SOURCE_OHMS = 376.3          # balanced source, 188.15 Ohm each side
+LOAD_OHMS = 50e3
+VOUT_TARGET = 1.8
+PABS_DBM = -10.0
+ABSORBED_FRACTION = 0.14     # absorbed over available power, from the schematic probe
+RIPPLE_LIMIT = 0.020         # V peak to peak, the specification's
+STORE = 4e-12                # CL and Ci, about four times the ripple minimum
+
+# switch estimates at tt, strong inversion with VGS - VT near 1 V
+KN = 270e-6                  # nfet_01v8 un Cox, A/V2
+KP = 65e-6                   # pfet_01v8 up Cox, A/V2
+OVERDRIVE = 1.0
+
+# starting sizes
+N_WIDTH = 2.0                # um, each inverter
+P_WIDTH = 4.0
+LENGTH = 0.15
+FINGERS = 2
+CC = 0.2e-12
+CC_UNITS = 4
+STORE_UNITS = 20             # units in each of Ci and CL
+STORE_COLUMNS = 4
+
+
+@dataclass(frozen=True)
+class StageSize:
+    n_width: int = 1000          # nm, one finger
+    p_width: int = 2000
+    length: int = 150
+    fingers: int = 2
+    dummies: int = 1
+    cap_unit: int = 4810         # MiM unit side, nm
+    cap_units: int = 4
+    cap_pattern: str = "AA/AA"
+
+
+@dataclass(frozen=True)
+class RectifierSize:
+    stage: StageSize = field(default_factory=StageSize)
+    store_unit: int = 9810       # Ci and CL unit side, nm
+    store_units: int = 20
+    store_pattern: str = "AAAA/AAAA/AAAA/AAAA/AAAA"
+
+
+def unit_side(capacitance, units):
+    """Side in nm of a square MiM unit so that units of it give the capacitance."""
+    area = tech.CAPM_AREA_F_PER_UM2
+    perimeter = 4 * tech.CAPM_PERIMETER_F_PER_UM
+    per_unit = capacitance / units
+    side_um = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * per_unit)) / (2 * area)
+    return tech.snap(side_um * 1000)
+
+
+def pattern(units, columns):
+    if units % columns:
+        raise ValueError(f"{units} units do not fill rows of {columns}")
+    return "/".join(["A" * columns] * (units // columns))
+
+
+def estimates():
+    """The hand figures, in the order of the design flow."""
+    cc_ohms = 1 / (2 * math.pi * FREQUENCY * CC)
+    load_amps = VOUT_TARGET / LOAD_OHMS
+    store_min = load_amps / (2 * FREQUENCY * RIPPLE_LIMIT)
+    store = STORE
+    ripple = load_amps / (2 * FREQUENCY * store)
+    pabs = 1e-3 * 10 ** (PABS_DBM / 10)
+    available = pabs / ABSORBED_FRACTION
+    amplitude = math.sqrt(8 * SOURCE_OHMS * available)
+    n_ohms = 1 / (KN * N_WIDTH / LENGTH * OVERDRIVE)
+    p_ohms = 1 / (KP * P_WIDTH / LENGTH * OVERDRIVE)
+    return {
+        "cc_ohms": cc_ohms,
+        "n_switch_ohms": n_ohms,
+        "p_switch_ohms": p_ohms,
+        "load_amps": load_amps,
+        "store_min_farads": store_min,
+        "store_farads": store,
+        "ripple_volts": ripple,
+        "available_watts": available,
+        "amplitude_volts": amplitude,
+    }
+
+
+def size():
+    """Sizes for the generators, from the starting point and the estimates."""
+    figures = estimates()
+    cc_unit = unit_side(CC, CC_UNITS)
+    store_unit = unit_side(figures["store_farads"], STORE_UNITS)
+    stage = StageSize(n_width=tech.snap(N_WIDTH * 1000 / FINGERS), p_width=tech.snap(P_WIDTH * 1000 / FINGERS),
+                      length=tech.snap(LENGTH * 1000), fingers=FINGERS, cap_unit=cc_unit, cap_units=CC_UNITS,
+                      cap_pattern=pattern(CC_UNITS, 2))
+    return RectifierSize(stage=stage, store_unit=store_unit, store_units=STORE_UNITS,
+                         store_pattern=pattern(STORE_UNITS, STORE_COLUMNS))
+
+
+def table():
+    figures = estimates()
+    sizes = size()
+    rows = [
+        ("Cc reactance at 880 MHz", f"{figures['cc_ohms']:.0f} Ohm"),
+        ("nfet switch, 2/0.15 um", f"{figures['n_switch_ohms']:.0f} Ohm"),
+        ("pfet switch, 4/0.15 um", f"{figures['p_switch_ohms']:.0f} Ohm"),
+        ("load current at 1.8 V", f"{figures['load_amps'] * 1e6:.1f} uA"),
+        ("CL for 20 mV ripple", f"{figures['store_min_farads'] * 1e12:.2f} pF"),
+        ("CL and Ci chosen", f"{figures['store_farads'] * 1e12:.2f} pF, "
+                             f"{figures['store_farads'] / figures['store_min_farads']:.1f} times the minimum"),
+        ("ripple with them", f"{figures['ripple_volts'] * 1e3:.1f} mV"),
+        ("available power for -10 dBm absorbed", f"{figures['available_watts'] * 1e6:.0f} uW"),
+        ("open-circuit amplitude, first guess", f"{figures['amplitude_volts']:.2f} V"),
+        ("Cc unit", f"{CC_UNITS} x {sizes.stage.cap_unit / 1000:.2f} um, "
+                    f"{CC_UNITS * unit_capacitance(sizes.stage.cap_unit, sizes.stage.cap_unit) * 1e15:.1f} fF"),
+        ("Ci and CL unit", f"{sizes.store_units} x {sizes.store_unit / 1000:.2f} um, "
+                           f"{sizes.store_units * unit_capacitance(sizes.store_unit, sizes.store_unit) * 1e12:.3f} pF"),
+    ]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
+
+
+if __name__ == "__main__":
+    print(table())
