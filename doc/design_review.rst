@@ -13,11 +13,12 @@ covers it.
 The reviewers worked on schematic-level decks with ideal capacitors, so every
 margin quoted here is a margin before layout parasitics. Most covering tests
 belong to parts that are not built yet. The project now contains the
-rectifier stage cell ``rect_stage`` (layout and netlist, in both body
-placements), the primitives it is drawn from (MOS row, cross-coupled pair,
-cap_mim_m3_1 unit array and guard ring), and ``signoff run
-signoff/rectifier.toml`` with DRC, LVS and extraction on the stage and the
-planted mim_spacing fault, which DRC must catch.
+two-stage rectifier block ``rectifier`` and its stage cell ``rect_stage``
+(layout and netlist, in both body placements), the primitives they are
+drawn from (MOS row, cross-coupled pair, cap_mim_m3_1 unit array and guard
+ring), the first sizing code, and ``signoff run signoff/rectifier.toml``
+with DRC, LVS and extraction on the block and its stage and the planted
+faults mim_spacing (caught by DRC) and cap_open_lvs (caught by LVS).
 
 Findings
 --------
@@ -91,8 +92,9 @@ Findings
        (VGS, VGD and VDS of every MOS, and the voltage across every MiM) and
        stays a stretch row until the shunt limiter of the next release holds
        VOUT down.
-     - The deep n-well placement is drawn as rect_stage_dnw and is in
-       signoff/rectifier.toml. Not built yet: the sweep bench, so sign-off
+     - Stage 2 of the block is drawn from the deep n-well placement of the
+       stage (rect_stage_dnw), with its p-well at VMID and its deep n-well
+       at VOUT, and passes DRC and LVS in signoff/rectifier.toml. Not built yet: the sweep bench, so sign-off
        prints the stretch row vstress as not measured, and the deep
        n-well measurement for the sizing record, which is not run yet
        (amprect:study:deep_nwell).
@@ -124,8 +126,12 @@ Findings
        a second entry caught by LVS, listed as a miss on the harmonic row if
        it misses there. Each fault is run on the extracted netlist at every
        corner before its entry is written.
-     - Not built yet: the cap_open entries on lvs and spec:h2_corners (open in
-       signoff/pending as amprect:fault:cap_open).
+     - The cap_open_lvs fault entry (the via from the stage 2 RFP Cc top
+       plate left out) is caught by lvs in ``signoff run
+       signoff/rectifier.toml``. Not built yet: the entries on
+       spec:h2_corners, which wait for the vout bench (open in
+       signoff/pending as amprect:fault:cap_open), and the stage 1
+       placement.
    * - 7
      - The steady-state test accepts an output still far from its final
        value.
@@ -185,8 +191,8 @@ Findings
      - low
      - With Ci and the kit's spacing the capacitors take about 5,100 um2 of
        MiM, well inside the 30,000 um2 limit.
-     - Not built yet: the area row on the two-stage block (open in
-       signoff/pending as rectifier:spec:area).
+     - The area row of ``signoff run signoff/rectifier.toml`` on the block:
+       8,102.2 um2 with Cc, Ci and CL drawn.
    * - 10c
      - The fundamental-power check does not close.
      - The power from the fundamental differs from the time integral by the

@@ -40,9 +40,9 @@ Stage cell
    * - pfet_01v8
      - 2 fingers of 2 um per inverter (4 um), L = 0.15 um, one dummy gate at each end
    * - Cc
-     - 4 units of cap_mim_m3_1, 4.81 um square, 0.2 pF at the kit's typical area and perimeter terms
+     - 4 units of cap_mim_m3_1, 4.82 um square, 0.2 pF at the kit's typical area and perimeter terms
    * - area
-     - 440.49 um2 (``rect_stage``), 549.9 um2 (``rect_stage_dnw``)
+     - 440.77 um2 (``rect_stage``), 550.22 um2 (``rect_stage_dnw``)
 
 The areas are the ``area_um2`` figures of ``signoff run
 signoff/rectifier.toml``, where DRC (KLayout and Magic), LVS and extraction

@@ -1,6 +1,6 @@
 # amprect
 
-amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier. Its stage cell, `rect_stage`, is drawn now: a cross-coupled inverter pair between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images.
+amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`. Each stage (`rect_stage`) is a cross-coupled inverter pair between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`.
 
 Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views.
 
@@ -32,10 +32,10 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 
 | folder | contents |
 |---|---|
-| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `magic`, `netlist`, `build`, `primitives/`, `blocks/` |
+| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/` |
 | `templates/` | one SPICE template per primitive and block |
 | `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
-| `doc/` | `design_review.rst`, the table of review findings and what covers each |
+| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `primitives.rst` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
 
 The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
