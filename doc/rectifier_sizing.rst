@@ -43,10 +43,14 @@ The table is the output of ``python -m amprect.sizing.rectifier``.
    * - Ci and CL
      - 20 units of 9.815 um each, 4.003 pF
 
-The switch resistances are strong-inversion estimates with 1 V of overdrive
-and un Cox of 270 uA/V2 (nfet) and 65 uA/V2 (pfet). Both switches sit well
-under the Cc reactance, and the source is 376.3 Ohm, so the coupling
-capacitor sets most of the series impedance at this size. The leakage side of
+The switch resistances are square-law estimates with 1 V of overdrive and
+un Cox of 270 uA/V2 (nfet) and 65 uA/V2 (pfet). The square law leaves out
+velocity saturation, so it reads low at L = 0.15 um. The kit model at tt
+gives 405 Ohm for the nfet and 861 Ohm for the pfet with 1.8 V of gate drive
+and 50 mV across the switch (``tests/test_switch_resistance.py``, which holds
+the estimates to within a factor of 1.7 below these). The nfet switch is then
+well under the 904 Ohm of Cc, but the pfet switch is close to it, so the
+pfet width is the first size that the benches' study will move. The leakage side of
 the trade-off (the reverse current of the off switch against the 36 uA load)
 is not estimated yet and comes with the benches.
 
