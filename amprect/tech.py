@@ -1,5 +1,6 @@
 """SKY130 rules used by the generators, in nanometres, named after the kit's rule numbers."""
 
+import math
 import os
 from pathlib import Path
 
@@ -142,7 +143,7 @@ def magicrc():
 
 def snap(value):
     """Round a length in nm up to the manufacturing grid."""
-    return -(-int(round(value)) // GRID) * GRID
+    return int(math.ceil(value / GRID - 1e-9)) * GRID
 
 
 def um(value):

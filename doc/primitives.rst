@@ -40,7 +40,7 @@ Stage cell
    * - pfet_01v8
      - 2 fingers of 2 um per inverter (4 um), L = 0.15 um, one dummy gate at each end
    * - Cc
-     - 4 units of cap_mim_m3_1, 4.82 um square, 0.2 pF at the kit's typical area and perimeter terms
+     - 4 units of cap_mim_m3_1, 4.815 um square, 0.2 pF at the kit's typical area and perimeter terms
    * - area
      - 440.77 um2 (``rect_stage``), 550.22 um2 (``rect_stage_dnw``)
 

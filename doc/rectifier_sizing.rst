@@ -39,7 +39,7 @@ The table is the output of ``python -m amprect.sizing.rectifier``.
    * - open-circuit amplitude, first guess
      - 1.47 V
    * - Cc
-     - 4 units of 4.82 um, 200.1 fF
+     - 4 units of 4.815 um, 200.1 fF
    * - Ci and CL
      - 20 units of 9.815 um each, 4.003 pF
 

@@ -1,7 +1,7 @@
 """First sizing of the two-stage rectifier from hand estimates; python -m amprect.sizing.rectifier prints it."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import tech
 from ..primitives.mim_array import unit_capacitance
@@ -34,22 +34,22 @@ STORE_COLUMNS = 4
 
 @dataclass(frozen=True)
 class StageSize:
-    n_width: int = 1000          # nm, one finger
-    p_width: int = 2000
-    length: int = 150
-    fingers: int = 2
+    n_width: int                 # nm, one finger
+    p_width: int
+    length: int
+    fingers: int
+    cap_unit: int                # MiM unit side, nm
+    cap_units: int
+    cap_pattern: str
     dummies: int = 1
-    cap_unit: int = 4810         # MiM unit side, nm
-    cap_units: int = 4
-    cap_pattern: str = "AA/AA"
 
 
 @dataclass(frozen=True)
 class RectifierSize:
-    stage: StageSize = field(default_factory=StageSize)
-    store_unit: int = 9810       # Ci and CL unit side, nm
-    store_units: int = 20
-    store_pattern: str = "AAAA/AAAA/AAAA/AAAA/AAAA"
+    stage: StageSize
+    store_unit: int              # Ci and CL unit side, nm
+    store_units: int
+    store_pattern: str
 
 
 def unit_side(capacitance, units):
@@ -118,9 +118,9 @@ def table():
         ("ripple with them", f"{figures['ripple_volts'] * 1e3:.1f} mV"),
         ("available power for -10 dBm absorbed", f"{figures['available_watts'] * 1e6:.0f} uW"),
         ("open-circuit amplitude, first guess", f"{figures['amplitude_volts']:.2f} V"),
-        ("Cc unit", f"{CC_UNITS} x {sizes.stage.cap_unit / 1000:.2f} um, "
+        ("Cc unit", f"{CC_UNITS} x {sizes.stage.cap_unit / 1000:.3f} um, "
                     f"{CC_UNITS * unit_capacitance(sizes.stage.cap_unit, sizes.stage.cap_unit) * 1e15:.1f} fF"),
-        ("Ci and CL unit", f"{sizes.store_units} x {sizes.store_unit / 1000:.2f} um, "
+        ("Ci and CL unit", f"{sizes.store_units} x {sizes.store_unit / 1000:.3f} um, "
                            f"{sizes.store_units * unit_capacitance(sizes.store_unit, sizes.store_unit) * 1e12:.3f} pF"),
     ]
     width = max(len(name) for name, _ in rows)
