@@ -1,0 +1,54 @@
+"""Command line of amprect.measure, run by sign-off after the rectifier benches."""
+
+import argparse
+import math
+import sys
+
+from .figures import sweep_figures, vout_figures
+from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, read
+
+
+def options(parser):
+    parser.add_argument("--frequency", type=float, default=880e6, help="Hz")
+    parser.add_argument("--load", type=float, default=50e3, help="Ohm")
+    parser.add_argument("--periods", type=int, default=8, help="whole periods measured at the end")
+    parser.add_argument("--spacing", type=int, default=32, help="periods between the settle averages")
+
+
+def check(args):
+    for name in ("frequency", "load", "periods", "spacing"):
+        value = getattr(args, name)
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"--{name} must be positive, not {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m amprect.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    vout = commands.add_parser("vout", help="figures of one settled vout run")
+    vout.add_argument("file")
+    options(vout)
+    sweep = commands.add_parser("sweep", help="figures over the points of a power sweep")
+    sweep.add_argument("files", nargs="+")
+    options(sweep)
+    args = parser.parse_args(argv)
+
+    try:
+        check(args)
+        settings = (args.frequency, args.load, args.periods, args.spacing)
+        if args.command == "vout":
+            figures, notes = vout_figures(read(args.file, VOUT_COLUMNS), *settings), []
+        else:
+            figures, notes = sweep_figures([(path, read(path, SWEEP_COLUMNS)) for path in args.files], *settings)
+        unusable = [name for name, value in figures.items() if not math.isfinite(value)]
+        if unusable:
+            raise MeasureError(f"{', '.join(unusable)} came out as no number")
+    except MeasureError as error:
+        print(f"amprect.measure: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"amprect.measure: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
