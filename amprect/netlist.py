@@ -23,12 +23,11 @@ def mos_devices(info, bulk):
         for gate in range(unit.first_gate, unit.first_gate + unit.gates):
             left, right = info["column_nets"][gate], info["column_nets"][gate + 1]
             if unit.letter:
-                drain = left if left != "S" else right
-                source = "S"
-                terminals = {"d": drain, "g": "G" + unit.letter, "s": source, "b": bulk}
+                drain, source = (left, right) if left != "S" else (right, left)
+                terminals = {"d": drain, "g": "G" + unit.letter, "s": source}
             else:
-                terminals = {"d": "S", "g": "S", "s": "S", "b": bulk}
-            devices.append(terminals)
+                terminals = {"d": left, "g": "S", "s": right}
+            devices.append({**terminals, "b": bulk, "w": microns(unit.width)})
     return devices
 
 
@@ -43,7 +42,7 @@ def render(cell):
         return env.get_template("mos_row.spice.j2").render(
             name=cell.name, device=info["device"], pattern=info["pattern"], fingers=info["fingers"],
             dummies=info["dummies"], ports=ports, devices=mos_devices(info, "B"), model=info["model"],
-            w=microns(info["w"]), l=microns(info["l"]))
+            l=microns(info["l"]))
     if kind == "mos_fingers":
         row = info["row"]
         letters = sorted({unit.letter for unit in row.info["units"] if unit.letter})

@@ -187,8 +187,9 @@ while points < point_limit
   end
   let x_last = x
   let p_last = pabs
-  let x_next = x + (targets[points] - pabs)/slope
-  if points >= 9
+  if points < 9
+    let x_next = x + (targets[points] - pabs)/slope
+  else
     if pabs_min > low_dbm
       let x_next = x_first + (pabs_min - 1 - p_first)/slope_low
     else

@@ -4,7 +4,7 @@ from .. import tech
 from ..geometry import Cell, Rect
 from ..pattern import PatternError, parse
 from .guard_ring import guard_ring
-from .mos import mos_row
+from .mos import mos_row, row_units, step_columns
 from .wells import deep_nwell
 
 RING_CLEARANCE = 500
@@ -30,8 +30,12 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
         raise PatternError("the cross-coupled pair needs at least one dummy at each end for its gate contacts")
 
     suffix = "_dnw" if body == "dnwell" else ""
-    nrow = mos_row(f"{name}_n{suffix}", "nfet_01v8", n_width, length, fingers, pattern, dummies)
-    prow = mos_row(f"{name}_p", "pfet_01v8", p_width, length, fingers, pattern, dummies)
+    # both rows keep their columns in line, so each widens where either changes width
+    wide = set()
+    for width in (n_width, p_width):
+        wide |= step_columns(row_units(pattern, width, fingers, dummies)[1])
+    nrow = mos_row(f"{name}_n{suffix}", "nfet_01v8", n_width, length, fingers, pattern, dummies, wide)
+    prow = mos_row(f"{name}_p", "pfet_01v8", p_width, length, fingers, pattern, dummies, wide)
     cell = Cell(name + suffix)
 
     # rows and rings

@@ -17,6 +17,7 @@ PAD_HEIGHT = 370         # met1 pad, above the minimum area
 RAIL_HEIGHT = 400
 TRACK = 320            # metal 2 track joining the pads of one net
 TRACK_GAP = 300
+STEP = 2 * (tech.POLY_7 - tech.LICON_1 // 2 - tech.LICON_11)   # extra room where the diffusion changes width
 
 
 @dataclass(frozen=True)
@@ -24,32 +25,51 @@ class Unit:
     letter: str          # device letter, or "" for a dummy
     first_gate: int      # index of its first gate
     gates: int
+    width: int           # finger width, nm
 
 
-def check_size(device, width, length, fingers):
+def check_size(device, widths, length, fingers):
     spec = tech.device(device)
     if "polarity" not in spec:
         raise tech.TechError(f"{device} is not a MOS device")
-    if width < spec["wmin"]:
-        raise tech.TechError(f"{device} finger width {width} nm is under the kit minimum of {spec['wmin']} nm")
+    for width in widths:
+        if width < spec["wmin"]:
+            raise tech.TechError(f"{device} finger width {width} nm is under the kit minimum of {spec['wmin']} nm")
+        if width % tech.GRID:
+            raise tech.TechError(f"{device} W must lie on the {tech.GRID} nm grid")
     if length < spec["lmin"]:
         raise tech.TechError(f"{device} gate length {length} nm is under the kit minimum of {spec['lmin']} nm")
-    if width % tech.GRID or length % tech.GRID:
-        raise tech.TechError(f"{device} W and L must lie on the {tech.GRID} nm grid")
+    if length % tech.GRID:
+        raise tech.TechError(f"{device} L must lie on the {tech.GRID} nm grid")
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
         raise tech.TechError(f"fingers must be an even count of 2 or more so that both ends are source, not {fingers}")
     return spec
 
 
-def units(row, fingers, dummies):
-    """Units from left to right, with dummies of one gate each at both ends."""
-    out = [Unit("", index, 1) for index in range(dummies)]
+def finger_widths(row, width):
+    """Finger width of each letter, from one width for all or a width per letter."""
+    if isinstance(width, dict):
+        missing = sorted(set(row) - set(width))
+        if missing:
+            raise tech.TechError(f"no finger width for {''.join(missing)}")
+        return {letter: width[letter] for letter in sorted(set(row))}
+    return {letter: width for letter in sorted(set(row))}
+
+
+def units(row, fingers, dummies, widths):
+    """Units from left to right, with dummies of one gate each at both ends, as wide as their neighbour."""
+    out = [Unit("", index, 1, widths[row[0]]) for index in range(dummies)]
     gate = dummies
     for letter in row:
-        out.append(Unit(letter, gate, fingers))
+        out.append(Unit(letter, gate, fingers, widths[letter]))
         gate += fingers
-    out += [Unit("", gate + index, 1) for index in range(dummies)]
+    out += [Unit("", gate + index, 1, widths[row[-1]]) for index in range(dummies)]
     return out
+
+
+def step_columns(row_units):
+    """Columns where the diffusion changes width between two units."""
+    return {unit.first_gate for before, unit in zip(row_units, row_units[1:]) if before.width != unit.width}
 
 
 def groups(row_units):
@@ -63,17 +83,24 @@ def groups(row_units):
     return runs
 
 
-def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=None):
-    """Draw one row; returns the cell with its pins (x, y of each pad) and netlist info.
-
-    The source rail runs under the row, the gate bars and pads above it. A caller that
-    needs the row upside down places it with mirror_y.
-    """
-    spec = check_size(device, width, length, fingers)
+def row_units(pattern, width, fingers, dummies):
     layout = parse(pattern, LETTERS, dummies)
     if len(layout.rows) != 1:
         raise PatternError(f"pattern {pattern!r} has {len(layout.rows)} rows; a MOS row takes one")
     row = layout.rows[0]
+    return row, units(row, fingers, dummies, finger_widths(row, width))
+
+
+def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
+    """Draw one row; returns the cell with its pins (x, y of each pad) and netlist info.
+
+    width is one finger width for every letter or a width per letter. The source rail
+    runs under the row, the gate bars and pads above it. Columns where the diffusion
+    changes width are widened, and so are those in widen, which lets a partner row keep
+    its columns in line. A caller that needs the row upside down places it with mirror_y.
+    """
+    row, plan = row_units(pattern, width, fingers, dummies)
+    spec = check_size(device, {unit.width for unit in plan}, length, fingers)
 
     diff = "ndiff" if spec["polarity"] == "n" else "pdiff"
     diffc = "ndiffc" if spec["polarity"] == "n" else "pdiffc"
@@ -82,24 +109,37 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=N
     # columns and gates
     contact = tech.LICON_1
     pitch = length + contact + 2 * tech.LICON_11
-    row_units = units(row, fingers, dummies)
-    gate_count = sum(unit.gates for unit in row_units)
-    column_x = [tech.LICON_5C + contact // 2 + index * pitch for index in range(gate_count + 1)]
-    gate_x0 = [column_x[index] + contact // 2 + tech.LICON_11 for index in range(gate_count)]
+    gate_count = sum(unit.gates for unit in plan)
+    gate_width = [unit.width for unit in plan for _ in range(unit.gates)]
+    wide = step_columns(plan) | set(widen)
+    column_x = [tech.LICON_5C + contact // 2]
+    for index in range(1, gate_count + 1):
+        extra = STEP // 2 * ((index - 1 in wide) + (index in wide))
+        column_x.append(column_x[-1] + pitch + extra)
+    gate_x0 = [column_x[index] + contact // 2 + tech.LICON_11 + STEP // 2 * (index in wide)
+               for index in range(gate_count)]
     diff_x1 = column_x[-1] + contact // 2 + tech.LICON_5C
-    cell.add(Rect(diff, 0, 0, diff_x1, width))
+    width = max(gate_width)
+
+    # diffusion, one piece a gate, as wide as its unit
+    for index in range(gate_count):
+        x0 = 0 if index == 0 else column_x[index]
+        x1 = diff_x1 if index == gate_count - 1 else column_x[index + 1]
+        cell.add(Rect(diff, x0, 0, x1, gate_width[index]))
 
     # diffusion contacts, one stripe per column
     stripe_y0 = tech.LICON_5C
-    stripe_y1 = width - tech.LICON_5C
-    for x in column_x:
-        cell.add(Rect(diffc, x - contact // 2, stripe_y0, x + contact // 2, stripe_y1))
+    stripe_top = []
+    for index, x in enumerate(column_x):
+        beside = gate_width[max(index - 1, 0):index + 1]
+        stripe_top.append(min(beside) - tech.LICON_5C)
+        cell.add(Rect(diffc, x - contact // 2, stripe_y0, x + contact // 2, stripe_top[-1]))
 
     # nets of each column: a unit of f gates is S D S ... S
     column_net = ["S"] * (gate_count + 1)
-    for unit in row_units:
+    for unit in plan:
         if unit.letter:
-            for k in range(1, unit.gates, 2):
+            for k in range(1, unit.gates + 1, 2):
                 column_net[unit.first_gate + k] = "D" + unit.letter
 
     bar_y0 = width + BAR_GAP
@@ -108,22 +148,22 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=N
     pad_y1 = pad_y0 + PAD_HEIGHT
 
     # unit gates up to their bar, dummy gates short
-    for unit in row_units:
+    for unit in plan:
         for gate in range(unit.first_gate, unit.first_gate + unit.gates):
             x0 = gate_x0[gate]
-            top = bar_y0 if unit.letter else width + ENDCAP
+            top = bar_y0 if unit.letter else unit.width + ENDCAP
             bottom = -ENDCAP if unit.letter else -(BAR_GAP + BAR_HEIGHT)
             cell.add(Rect("poly", x0, bottom, x0 + length, top))
 
     # one bar per run, its contact on a source column that no other bar needs
     pins = {}
     center = (column_x[0] + column_x[-1]) / 2
-    for run in groups(row_units):
+    for run in groups(plan):
         first = run[0].first_gate
         last = run[-1].first_gate + run[-1].gates - 1
         inner = [c for c in range(first + 1, last + 1) if column_net[c] == "S"]
-        left_free = first == 0 or _is_dummy_gate(row_units, first - 1)
-        right_free = last + 1 == gate_count or _is_dummy_gate(row_units, last + 1)
+        left_free = first == 0 or _is_dummy_gate(plan, first - 1)
+        right_free = last + 1 == gate_count or _is_dummy_gate(plan, last + 1)
         if inner:
             column = min(inner, key=lambda c: (abs(column_x[c] - center), c))
         elif left_free and (column_x[first] < center or not right_free):
@@ -163,13 +203,13 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=N
     for column, net in enumerate(column_net):
         if net == "S":
             x = column_x[column]
-            cell.add(Rect("locali", x - contact // 2, rail_y0, x + contact // 2, stripe_y1 + tech.LI_5))
+            cell.add(Rect("locali", x - contact // 2, rail_y0, x + contact // 2, stripe_top[column] + tech.LI_5))
     cell.add(Rect("locali", 0, rail_y0, diff_x1, rail_y1))
     cell.add(Rect("viali", contact, rail_y0 + 115, diff_x1 - contact, rail_y1 - 115))
     cell.add(Rect("metal1", 0, rail_y0 + 55, diff_x1, rail_y1 - 55))
 
     # dummy gates tied to the rail through a bar under each end
-    for side in (_dummy_span(row_units, left=True), _dummy_span(row_units, left=False)):
+    for side in (_dummy_span(plan, left=True), _dummy_span(plan, left=False)):
         if side is None:
             continue
         gate_first, gate_last, column = side
@@ -197,7 +237,7 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, body_tap=N
     cell.info = {
         "device": device, "model": spec["model"], "polarity": spec["polarity"],
         "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
-        "units": row_units, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
+        "units": plan, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
         "rail": (rail_y0, rail_y1), "top": top, "bottom": rail_y0, "column_nets": column_net,
         "kind": "mos_row",
     }
