@@ -68,7 +68,7 @@ while points < point_limit
     reset
     let tstep = period/64
     let tstart = run_time - tail
-    tran $&tstep $&run_time $&tstart
+    tran $&tstep $&run_time $&tstart uic
     let simulated = simulated + run_time
     linearize
 

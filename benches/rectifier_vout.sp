@@ -21,6 +21,7 @@ let run_limit = 6
 let time_limit = 3e-6
 let first_run = 1e-6
 let later_run = 0.4e-6
+let step_limit = 3
 let noise = 1e-5
 
 let period = 1/880e6
@@ -51,7 +52,7 @@ while runs < run_limit
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart uic
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
@@ -127,7 +128,11 @@ while runs < run_limit
     let x_last = x
     let p_last = p_dbm
     let points = points + 1
-    let amp = 10^((x + (target_dbm - p_dbm)/slope)/20)
+    let move = (target_dbm - p_dbm)/slope
+    if abs(move) > step_limit
+      let move = step_limit*move/abs(move)
+    end
+    let amp = 10^((x + move)/20)
   end
 end
 
