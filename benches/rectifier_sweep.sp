@@ -9,7 +9,7 @@ Rn sn rfn 188.15
 Xdut rfp rfn vout 0 rectifier
 Rload vout 0 50k
 .ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
-.option method=gear
+.option method=gear rshunt=1e12
 
 .control
 set num_threads=1
@@ -68,7 +68,7 @@ while points < point_limit
     reset
     let tstep = period/64
     let tstart = run_time - tail
-    tran $&tstep $&run_time $&tstart uic
+    tran $&tstep $&run_time $&tstart
     let simulated = simulated + run_time
     linearize
 
