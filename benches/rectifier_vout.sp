@@ -22,6 +22,7 @@ let time_limit = 3e-6
 let first_run = 1e-6
 let later_run = 0.4e-6
 let step_limit = 3
+let first_slope = 1.5
 let noise = 1e-5
 
 let period = 1/880e6
@@ -111,18 +112,18 @@ while runs < run_limit
   let p_dbm = 10*log10(power_avg/1e-3)
   echo "transient $&runs: amp $&amp V, $&p_dbm dBm, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
 
-  * secant step on the dB scale, only from settled points
-  if settled = 1
-    if abs(p_dbm - target_dbm) <= window_db
-      let found = 1
-      break
-    end
+  * done once settled within the window; the secant steps on any point whose power has settled
+  if abs(p_dbm - target_dbm) <= window_db and settled = 1
+    let found = 1
+    break
+  end
+  if abs(p_dbm - target_dbm) > window_db and settle_energy < 1
     let x = 20*log10(amp)
-    let slope = 1
+    let slope = first_slope
     if points > 0
       let slope = (p_dbm - p_last)/(x - x_last)
-      if slope < 0.3 or slope > 3
-        let slope = 1
+      if slope < 0.3 or slope > 6
+        let slope = first_slope
       end
     end
     let x_last = x

@@ -2,7 +2,7 @@
 
 amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`. Each stage (`rect_stage`) is a cross-coupled inverter pair between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`.
 
-Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views.
+Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views. The benches in `benches/` are ngspice decks that `signoff` runs on the extracted layout, and `amprect.measure` repeats their figures from the waveforms they write.
 
 ## Commands
 
@@ -32,10 +32,11 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 
 | folder | contents |
 |---|---|
-| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/` |
+| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/` |
 | `templates/` | one SPICE template per primitive and block |
+| `benches/` | `rectifier_vout.sp` (the -10 dBm point) and `rectifier_sweep.sp` (-20 to -5 dBm) |
 | `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
-| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `primitives.rst` |
+| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `primitives.rst` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
 
 The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
