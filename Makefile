@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 CONFIGS = signoff/rectifier.toml
 
-.PHONY: all install layout signoff test clean
+.PHONY: all install layout benches signoff test clean
 
 all: install layout signoff
 
@@ -13,9 +13,13 @@ install:
 
 layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
+	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 
 signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+benches: install
+	$(PYTHON) -m amprect.benches --out benches
 
 test: install
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -e ".[test]"

@@ -1,5 +1,5 @@
 * rectifier_sweep: PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm
-* Aims the open-circuit amplitude A of the balanced 376.3 Ohm source at nine powers, the ends just outside the range.
+* Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
 .param amp=0.85 vout_ic=0.1 vmid_ic=0.05 freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
@@ -7,7 +7,7 @@ Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
 Rn sn rfn 188.15
 Xdut rfp rfn vout 0 rectifier
-Rload vout 0 50k
+Rload vout 0 50e3
 .ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
 .option method=gear rshunt=1e12
 
@@ -34,8 +34,7 @@ let high_dbm = -5
 let noise = 1e-5
 
 let period = 1/880e6
-let tail = 72*period
-let gap = 64*32
+let tail = (2*32 + 8)*period
 let amp = amp_first
 let x_last = 0
 let p_last = 0
@@ -51,8 +50,6 @@ let stress = 0
 let pabs_min = 100
 let pabs_max = -100
 let failed = 0
-set wr_singlescale
-set wr_vecnames
 
 while points < point_limit
   * settle this point from the last state
@@ -72,11 +69,16 @@ while points < point_limit
     let simulated = simulated + run_time
     linearize
 
+    * absorbed power and energies per period, on the uniform grid of 64 samples a period
     let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
     let last = length(pin) - 1
     let energy_last = mean(pin[last - 63, last])
     let energy_before = mean(pin[last - 127, last - 64])
+    let power_avg = mean(pin[last - 511, last])
     let settle_energy = 100*abs(energy_last - energy_before)/abs(energy_last)
+
+    * three period averages, 32 periods apart, extrapolated
+    let gap = 64*32
     let levels = vector(6)
     let levels[0] = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
     let levels[1] = mean(v(vout)[last - gap - 63, last - gap])
@@ -85,25 +87,28 @@ while points < point_limit
     let levels[4] = mean(v(xdut.vmid)[last - gap - 63, last - gap])
     let levels[5] = mean(v(xdut.vmid)[last - 63, last])
     let residual = vector(2)
+    let finals = vector(2)
     let k = 0
     while k < 2
       let d1 = levels[3*k + 1] - levels[3*k]
       let d2 = levels[3*k + 2] - levels[3*k + 1]
       let level = levels[3*k + 2]
       let residual[k] = 100
+      let finals[k] = level
       if abs(d1) <= noise*abs(level) and abs(d2) <= noise*abs(level)
         let residual[k] = 100*abs(d2)/abs(level)
       else
         if d1*d2 > 0 and abs(d2) < abs(d1)
           let ratio = d2/d1
-          let final = level + d2*ratio/(1 - ratio)
-          let residual[k] = 100*abs(level - final)/abs(final)
+          let finals[k] = level + d2*ratio/(1 - ratio)
+          let residual[k] = 100*abs(level - finals[k])/abs(finals[k])
         end
       end
       let k = k + 1
     end
     let residual_out = residual[0]
     let residual_mid = residual[1]
+    let settled = 0
     if settle_energy < 1 and residual_out < 0.1 and residual_mid < 0.1
       let settled = 1
     end
@@ -137,8 +142,6 @@ while points < point_limit
   * device voltages of both stages, and across every MiM
   let rfp_v = v(rfp)
   let rfn_v = v(rfn)
-  let rfp_a = -i(vp)
-  let rfn_a = -i(vn)
   let vout_v = v(vout)
   let vmid_v = v(xdut.vmid)
   let s1_n1_v = v(xdut.xs1.n1)
@@ -168,6 +171,18 @@ while points < point_limit
   end
   echo "point $&points: amp $&amp V, $&pabs dBm, vout $&vout_avg V, pce $&pce %, stress $&point_stress V"
   set file = sweep_{$&points}.dat
+  let rfp_v = v(rfp)
+  let rfn_v = v(rfn)
+  let rfp_a = -i(vp)
+  let rfn_a = -i(vn)
+  let vout_v = v(vout)
+  let vmid_v = v(xdut.vmid)
+  let s1_n1_v = v(xdut.xs1.n1)
+  let s1_n2_v = v(xdut.xs1.n2)
+  let s2_n1_v = v(xdut.xs2.n1)
+  let s2_n2_v = v(xdut.xs2.n2)
+  set wr_singlescale
+  set wr_vecnames
   wrdata $file rfp_v rfn_v rfp_a rfn_a vout_v vmid_v s1_n1_v s1_n2_v s2_n1_v s2_n2_v
 
   * next amplitude from the last two points, on the dB scale

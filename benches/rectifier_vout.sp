@@ -1,5 +1,5 @@
 * rectifier_vout: VOUT, ripple and second harmonic at -10 dBm absorbed into 50 kOhm
-* Searches the open-circuit amplitude A of the balanced 376.3 Ohm source on the dB scale.
+* Written by amprect.benches from templates/benches/search.sp.j2; edit the template, not this file.
 
 .param amp=1.47 vout_ic=1.8 vmid_ic=0.9 freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
@@ -7,7 +7,7 @@ Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
 Rn sn rfn 188.15
 Xdut rfp rfn vout 0 rectifier
-Rload vout 0 50k
+Rload vout 0 50e3
 .ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
 .option method=gear rshunt=1e12
 
@@ -17,12 +17,12 @@ set num_threads=1
 * search and settle limits
 let target_dbm = -10
 let window_db = 0.05
+let step_limit = 3
+let first_slope = 1.5
 let run_limit = 6
 let time_limit = 3e-6
 let first_run = 1e-6
 let later_run = 0.4e-6
-let step_limit = 3
-let first_slope = 1.5
 let noise = 1e-5
 
 let period = 1/880e6
@@ -66,35 +66,31 @@ while runs < run_limit
   let power_avg = mean(pin[last - 511, last])
   let settle_energy = 100*abs(energy_last - energy_before)/abs(energy_last)
 
-  * three period averages, spacing apart, extrapolated
+  * three period averages, 32 periods apart, extrapolated
   let gap = 64*32
-  let out_a = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
-  let out_b = mean(v(vout)[last - gap - 63, last - gap])
-  let out_c = mean(v(vout)[last - 63, last])
-  let mid_a = mean(v(xdut.vmid)[last - 2*gap - 63, last - 2*gap])
-  let mid_b = mean(v(xdut.vmid)[last - gap - 63, last - gap])
-  let mid_c = mean(v(xdut.vmid)[last - 63, last])
   let levels = vector(6)
-  let levels[0] = out_a
-  let levels[1] = out_b
-  let levels[2] = out_c
-  let levels[3] = mid_a
-  let levels[4] = mid_b
-  let levels[5] = mid_c
+  let levels[0] = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
+  let levels[1] = mean(v(vout)[last - gap - 63, last - gap])
+  let levels[2] = mean(v(vout)[last - 63, last])
+  let levels[3] = mean(v(xdut.vmid)[last - 2*gap - 63, last - 2*gap])
+  let levels[4] = mean(v(xdut.vmid)[last - gap - 63, last - gap])
+  let levels[5] = mean(v(xdut.vmid)[last - 63, last])
   let residual = vector(2)
+  let finals = vector(2)
   let k = 0
   while k < 2
     let d1 = levels[3*k + 1] - levels[3*k]
     let d2 = levels[3*k + 2] - levels[3*k + 1]
     let level = levels[3*k + 2]
     let residual[k] = 100
+    let finals[k] = level
     if abs(d1) <= noise*abs(level) and abs(d2) <= noise*abs(level)
       let residual[k] = 100*abs(d2)/abs(level)
     else
       if d1*d2 > 0 and abs(d2) < abs(d1)
         let ratio = d2/d1
-        let final = level + d2*ratio/(1 - ratio)
-        let residual[k] = 100*abs(level - final)/abs(final)
+        let finals[k] = level + d2*ratio/(1 - ratio)
+        let residual[k] = 100*abs(level - finals[k])/abs(finals[k])
       end
     end
     let k = k + 1
@@ -106,10 +102,9 @@ while runs < run_limit
     let settled = 1
   end
 
-  * next state
+  let p_dbm = 10*log10(power_avg/1e-3)
   let vout_next = v(vout)[last]
   let vmid_next = v(xdut.vmid)[last]
-  let p_dbm = 10*log10(power_avg/1e-3)
   echo "transient $&runs: amp $&amp V, $&p_dbm dBm, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
 
   * done once settled within the window; the secant steps on any point whose power has settled
@@ -138,31 +133,26 @@ while runs < run_limit
 end
 
 if found = 0
-  echo "rectifier_vout: no settled point within $&window_db dB of $&target_dbm dBm after $&runs transients"
+  echo "rectifier_vout: no settled point within the window of the target after $&runs transients"
   quit 1
 end
 
 * figures over the last 8 periods
 let first = last - 511
+let out_avg = mean(v(vout)[first, last])
+let pce = 100*out_avg^2/50e3/power_avg
+let microseconds = simulated*1e6
 let idiff = (i(vn) - i(vp))/2
 let phase = 2*pi*880e6*time
 let fund_c = mean(idiff[first, last]*cos(phase[first, last]))
 let fund_s = mean(idiff[first, last]*sin(phase[first, last]))
 let second_c = mean(idiff[first, last]*cos(2*phase[first, last]))
 let second_s = mean(idiff[first, last]*sin(2*phase[first, last]))
-let out_avg = mean(v(vout)[first, last])
-let out_max = vecmax(v(vout)[first, last])
-let out_min = vecmin(v(vout)[first, last])
+let h2 = 20*log10(sqrt(second_c^2 + second_s^2)/sqrt(fund_c^2 + fund_s^2))
+let ripple = 1000*(vecmax(v(vout)[first, last]) - vecmin(v(vout)[first, last]))
 let loss = (v(sp) - v(rfp))^2/188.15 + (v(sn) - v(rfn))^2/188.15
 let source = -v(sp)*i(vp) - v(sn)*i(vn)
-let source_avg = mean(source[first, last])
-let loss_avg = mean(loss[first, last])
-
-let h2 = 20*log10(sqrt(second_c^2 + second_s^2)/sqrt(fund_c^2 + fund_s^2))
-let ripple = 1000*(out_max - out_min)
-let check = 10*log10((source_avg - loss_avg)/1e-3)
-let pce = 100*out_avg^2/50e3/power_avg
-let microseconds = simulated*1e6
+let check = 10*log10((mean(source[first, last]) - mean(loss[first, last]))/1e-3)
 echo "vout_v = $&out_avg"
 echo "ripple_mv = $&ripple"
 echo "h2_dbc = $&h2"

@@ -112,9 +112,11 @@ Findings
        because the design is not weakened to catch a fault, and the harmonic
        row is the catch. Note that a listed entry holds the release until it
        is resolved.
-     - Not built yet: the pfet_shrink entries on spec:vout_m10dbm and
-       spec:h2_corners, run on the extracted netlist at every corner (open in
-       signoff/pending as amprect:fault:pfet_shrink).
+     - The fault entries pfet_shrink_h2 and pfet_shrink_vout in
+       ``signoff/rectifier.toml`` (``tests/faults/pfet_shrink.patch``), run on
+       the extracted netlist at every corner. The harmonic row catches it at
+       four corners (-23.4 to -27.4 dBc) and reads -30.2 dBc at hot. The
+       VOUT entry is a listed miss in signoff/pending (1.742 to 1.810 V).
    * - 6
      - The open-capacitor fault is missed by the harmonic row in stage 1.
      - A floating stage 1 Cc top plate gives -34 to -42 dBc with VOUT 1.06
@@ -126,12 +128,11 @@ Findings
        a second entry caught by LVS, listed as a miss on the harmonic row if
        it misses there. Each fault is run on the extracted netlist at every
        corner before its entry is written.
-     - The cap_open_lvs fault entry (the via from the stage 2 RFP Cc top
-       plate left out) is caught by lvs in ``signoff run
-       signoff/rectifier.toml``. Not built yet: the entries on
-       spec:h2_corners, which wait for the vout bench (open in
-       signoff/pending as amprect:fault:cap_open), and the stage 1
-       placement.
+     - The fault entries cap_open_lvs and cap_open_stage1_lvs are caught by
+       LVS. The entries cap_open_h2 (stage 2) and cap_open_stage1_h2 on the
+       harmonic row are listed misses in signoff/pending. On the extracted
+       layout they read -33.8 to -44.0 dBc and -36.5 to -38.9 dBc, so the
+       stage 2 placement is no closer to the row than the stage 1 one here.
    * - 7
      - The steady-state test accepts an output still far from its final
        value.
@@ -147,10 +148,11 @@ Findings
        value. Power is averaged over the last 8 settled periods, because the
        energy of a single period scatters by up to 2.5% at low power. Each
        bench has its own limit on simulated time (sens 12 us from cold).
-     - Not built yet: the settle routine and its tests, in which the two
-       recorded cases at 1 MOhm (from 0 V and from an overshoot) must not be
-       declared settled and a settled waveform must (open in signoff/pending
-       as amprect:measure:absorbed_power).
+     - Both tests run in the vout and sweep benches on every transient, and
+       again in ``amprect.measure``. ``tests/test_measure.py`` holds the two
+       recorded 1 MOhm waveforms (from 0 V and from an overshoot), which
+       must not settle, a settled waveform, which must, and cases just past
+       the 1% and 0.1% limits.
    * - 8
      - The CI budget for the sens bench is five to nine times low.
      - A true settle at 1 MOhm takes about 10 us a transient, which is about
@@ -200,8 +202,9 @@ Findings
      - low
      - The check adds the harmonic power, and the two must agree within
        0.5%.
-     - Not built yet: the FFT check in the measurement code (open in
-       signoff/pending as amprect:measure:fundamental_check).
+     - ``amprect.measure`` prints post_closure_pct and fails above 0.5%
+       (tested in ``tests/test_measure.py``). On the tt extraction at
+       -10 dBm the harmonics closed the gap to 0.0004%.
 
 Second review
 -------------

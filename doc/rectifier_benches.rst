@@ -53,11 +53,23 @@ Benches
      - vout_v, ripple_mv, h2_dbc, pabs_dbm, pabs_check_dbm, pce_pct, amp_v,
        settle_energy_pct, settle_vout_pct, settle_vmid_pct, transients,
        simulated_us
+   * - ``benches/rectifier_zin.sp``
+     - The same search for the absorbed power of the row's ``pin_dbm``
+       (-20, -15, -10 and -5 dBm), from first guesses of A and VOUT fitted
+       to the tt sweep, then the differential input admittance from the
+       fundamental of (v(RFP) - v(RFN)) and (i(RFP) - i(RFN)) / 2
+     - 8 transients, 4 us
+     - rin_ohm, cin_ff (parallel form), pabs_dbm, vout_v
    * - ``benches/rectifier_sweep.sp``
      - Aims A at nine powers from -20.3 to -4.7 dBm, each from the last two
        points, and adds points until -20 and -5 dBm are both covered
      - 12 points, 3 us a point (0.6 us transients)
      - pce_peak_pct, vstress_v, pabs_min_dbm, pabs_max_dbm, points
+
+The decks are written by ``python -m amprect.benches`` (``make benches``)
+from the templates in ``templates/benches/``, which share the source, the
+transient step and the settle tests. CI writes them again into
+``build/benches/`` and sign-off holds the committed copies equal to those.
 
 The second harmonic is taken on the differential current
 (i(RFP) - i(RFN)) / 2, the current that a floating antenna carries, as
@@ -83,9 +95,154 @@ the gap to 0.0004%.
 Results
 -------
 
-RESULTS
+The figures below are from ``signoff run signoff/rectifier.toml -v`` on the
+extracted layout (parasitic capacitance, ``parasitics = "c"``), at the five
+corners and over 40 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - vout_m10dbm
+     - at least 0.9 V
+     - 1.915 V
+     - cold (1.915 to 1.936 V over the corners)
+     - 1.015 V
+   * - ripple_m10dbm
+     - at most 20 mV
+     - 3.20 mV
+     - hot
+     - 16.8 mV
+   * - h2_corners
+     - at most -30 dBc
+     - -98.9 dBc
+     - ff
+     - 68.9 dB
+   * - h2_mc
+     - at most -30 dBc
+     - -37.8 dBc
+     - tt, sample 39 of 40
+     - 7.8 dB
+   * - vout_mc
+     - mean - 3 sigma at least 0.9 V
+     - 1.927 V
+     - tt, 40 samples
+     - 1.027 V
+   * - pce_peak
+     - at least 25%
+     - 74.5%
+     - tt, near -10.5 dBm
+     - 49.5 points
+   * - area
+     - at most 30,000 um2
+     - 8,102 um2
+     - layout
+     - 21,898 um2
+   * - vstress (stretch)
+     - at most 1.98 V
+     - 3.11 V
+     - tt, at -4.7 dBm (VOUT across CL)
+     - missed, as expected until the shunt limiter exists
+
+Without mismatch the block is symmetric to the numerical floor of the
+bench, so the corner harmonic figures sit near -100 dBc. The mismatch
+samples set the harmonic margin. The ripple is about half of the
+I / (2 f CL) estimate (5.5 mV at 38.7 uA and 4 pF), because Ci and the
+coupling capacitors also feed the output between conduction peaks.
+
+The search needed 3 transients at every corner and sample, 1.8 us of
+simulated time against the 3 us limit.
+
+The input impedance rows are stretch rows measured at tt (``signoff sim
+signoff/rectifier.toml zin --corner tt`` on the extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Absorbed
+     - Rin (parallel)
+     - Cin (parallel)
+     - VOUT
+   * - -20 dBm
+     - 38.4 kOhm
+     - 21.4 fF
+     - 0.328 V
+   * - -15 dBm
+     - 17.2 kOhm
+     - 22.2 fF
+     - 0.885 V
+   * - -10 dBm
+     - 10.7 kOhm
+     - 24.5 fF
+     - 1.936 V
+   * - -5 dBm
+     - 8.0 kOhm
+     - 31.8 fF
+     - 3.034 V
+
+As a hand check at -10 dBm, 10.7 kOhm in parallel with 24.5 fF is
+3.45 kOhm - j5.00 kOhm at 880 MHz. Behind the 376.3 Ohm source at
+A = 1.536 V that leaves 1.482 V across the input, and 1/2 V^2 / Rin then
+gives 103 uW against the 100 uW absorbed. The post script finds the same
+split on the vout bench (post_fund_share_pct = 102.5), because the block
+returns about 2.5% of the power at the harmonics, which the parallel form of
+the fundamental leaves out.
 
 Planted faults
 --------------
 
-FAULTS
+Each fault is a patch under ``tests/faults/`` that sign-off applies to a
+copy of the project before it rebuilds the layout and netlists. The figures
+are from the same run, on the extracted netlist of each faulted copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Patch
+     - Must fail
+     - Result
+   * - mim_spacing
+     - MiM unit spacing cut to 0.64 um
+     - drc
+     - caught (capm.2a)
+   * - cap_open_lvs
+     - via3 left out between the stage 2 RFP Cc top plate and N1
+     - lvs
+     - caught
+   * - cap_open_stage1_lvs
+     - the same in stage 1
+     - lvs
+     - caught
+   * - pfet_shrink_h2
+     - RFP half pfets of both stages at one eighth of W
+     - h2_corners
+     - caught at 4 of 5 corners (-23.4 to -27.4 dBc), hot reads -30.2 dBc
+   * - pfet_shrink_vout
+     - the same
+     - vout_m10dbm
+     - listed miss: VOUT 1.742 to 1.810 V
+   * - cap_open_h2
+     - as cap_open_lvs
+     - h2_corners
+     - listed miss: -33.8 to -44.0 dBc, VOUT 1.141 to 1.237 V
+   * - cap_open_stage1_h2
+     - as cap_open_stage1_lvs
+     - h2_corners
+     - listed miss: -36.5 to -38.9 dBc, VOUT 1.143 to 1.238 V
+
+One eighth of the 2 um pfet finger is under the kit's least width, so the
+pfet_shrink patch narrows both fingers of the RFP inverter to 0.5 um and
+ties the gate of the second one to HI. One 0.5 um finger then conducts,
+against 4 um in the RFN half. The two rows of each pair keep their columns
+in line because the generator widens the column where the diffusion width
+changes in both rows.
+
+The misses stay in ``signoff/pending`` with their figures. The block keeps
+its margin, and it is not made weaker so that a fault would be caught. An
+open coupling capacitor costs about 0.7 V of VOUT, while the second harmonic
+of the antenna current stays inside the row at every corner.

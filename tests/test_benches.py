@@ -1,0 +1,44 @@
+import re
+
+import pytest
+
+from amprect.benches import BENCHES, render
+
+FIGURES = {
+    "rectifier_vout": ["vout_v", "ripple_mv", "h2_dbc", "pabs_dbm", "pabs_check_dbm"],
+    "rectifier_sweep": ["pce_peak_pct", "vstress_v"],
+    "rectifier_zin": ["rin_ohm", "cin_ff"],
+}
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_shape(name):
+    text = render(name)
+    assert text.startswith(f"* {name}: ")
+    assert "set num_threads=1" in text
+    assert text.count(".control") == 1 and text.count(".endc") == 1
+    assert text.rstrip().endswith(".end")
+    assert not re.search(r"\bm=", text)
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_prints_its_figures(name):
+    text = render(name)
+    for figure in FIGURES[name]:
+        assert f'echo "{figure} = $&' in text
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_names_no_model_or_cell_file(name):
+    text = render(name)
+    assert ".lib" not in text and ".include" not in text
+
+
+def test_zin_takes_its_power_from_the_row():
+    text = render("rectifier_zin")
+    assert ".csparam target_dbm = {pin_dbm}" in text
+    assert "let target_dbm" not in text
+
+
+def test_vout_target_is_the_binding_point():
+    assert "let target_dbm = -10" in render("rectifier_vout")

@@ -34,7 +34,7 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 |---|---|
 | `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/` |
 | `templates/` | one SPICE template per primitive and block |
-| `benches/` | `rectifier_vout.sp` (the -10 dBm point) and `rectifier_sweep.sp` (-20 to -5 dBm) |
+| `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C) |
 | `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
 | `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `primitives.rst` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
