@@ -13,6 +13,7 @@ install:
 
 layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
+	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 
 signoff: layout
