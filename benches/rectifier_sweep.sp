@@ -34,7 +34,7 @@ let high_dbm = -5
 let noise = 1e-5
 
 let period = 1/880e6
-let tail = (2*32 + 8)*period
+let tail = (2*32 + 9)*period
 let amp = amp_first
 let x_last = 0
 let p_last = 0
@@ -69,9 +69,10 @@ while points < point_limit
     let simulated = simulated + run_time
     linearize
 
-    * absorbed power and energies per period, on the uniform grid of 64 samples a period
+    * absorbed power and energies per period, on the uniform grid of 64 samples a period; the
+    * last period before the stop time is left out, because its final steps read up to 1.3% off
     let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-    let last = length(pin) - 1
+    let last = length(pin) - 1 - 64
     let energy_last = mean(pin[last - 63, last])
     let energy_before = mean(pin[last - 127, last - 64])
     let power_avg = mean(pin[last - 511, last])
@@ -112,8 +113,8 @@ while points < point_limit
     if settle_energy < 1 and residual_out < 0.1 and residual_mid < 0.1
       let settled = 1
     end
-    let vout_next = v(vout)[last]
-    let vmid_next = v(xdut.vmid)[last]
+    let vout_next = v(vout)[length(pin) - 1]
+    let vmid_next = v(xdut.vmid)[length(pin) - 1]
     echo "  amp $&amp V after $&simulated s: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %, vout $&vout_next V"
   end
   if settled = 0

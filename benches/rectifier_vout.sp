@@ -27,7 +27,7 @@ let noise = 1e-5
 
 let period = 1/880e6
 let spacing = 32*period
-let tail = 2*spacing + 8*period
+let tail = 2*spacing + 9*period
 let amp = 1.47
 let vout_next = 1.8
 let vmid_next = 0.9
@@ -58,9 +58,10 @@ while runs < run_limit
   let simulated = simulated + run_time
   linearize
 
-  * absorbed power and energies per period, on the uniform grid of 64 samples a period
+  * absorbed power and energies per period, on the uniform grid of 64 samples a period; the
+  * last period before the stop time is left out, because its final steps read up to 1.3% off
   let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-  let last = length(pin) - 1
+  let last = length(pin) - 1 - 64
   let energy_last = mean(pin[last - 63, last])
   let energy_before = mean(pin[last - 127, last - 64])
   let power_avg = mean(pin[last - 511, last])
@@ -103,8 +104,8 @@ while runs < run_limit
   end
 
   let p_dbm = 10*log10(power_avg/1e-3)
-  let vout_next = v(vout)[last]
-  let vmid_next = v(xdut.vmid)[last]
+  let vout_next = v(vout)[length(pin) - 1]
+  let vmid_next = v(xdut.vmid)[length(pin) - 1]
   echo "transient $&runs: amp $&amp V, $&p_dbm dBm, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
 
   * done once settled within the window; the secant steps on any point whose power has settled

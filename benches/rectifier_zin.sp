@@ -30,7 +30,7 @@ let noise = 1e-5
 
 let period = 1/880e6
 let spacing = 32*period
-let tail = 2*spacing + 8*period
+let tail = 2*spacing + 9*period
 let amp = amp_start
 let vout_next = vout_start
 let vmid_next = vmid_start
@@ -61,9 +61,10 @@ while runs < run_limit
   let simulated = simulated + run_time
   linearize
 
-  * absorbed power and energies per period, on the uniform grid of 64 samples a period
+  * absorbed power and energies per period, on the uniform grid of 64 samples a period; the
+  * last period before the stop time is left out, because its final steps read up to 1.3% off
   let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-  let last = length(pin) - 1
+  let last = length(pin) - 1 - 64
   let energy_last = mean(pin[last - 63, last])
   let energy_before = mean(pin[last - 127, last - 64])
   let power_avg = mean(pin[last - 511, last])
@@ -106,8 +107,8 @@ while runs < run_limit
   end
 
   let p_dbm = 10*log10(power_avg/1e-3)
-  let vout_next = v(vout)[last]
-  let vmid_next = v(xdut.vmid)[last]
+  let vout_next = v(vout)[length(pin) - 1]
+  let vmid_next = v(xdut.vmid)[length(pin) - 1]
   echo "transient $&runs: amp $&amp V, $&p_dbm dBm, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
 
   * done once settled within the window; the secant steps on any point whose power has settled

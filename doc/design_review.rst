@@ -162,9 +162,12 @@ Findings
      - The budget carries sens at 26 core-minutes, about 70 core-minutes in
        all, or about 35 minutes on 2 cores. The real figure is measured on
        the extraction when the benches land.
-     - Not built yet: the CI wall time on 2 cores is measured once the
-       benches run on the extracted block. The sens bench does not exist
-       yet, so sign-off prints its stretch row p1v_1meg as not measured.
+     - ``bash .ci/run`` on a clean clone pinned to 2 cores (``taskset -c
+       0,1``) took 623 s with the vout, sweep and zin benches and every
+       fault entry: spec 371 s, faults 208 s, DRC, LVS and extraction 10 s,
+       tests 19 s. Not built yet: the sens bench, whose 1 MOhm settle this
+       finding is about, so sign-off prints its stretch row p1v_1meg as not
+       measured.
    * - 9
      - VOUT leaves the monitor's range 0.3 dB above the binding point.
      - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm

@@ -421,3 +421,41 @@ def test_wobble_past_noise_floor_does_not_settle():
     level = 1.9
     step = 1.1e-5 * level
     assert extrapolate(level, level - step, level) is None
+
+
+# the final period that the benches leave out
+
+def spoiled_last_period(data):
+    spoiled = {name: values.copy() for name, values in data.items()}
+    spoiled["rfp_a"][-64:] *= 1.05
+    return spoiled
+
+
+def test_skip_leaves_out_a_spoiled_period(tmp_path):
+    clean = vout_only(steady(time=times(rows=ROWS + 64)))
+    path = write(tmp_path / "vout.dat", spoiled_last_period(clean))
+    result = command("vout", "--skip", "1", path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["post_settle_energy_pct"]) < 1e-6
+
+
+def test_spoiled_period_read_without_skip_fails(tmp_path):
+    clean = vout_only(steady(time=times(rows=ROWS + 64)))
+    path = write(tmp_path / "vout.dat", spoiled_last_period(clean))
+    result = command("vout", path)
+    assert result.returncode != 0
+    assert figures_printed(result.stdout) == []
+
+
+def test_skip_past_the_data_fails(tmp_path):
+    path = write(tmp_path / "vout.dat", vout_only(steady()))
+    result = command("vout", "--skip", "200", path)
+    assert result.returncode != 0
+    assert figures_printed(result.stdout) == []
+
+
+def test_negative_skip_fails(tmp_path):
+    path = write(tmp_path / "vout.dat", vout_only(steady()))
+    result = command("vout", "--skip", "-1", path)
+    assert result.returncode != 0

@@ -5,7 +5,7 @@ import math
 import sys
 
 from .figures import sweep_figures, vout_figures
-from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, read
+from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, drop_periods, read
 
 
 def options(parser):
@@ -13,6 +13,7 @@ def options(parser):
     parser.add_argument("--load", type=float, default=50e3, help="Ohm")
     parser.add_argument("--periods", type=int, default=8, help="whole periods measured at the end")
     parser.add_argument("--spacing", type=int, default=32, help="periods between the settle averages")
+    parser.add_argument("--skip", type=int, default=0, help="whole periods left out at the end of each file")
 
 
 def check(args):
@@ -20,6 +21,8 @@ def check(args):
         value = getattr(args, name)
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"--{name} must be positive, not {value}")
+    if args.skip < 0:
+        raise MeasureError(f"--skip must not be negative, not {args.skip}")
 
 
 def main(argv=None):
@@ -37,9 +40,11 @@ def main(argv=None):
         check(args)
         settings = (args.frequency, args.load, args.periods, args.spacing)
         if args.command == "vout":
-            figures, notes = vout_figures(read(args.file, VOUT_COLUMNS), *settings), []
+            data = drop_periods(read(args.file, VOUT_COLUMNS), args.frequency, args.skip)
+            figures, notes = vout_figures(data, *settings), []
         else:
-            figures, notes = sweep_figures([(path, read(path, SWEEP_COLUMNS)) for path in args.files], *settings)
+            points = [(path, drop_periods(read(path, SWEEP_COLUMNS), args.frequency, args.skip)) for path in args.files]
+            figures, notes = sweep_figures(points, *settings)
         unusable = [name for name, value in figures.items() if not math.isfinite(value)]
         if unusable:
             raise MeasureError(f"{', '.join(unusable)} came out as no number")

@@ -96,6 +96,16 @@ def samples_per_period(data, frequency):
     return count
 
 
+def drop_periods(data, frequency, periods):
+    """The data without its last whole periods, which the benches leave out of every figure."""
+    if periods == 0:
+        return data
+    end = len(data["time"]) - periods * samples_per_period(data, frequency)
+    if end < 2:
+        raise MeasureError(f"{len(data['time'])} rows hold no more than the {periods} periods to leave out")
+    return {name: values[:end] for name, values in data.items()}
+
+
 def last_periods(data, frequency, periods, before=0):
     """Whole periods ending `before` periods ahead of the last sample, both ends included."""
     count = samples_per_period(data, frequency)

@@ -21,9 +21,10 @@ Rload vout 0 {{ load }}
 {%- endmacro %}
 
 {% macro settle(indent, periods) -%}
-{{ indent }}* absorbed power and energies per period, on the uniform grid of 64 samples a period
+{{ indent }}* absorbed power and energies per period, on the uniform grid of 64 samples a period; the
+{{ indent }}* last period before the stop time is left out, because its final steps read up to 1.3% off
 {{ indent }}let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-{{ indent }}let last = length(pin) - 1
+{{ indent }}let last = length(pin) - 1 - 64
 {{ indent }}let energy_last = mean(pin[last - 63, last])
 {{ indent }}let energy_before = mean(pin[last - 127, last - 64])
 {{ indent }}let power_avg = mean(pin[last - 511, last])

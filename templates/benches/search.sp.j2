@@ -28,7 +28,7 @@ let noise = 1e-5
 
 let period = 1/880e6
 let spacing = {{ spacing }}*period
-let tail = 2*spacing + 8*period
+let tail = 2*spacing + 9*period
 {%- if target_param %}
 let amp = amp_start
 let vout_next = vout_start
@@ -62,8 +62,8 @@ while runs < run_limit
 {{ blocks.settle("  ", spacing) }}
 
   let p_dbm = 10*log10(power_avg/1e-3)
-  let vout_next = v(vout)[last]
-  let vmid_next = v(xdut.vmid)[last]
+  let vout_next = v(vout)[length(pin) - 1]
+  let vmid_next = v(xdut.vmid)[length(pin) - 1]
   echo "transient $&runs: amp $&amp V, $&p_dbm dBm, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
 
   * done once settled within the window; the secant steps on any point whose power has settled

@@ -27,7 +27,7 @@ let high_dbm = -5
 let noise = 1e-5
 
 let period = 1/880e6
-let tail = (2*{{ spacing }} + 8)*period
+let tail = (2*{{ spacing }} + 9)*period
 let amp = amp_first
 let x_last = 0
 let p_last = 0
@@ -57,8 +57,8 @@ while points < point_limit
     linearize
 
 {{ blocks.settle("    ", spacing) }}
-    let vout_next = v(vout)[last]
-    let vmid_next = v(xdut.vmid)[last]
+    let vout_next = v(vout)[length(pin) - 1]
+    let vmid_next = v(xdut.vmid)[length(pin) - 1]
     echo "  amp $&amp V after $&simulated s: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %, vout $&vout_next V"
   end
   if settled = 0
