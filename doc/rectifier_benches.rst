@@ -32,8 +32,9 @@ A transient counts as settled only if both tests hold:
   converge geometrically do not settle.
 
 Each transient starts from the .ic of VOUT and VMID that the previous one
-ended at, with ``uic``, so a floating node (a planted open capacitor, for
-example) cannot stop the operating point. Each bench has its own limit on
+ended at. A 1 TOhm shunt on every node (``rshunt``, 2 pA at 2 V against the
+36 uA load) keeps the operating point solvable where a node floats, as it
+does under a planted open capacitor. Each bench has its own limit on
 simulated time, and a run that does not settle within it prints no figure.
 
 Benches
@@ -47,8 +48,10 @@ Benches
      - Limits
      - Figures
    * - ``benches/rectifier_vout.sp``
-     - Searches A for -10 dBm absorbed, secant on the dB scale from 1.47 V,
-       steps held to 3 dB, until within 0.05 dB
+     - Searches A for -10 dBm absorbed, secant on the dB scale from 1.47 V
+       (first slope 1.5, steps held to 3 dB), stepping from any transient
+       whose power has settled and stopping at a fully settled one within
+       0.05 dB
      - 6 transients, 3 us (1 us first, 0.4 us after)
      - vout_v, ripple_mv, h2_dbc, pabs_dbm, pabs_check_dbm, pce_pct, amp_v,
        settle_energy_pct, settle_vout_pct, settle_vmid_pct, transients,
@@ -88,9 +91,14 @@ the trapezoidal rule, the power from the fundamental 1/2 Re(V1 I1*) by FFT
 at each terminal, the sum over all harmonics (which must close the gap to
 the time integral within 0.5%), the ripple, the second harmonic, the PCE
 and the settle tests. A missing, empty, truncated or garbled file fails the
-run. On the tt extraction the post script gave 1.93629 V and -9.99984 dBm
-against the deck's 1.93629 V and -9.99986 dBm, with the harmonics closing
-the gap to 0.0004%.
+run. In the tt run of ``signoff run signoff/rectifier.toml`` the post script
+gave 1.93559 V and -10.0025 dBm, the same as the deck to the printed
+digits, with the harmonics closing the gap to 1.3e-5%.
+
+Both the decks and the post script leave the last period before the stop
+time out of every figure (``--skip 1``). Its final time steps read the
+absorbed energy up to 1.3% off at 1 MOhm, while the periods before it agreed
+to 1e-6.
 
 Results
 -------
@@ -119,9 +127,9 @@ corners and over 40 mismatch samples at tt.
      - 16.8 mV
    * - h2_corners
      - at most -30 dBc
-     - -98.9 dBc
+     - -99.4 dBc
      - ff
-     - 68.9 dB
+     - 69.4 dB
    * - h2_mc
      - at most -30 dBc
      - -37.8 dBc

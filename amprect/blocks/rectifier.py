@@ -1,7 +1,7 @@
 """Two-stage differential-drive rectifier: stage 1 on the substrate, stage 2 in a deep n-well, Ci and CL below."""
 
 from .. import tech
-from ..geometry import Cell, Rect, box
+from ..geometry import Cell, box
 from ..primitives.mim_array import mim_array
 from ..route import PAD, strap, via_stack
 from ..sizing.rectifier import size as rectifier_size
