@@ -40,13 +40,21 @@ def test_no_pdk_root(tmp_path, monkeypatch):
     assert_nothing_written(out)
 
 
-def test_pdk_root_without_kit(tmp_path, monkeypatch):
-    empty = tmp_path / "pdk"
-    empty.mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(empty))
+def empty_folder(tmp_path, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    return str(folder)
+
+
+@pytest.mark.parametrize("variable, error, words", [
+    ("PDK_ROOT", TechError, "holds no sky130A"),
+    ("PATH", MagicError, "not on PATH"),
+])
+def test_empty_tool_folder(tmp_path, monkeypatch, variable, error, words):
+    monkeypatch.setenv(variable, empty_folder(tmp_path, variable.lower()))
     out = tmp_path / "build"
-    with pytest.raises(TechError, match="holds no sky130A"):
-        build([samples()["sample_nrow"]], out)
+    with pytest.raises(error, match=words):
+        build([samples()["sample_ring"]], out)
     assert_nothing_written(out)
 
 
@@ -64,14 +72,4 @@ def test_unknown_kit_on_command_line(tmp_path):
 
     assert result.returncode != 0
     assert "nokit" in result.stderr
-    assert_nothing_written(out)
-
-
-def test_magic_missing_writes_nothing(tmp_path, monkeypatch):
-    empty = tmp_path / "bin"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    out = tmp_path / "build"
-    with pytest.raises(MagicError, match="not on PATH"):
-        build([samples()["sample_ring"]], out)
     assert_nothing_written(out)
