@@ -10,6 +10,7 @@ Every netlist comes from a Jinja2 template in `templates/`, and every layout fro
 |---|---|
 | `make` | installs the package if needed, builds every netlist, Tcl script, .mag and GDS under `build/`, then runs sign-off |
 | `make test` | runs the unit tests (pytest) |
+| `make benches` | writes the ngspice decks in `benches/` again from their templates |
 
 `bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `signoff run signoff/rectifier.toml` and prints the open items.
 
@@ -24,7 +25,7 @@ The project needs these on the machine:
 | netgen, KLayout, ngspice | called by `signoff` |
 | the sky130A PDK under `$PDK_ROOT` | rules, Magic technology, models |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds the parts of the specification that are not built yet, a row each with its reason.
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds the open items a row each with its reason: the parts that are not built yet, and the planted faults that a row misses, with their measured figures.
 
 The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI), with pytest for the tests. Every package named in the requirements is served, so none is replaced.
 
