@@ -27,6 +27,12 @@ BENCHES = {
         "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["impedance"], "file": "zin.dat",
     },
+    "rectifier_vmax": {
+        "template": "benches/level.sp.j2",
+        "title": "absorbed power at which VOUT reaches 2.0 V into 50 kOhm",
+        "target": 2.0, "figure": "p2v_dbm", "load": "50e3", "amp": 1.6, "vout_ic": 2.0, "vmid_ic": 1.0,
+        "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
+    },
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",

@@ -268,4 +268,6 @@ simulated for them here, and they will be run when the monitor is built.
        the external clamp this needs until the limiter exists. Absorbed-power
        limits are given per load, measured at 50 kOhm and 1 MOhm.
      - Not built yet, open in signoff/pending
-       (supply_monitor:spec:abs_max_load).
+       (supply_monitor:spec:abs_max_load). The 50 kOhm point is measured:
+       VOUT reaches 2.0 V at -9.60 to -9.72 dBm absorbed over the corners
+       (``doc/crossings.rst``). The 1 MOhm point is not.

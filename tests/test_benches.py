@@ -8,6 +8,7 @@ FIGURES = {
     "rectifier_vout": ["vout_v", "ripple_mv", "h2_dbc", "pabs_dbm", "pabs_check_dbm"],
     "rectifier_sweep": ["pce_peak_pct", "vstress_v"],
     "rectifier_zin": ["rin_ohm", "cin_ff"],
+    "rectifier_vmax": ["p2v_dbm", "vout_v"],
 }
 
 

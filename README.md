@@ -35,9 +35,10 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 |---|---|
 | `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/` |
 | `templates/` | one SPICE template per primitive and block |
-| `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C) |
+| `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_vmax.sp` (the power for VOUT = 2.0 V) |
 | `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
-| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `primitives.rst` |
+| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `primitives.rst` |
+| `studies/` | sign-off configurations for runs outside CI: the corner crossings and the 2.0 V point |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
 
 The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
