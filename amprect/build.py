@@ -24,6 +24,13 @@ def cells():
     }
 
 
+def studies():
+    """Variants of the block for studies outside CI, each built into a folder of its own."""
+    return {
+        "stage2_substrate": rectifier(stage2_body="substrate"),
+    }
+
+
 def samples():
     """One sample of each primitive on its own, for the tests."""
     return {
@@ -58,10 +65,17 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default=tech.KIT)
     parser.add_argument("--samples", action="store_true", help="build the primitive samples instead")
+    parser.add_argument("--study", help="build one study variant of the block instead")
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
     try:
-        table = samples() if args.samples else cells()
+        if args.study:
+            variants = studies()
+            if args.study not in variants:
+                parser.error(f"unknown study {args.study}; known: {', '.join(variants)}")
+            table = {"rectifier": variants[args.study]}
+        else:
+            table = samples() if args.samples else cells()
         names = args.names or list(table)
         unknown = [name for name in names if name not in table]
         if unknown:

@@ -70,7 +70,8 @@ def render(cell):
         children = render(first) + render(second) + render(info["store"])
         return env.get_template("rectifier.spice.j2").render(
             name=cell.name, children=_unique_subcircuits(children).rstrip("\n"), stage1=first.name,
-            stage2=second.name, store=info["store"].name)
+            stage2=second.name, store=info["store"].name,
+            stage2_body="VMID" if info["stage2_body"] == "dnwell" else "VSS")
     raise ValueError(f"no template for cell {cell.name} of kind {kind!r}")
 
 

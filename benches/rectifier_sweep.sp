@@ -1,7 +1,7 @@
 * rectifier_sweep: PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm
 * Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
-.param amp=0.85 vout_ic=0.1 vmid_ic=0.05 freq=880e6
+.param amp=0.87 vout_ic=0.3 vmid_ic=0.15 freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
@@ -25,7 +25,7 @@ let targets[5] = -10
 let targets[6] = -8
 let targets[7] = -6.5
 let targets[8] = -4.7
-let amp_first = 0.85
+let amp_first = 0.87
 let point_limit = 12
 let point_time_limit = 3e-6
 let run_time = 0.6e-6
@@ -42,8 +42,8 @@ let slope = 1
 let x_first = 0
 let p_first = 0
 let slope_low = 1
-let vout_next = 0.1
-let vmid_next = 0.05
+let vout_next = 0.3
+let vmid_next = 0.15
 let points = 0
 let pce_peak = 0
 let stress = 0

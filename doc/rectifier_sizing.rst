@@ -132,3 +132,48 @@ ending at 1.6 us and those ending at 2.0 us. Both points lie above the
 specification's 0.9 V at -10 dBm, close to the schematic probe of the
 architecture (1.93 V at -10 dBm), and the benches will start their search
 from them.
+
+Stage 2 body: deep n-well against the substrate
+-----------------------------------------------
+
+Stage 2 is drawn with its nfets in an isolated p-well at VMID inside a deep
+n-well at VOUT. For comparison the block was built once with stage 2 on the
+substrate (``python -m amprect.build --study stage2_substrate``), which
+passes DRC and LVS in ``studies/stage2_substrate.toml``. Both were run at tt
+on the extraction, outside CI: the vout bench (``signoff sim ... vout
+--corner tt``, with its 40 mismatch samples) and the hand-written study deck
+``studies/stage2_body.sp`` at two fixed amplitudes (``signoff sim
+studies/stage2_dnwell.toml body`` and the same for the substrate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deep n-well (as drawn)
+     - Substrate
+   * - area
+     - 8,102 um2
+     - 7,920 um2
+   * - VOUT at -10 dBm (vout bench)
+     - 1.936 V
+     - 1.944 V
+   * - PCE at -10 dBm (vout bench)
+     - 75.0%
+     - 75.7%
+   * - worst second harmonic, 40 samples
+     - -37.8 dBc
+     - -39.7 dBc
+   * - stage 2 nfet gate to body, A = 1.54 V (-10 dBm)
+     - 1.18 V
+     - 2.15 V
+   * - stage 2 nfet gate to body, A = 2.54 V (-4.7 dBm)
+     - 1.80 V
+     - 3.39 V
+
+On the substrate the stage 2 gates swing 2.15 V above their body at the
+binding point and 3.39 V near -5 dBm, past the 1.98 V that a thin-oxide
+device may carry, as the architecture expected. The deep n-well keeps them
+at 1.18 V and 1.80 V for 182 um2 of area. The substrate version reads
+0.7 points more PCE at -10 dBm, so the body effect that the architecture
+expected to cost PCE does not show at this size. We keep the deep n-well
+for the device voltage.

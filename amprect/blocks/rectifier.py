@@ -14,10 +14,11 @@ TIE = 1000             # metal 1 ties between rails and rings
 RF_STRAP = 2000
 
 
-def rectifier(size=None, name="rectifier"):
+def rectifier(size=None, name="rectifier", stage2_body="dnwell"):
+    """stage2_body "substrate" draws stage 2 with its nfets on the substrate, for the study against the deep n-well."""
     size = size or rectifier_size()
     first = rect_stage("substrate", size.stage)
-    second = rect_stage("dnwell", size.stage)
+    second = rect_stage(stage2_body, size.stage)
     reach = tech.CAPM_11 + PAD + 300
     store = mim_array("cstore", size.store_unit, size.store_unit, size.store_units, size.store_pattern, reach=reach)
     cell = Cell(name)
@@ -59,13 +60,24 @@ def rectifier(size=None, name="rectifier"):
     hi_ring1 = pair1.pins["HI_RING"][0][1]
     body2 = y2 + pair2.pins["BODY"][0][1]
     lo2 = y2 + pair2.pins["LO"][0][1]
-    strap(cell, "metal1", center - 2 * TIE, hi_ring1, center + 2 * TIE, body2)
-    strap(cell, "metal1", center - TIE, body2, center + TIE, lo2)
     y_vmid = (top1 + y2 + second.bbox()[1]) // 2
-    via_stack(cell, center - RISER, y_vmid, "metal1", "metal3")
+    if stage2_body == "dnwell":
+        strap(cell, "metal1", center - 2 * TIE, hi_ring1, center + 2 * TIE, body2)
+        strap(cell, "metal1", center - TIE, body2, center + TIE, lo2)
+        via_stack(cell, center - RISER, y_vmid, "metal1", "metal3")
+        vmid_label = box("metal1", center + TIE, y_vmid, 400, 400)
+    else:
+        # on metal 2 over the stage 2 ring, which is VSS through the substrate here
+        plate1 = pair1.info["hi_plate"]
+        y_hi1 = (plate1.y0 + plate1.y1) // 2
+        strap(cell, "metal2", center - RISER - PAD // 2, y_hi1, center - RISER + PAD // 2, lo2 + PAD // 2)
+        via_stack(cell, center - RISER, y_hi1, "metal1", "metal2")
+        strap(cell, "metal1", center - RISER - PAD // 2, lo2 - 145, center - RISER + PAD // 2, lo2 + 145)
+        cell.add(box("via1", center - RISER, lo2, 260, 260))
+        via_stack(cell, center - RISER, y_vmid, "metal2", "metal3")
+        vmid_label = box("metal2", center - RISER, y_vmid - PAD, 400, 400)
     strap(cell, "metal3", center - RISER - PAD // 2, y_vmid, center - RISER + PAD // 2, y_top_plates)
     via_stack(cell, center - RISER, y_top_plates, "metal3", "metal4")
-    vmid_label = box("metal1", center + TIE, y_vmid, 400, 400)
 
     # VOUT: stage 2 HI down to CL
     plate2 = pair2.info["hi_plate"]
@@ -94,5 +106,6 @@ def rectifier(size=None, name="rectifier"):
     cell.add(vmid_label)
     cell.label("VMID", vmid_label)
 
-    cell.info = {"kind": "rectifier", "size": size, "stages": (first, second), "store": store}
+    cell.info = {"kind": "rectifier", "size": size, "stages": (first, second), "store": store,
+                 "stage2_body": stage2_body}
     return cell

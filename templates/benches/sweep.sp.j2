@@ -18,7 +18,7 @@ let targets[5] = -10
 let targets[6] = -8
 let targets[7] = -6.5
 let targets[8] = -4.7
-let amp_first = 0.85
+let amp_first = {{ amp }}
 let point_limit = 12
 let point_time_limit = 3e-6
 let run_time = 0.6e-6
@@ -35,8 +35,8 @@ let slope = 1
 let x_first = 0
 let p_first = 0
 let slope_low = 1
-let vout_next = 0.1
-let vmid_next = 0.05
+let vout_next = {{ vout_ic }}
+let vmid_next = {{ vmid_ic }}
 let points = 0
 let pce_peak = 0
 let stress = 0
