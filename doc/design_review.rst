@@ -94,10 +94,12 @@ Findings
        VOUT down.
      - Stage 2 of the block is drawn from the deep n-well placement of the
        stage (rect_stage_dnw), with its p-well at VMID and its deep n-well
-       at VOUT, and passes DRC and LVS in signoff/rectifier.toml. Not built yet: the sweep bench, so sign-off
-       prints the stretch row vstress as not measured, and the deep
-       n-well measurement for the sizing record, which is not run yet
-       (amprect:study:deep_nwell).
+       at VOUT, and passes DRC and LVS in signoff/rectifier.toml. The body
+       study in ``doc/rectifier_sizing.rst`` (outside CI, tt, extraction)
+       finds the stage 2 gate-to-body voltage at 1.18 V at -10 dBm and
+       1.80 V at -4.7 dBm, against 2.15 V and 3.39 V with stage 2 on the
+       substrate. The sweep bench prints the vstress row, a listed stretch
+       miss at 3.11 V (VOUT across CL near -5 dBm).
    * - 5
      - The pfet-shrink fault never fails the VOUT row, and the harmonic row
        catches it only in stage 1.
