@@ -98,8 +98,8 @@ Findings
        study in ``doc/rectifier_sizing.rst`` (outside CI, tt, extraction)
        finds the stage 2 gate-to-body voltage at 1.18 V at -10 dBm and
        1.80 V at -4.7 dBm, against 2.15 V and 3.39 V with stage 2 on the
-       substrate. The sweep bench prints the vstress row, a listed stretch
-       miss at 3.11 V (VOUT across CL near -5 dBm).
+       substrate. Sign-off prints the vstress row of the sweep as a missed
+       stretch row at 3.11 V (VOUT across CL near -5 dBm).
    * - 5
      - The pfet-shrink fault never fails the VOUT row, and the harmonic row
        catches it only in stage 1.
