@@ -11,14 +11,15 @@ severity, the fix or the reason there is none, and the test or run that
 covers it.
 
 The reviewers worked on schematic-level decks with ideal capacitors, so every
-margin quoted here is a margin before layout parasitics. Most covering tests
-belong to parts that are not built yet. The project now contains the
-two-stage rectifier block ``rectifier`` and its stage cell ``rect_stage``
-(layout and netlist, in both body placements), the primitives they are
-drawn from (MOS row, cross-coupled pair, cap_mim_m3_1 unit array and guard
-ring), the first sizing code, and ``signoff run signoff/rectifier.toml``
-with DRC, LVS and extraction on the block and its stage and the planted
-faults mim_spacing (caught by DRC) and cap_open_lvs (caught by LVS).
+margin quoted in the failing cases is a margin before layout parasitics. The
+project now contains the two-stage rectifier block ``rectifier`` and its
+stage cell ``rect_stage`` (layout and netlist, in both body placements), the
+primitives they are drawn from (MOS row, cross-coupled pair, cap_mim_m3_1
+unit array and guard ring), the first sizing code, the vout, sweep and zin
+benches with ``amprect.measure`` as their post script, and ``signoff run
+signoff/rectifier.toml`` with DRC, LVS, extraction, the specification rows
+and seven planted fault entries. The covering tests of the guard-ring
+invariant, the sens bench and the whole supply monitor are not built yet.
 
 Findings
 --------

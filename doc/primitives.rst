@@ -72,7 +72,7 @@ template in ``templates/``.
      - Draws
      - Patterns it accepts
    * - ``mos_row``
-     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail
+     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate
      - one row of A to D; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
    * - ``mos_fingers``
      - a ``mos_row`` in its closed ring (p+ for nfets, n+ in the n-well for pfets), with the deep n-well option for nfets
