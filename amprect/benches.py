@@ -33,6 +33,12 @@ BENCHES = {
         "target": 2.0, "figure": "p2v_dbm", "load": "50e3", "amp": 1.6, "vout_ic": 2.0, "vmid_ic": 1.0,
         "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
     },
+    "rectifier_body": {
+        "template": "benches/body.sp.j2",
+        "title": "stage 2 nfet gate voltages at the source amplitude amp into 50 kOhm, for the body study",
+        "load": "50e3", "vout_ic": "{1.26*amp}", "vmid_ic": "{0.63*amp}", "vout_start": 1.26, "vmid_start": 0.63,
+        "runs": 6, "run_time": "0.6e-6", "spacing": 32,
+    },
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",
@@ -43,7 +49,8 @@ BENCHES = {
 
 def render(name):
     settings = dict(BENCHES[name])
-    settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
+    if settings["template"] != "benches/body.sp.j2":
+        settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
     text = environment().get_template(settings.pop("template")).render(name=name, **settings)
     return text
 

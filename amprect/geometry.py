@@ -39,7 +39,7 @@ class Rect:
 
 
 def box(layer, cx, cy, width, height):
-    """A rectangle of even size centred on (cx, cy)."""
+    """A rectangle centred on (cx, cy); an odd size puts the extra nm on the high side."""
     return Rect(layer, cx - width // 2, cy - height // 2, cx + width - width // 2, cy + height - height // 2)
 
 

@@ -48,7 +48,7 @@ def script(cell, gds_dir="../gds"):
         lines.append("# children")
         for inst in cell.instances:
             turn = orientation(inst)
-            lines.append(f"getcell {inst.cell.name} {turn + ' ' if turn else ''}child 0 0 parent {um(inst.x)} {um(inst.y)}".replace("  ", " "))
+            lines.append(f"getcell {inst.cell.name} {turn + ' ' if turn else ''}child 0 0 parent {um(inst.x)} {um(inst.y)}")
         lines.append("")
 
     for layer in PAINT_ORDER:

@@ -14,7 +14,7 @@ DIFFTAP_8 = 180      # n-well enclosure of p diffusion
 DIFFTAP_9 = 340      # n diffusion to n-well
 DIFFTAP_10 = 180     # n-well enclosure of n tap
 DIFFTAP_11 = 130     # p tap to n-well
-TAP_AREA = 70110     # nsd.10b and psd.10b, nm2 in thousands: 0.07011 um2
+TAP_AREA = 70110     # nsd.10b and psd.10b, nm2 (0.07011 um2)
 
 # poly
 POLY_1A = 150        # gate length
@@ -38,7 +38,7 @@ LICON_14 = 190       # poly contact to diffusion
 LI_1 = 170
 LI_3 = 170
 LI_5 = 80            # li enclosure of a contact, one direction
-LI_6 = 56100         # minimum area, nm2 / 1000 (0.0561 um2)
+LI_6 = 56100         # minimum area, nm2 (0.0561 um2)
 
 # mcon and metal 1
 MCON_1 = 170

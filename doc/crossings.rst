@@ -93,5 +93,6 @@ At 50 kOhm VOUT therefore passes 2.0 V about 0.3 dB above the binding
 -10 dBm point at every corner, as the architecture expected. This holds for
 the 50 kOhm load only. A lighter load reaches 2.0 V at less power (case 3
 of the second review in ``doc/design_review.rst``), and the 1 MOhm figure
-is not measured yet, because its search does not settle within the
-simulated time that the sens bench allows.
+is not measured yet. A 1 MOhm search has not yet been made to settle within
+the 12 us that the architecture allows the sens bench, which is not built
+yet either.

@@ -152,8 +152,9 @@ Findings
        energy of a single period scatters by up to 2.5% at low power. Each
        bench has its own limit on simulated time (sens 12 us from cold).
      - Both tests run in the vout and sweep benches on every transient, and
-       again in ``amprect.measure``. ``tests/test_measure.py`` holds the two
-       recorded 1 MOhm waveforms (from 0 V and from an overshoot), which
+       again in ``amprect.measure``. ``tests/test_measure.py`` rebuilds the
+       two 1 MOhm cases of the review as synthetic waveforms (from 0 V and
+       from an overshoot), which
        must not settle, a settled waveform, which must, and cases just past
        the 1% and 0.1% limits.
    * - 8
@@ -191,8 +192,8 @@ Findings
        the letters were named.
      - low
      - A names the eight devices and B the unit.
-     - Not built yet: the pnp_05v5 cluster comes with the monitor (open in
-       signoff/pending with the supply_monitor entries).
+     - Not built yet: the pnp_05v5 cluster (open in signoff/pending as
+       amprect:primitive:pnp_cluster).
    * - 10b
      - The area estimate left out Ci.
      - The MiM area estimate did not count Ci.
@@ -210,7 +211,7 @@ Findings
        0.5%.
      - ``amprect.measure`` prints post_closure_pct and fails above 0.5%
        (tested in ``tests/test_measure.py``). On the tt extraction at
-       -10 dBm the harmonics closed the gap to 0.0004%.
+       -10 dBm the harmonics closed the gap to 1.3e-5%.
 
 Second review
 -------------

@@ -61,9 +61,11 @@ of the cell are mirror images about the pair's centre.
 Generators
 ----------
 
-Every generator takes W, L, finger count, a pattern string and a dummy
-count, returns a cell that ``amprect.magic`` turns into Tcl, and has a SPICE
-template in ``templates/``.
+The MOS and MiM generators take W, L, finger count, a pattern string and a
+dummy count. The guard ring takes its ring width, inner clearance, contact
+rows and P or N in place of W, L and fingers. Each generator returns a cell
+that ``amprect.magic`` turns into Tcl, and has a SPICE template in
+``templates/``.
 
 .. list-table::
    :header-rows: 1

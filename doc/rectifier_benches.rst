@@ -96,9 +96,10 @@ gave 1.93559 V and -10.0025 dBm, the same as the deck to the printed
 digits, with the harmonics closing the gap to 1.3e-5%.
 
 Both the decks and the post script leave the last period before the stop
-time out of every figure (``--skip 1``). Its final time steps read the
-absorbed energy up to 1.3% off at 1 MOhm, while the periods before it agreed
-to 1e-6.
+time out of every figure (``--skip 1``). In trial runs of a 1 MOhm deck,
+which is not kept, that period read the absorbed energy up to 1.3% off while
+the periods before it agreed to 1e-6. On the vout bench at tt, leaving it
+out took the settle energy figure from 0.006% to 0.0001%.
 
 Results
 -------
@@ -155,6 +156,10 @@ corners and over 40 mismatch samples at tt.
      - 3.11 V
      - tt, at -4.7 dBm (VOUT across CL)
      - missed, as expected until the shunt limiter exists
+
+The sweep's peak is the greatest PCE over its nine points, and its points
+nearest the peak lie at -10.5 and -8.3 dBm. The vout bench reads 75.0% at
+-10.0 dBm, so the true peak lies a little above the sweep's figure.
 
 Without mismatch the block is symmetric to the numerical floor of the
 bench, so the corner harmonic figures sit near -100 dBc. The mismatch

@@ -13,7 +13,7 @@ here. This is the first step, plus a first look at the extracted layout.
 Hand analysis
 -------------
 
-The table is the output of ``python -m amprect.sizing.rectifier``.
+The table lists what ``python -m amprect.sizing.rectifier`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -38,10 +38,10 @@ The table is the output of ``python -m amprect.sizing.rectifier``.
      - 714 uW
    * - open-circuit amplitude, first guess
      - 1.47 V
-   * - Cc
-     - 4 units of 4.815 um, 200.1 fF
-   * - Ci and CL
-     - 20 units of 9.815 um each, 4.003 pF
+   * - Cc unit
+     - 4 x 4.815 um, 200.1 fF
+   * - Ci and CL unit
+     - 20 x 9.815 um, 4.003 pF
 
 The switch resistances are square-law estimates with 1 V of overdrive and
 un Cox of 270 uA/V2 (nfet) and 65 uA/V2 (pfet). The square law leaves out
@@ -82,7 +82,7 @@ sit 3 um below stage 1. VMID and VOUT run down the centre line on metal3, at
      - rectified output, stage 2 HI and the deep n-well
    * - VSS
      - metal1
-     - ground, the stage 1 p+ ring and the bottom plates of Ci and CL; the only substrate tap net
+     - ground, the stage 1 p+ ring and the bottom plates of Ci and CL, and the only substrate tap net
    * - VMID (label only)
      - metal1
      - stage 1 HI, stage 2 LO and its isolated p-well, and Ci
@@ -141,9 +141,11 @@ n-well at VOUT. For comparison the block was built once with stage 2 on the
 substrate (``python -m amprect.build --study stage2_substrate``), which
 passes DRC and LVS in ``studies/stage2_substrate.toml``. Both were run at tt
 on the extraction, outside CI: the vout bench (``signoff sim ... vout
---corner tt``, with its 40 mismatch samples) and the hand-written study deck
-``studies/stage2_body.sp`` at two fixed amplitudes (``signoff sim
-studies/stage2_dnwell.toml body`` and the same for the substrate).
+--corner tt``, with its 40 mismatch samples) and the body bench
+``benches/rectifier_body.sp`` at two fixed amplitudes, settled by the same
+tests as the other benches (``signoff sim studies/stage2_dnwell.toml body``
+and the same for the substrate). The gate-to-body figure is gate_vmid_v for
+the deep n-well and gate_vss_v for the substrate.
 
 .. list-table::
    :header-rows: 1

@@ -9,6 +9,7 @@ FIGURES = {
     "rectifier_sweep": ["pce_peak_pct", "vstress_v"],
     "rectifier_zin": ["rin_ohm", "cin_ff"],
     "rectifier_vmax": ["p2v_dbm", "vout_v"],
+    "rectifier_body": ["gate_vss_v", "gate_vmid_v"],
 }
 
 

@@ -2,20 +2,19 @@
 
 from .. import tech
 from ..geometry import Cell, Rect
-from ..route import via_stack
+from ..route import PAD, via_stack
 from ..primitives.cross_coupled import TRACK, cross_coupled
 from ..primitives.mim_array import mim_array
 from ..sizing.rectifier import size as rectifier_size
 
 GAP = 2000             # bottom plate to the pair's outermost shape
-STACK = 600            # via stack pad
 
 
 def rect_stage(body="substrate", size=None, name="rect_stage"):
     """Left half RFP, right half RFN, mirror images about the pair's centre."""
     size = size or rectifier_size().stage
     pair = cross_coupled("xc", size.n_width, size.p_width, size.length, size.fingers, "AB", size.dummies, body)
-    reach = tech.CAPM_11 + STACK
+    reach = tech.CAPM_11 + PAD
     cap = mim_array("cc", size.cap_unit, size.cap_unit, size.cap_units, size.cap_pattern, reach=reach)
     cell = Cell(name + ("_dnw" if body == "dnwell" else ""))
 
@@ -33,13 +32,13 @@ def rect_stage(body="substrate", size=None, name="rect_stage"):
     right = cell.instance(cap, 2 * center - cap_x, cap_y, mirror_x=True)
 
     # via stacks from the top plates down to the tracks
-    pad = STACK // 2
+    pad = PAD // 2
     for sign, instance, y_track, exit_x in ((1, left, y_n1, center - half), (-1, right, y_n2, center + half)):
         x_end, _ = instance.transform(top_x, top_y)
         x_stack = x_end - sign * pad
         y_mid = y_track + TRACK // 2
         cell.add(Rect("metal4", x_stack - pad, min(track, y_mid) - pad, x_stack + pad, max(track, y_mid) + pad))
-        via_stack(cell, x_stack, y_mid, "metal2", "metal4", STACK)
+        via_stack(cell, x_stack, y_mid, "metal2", "metal4")
         cell.add(Rect("metal2", min(x_stack, exit_x), y_track, max(x_stack, exit_x), y_track + TRACK))
 
     # ports on metal

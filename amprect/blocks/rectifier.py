@@ -72,6 +72,7 @@ def rectifier(size=None, name="rectifier", stage2_body="dnwell"):
         y_hi1 = (plate1.y0 + plate1.y1) // 2
         strap(cell, "metal2", center - RISER - PAD // 2, y_hi1, center - RISER + PAD // 2, lo2 + PAD // 2)
         via_stack(cell, center - RISER, y_hi1, "metal1", "metal2")
+        # the LO rail is 0.29 um tall, so a bare via1 lands on it where a stack pad would not fit
         strap(cell, "metal1", center - RISER - PAD // 2, lo2 - 145, center - RISER + PAD // 2, lo2 + 145)
         cell.add(box("via1", center - RISER, lo2, 260, 260))
         via_stack(cell, center - RISER, y_vmid, "metal2", "metal3")

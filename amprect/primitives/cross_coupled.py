@@ -4,14 +4,11 @@ from .. import tech
 from ..geometry import Cell, Rect
 from ..pattern import PatternError, parse
 from .guard_ring import guard_ring
-from .mos import mos_row, row_units, step_columns
-from .wells import deep_nwell
+from .mos import TRACK, mos_row, row_units, step_columns
+from .wells import DNW_TAP_GAP, RING_CLEARANCE, deep_nwell
 
-RING_CLEARANCE = 500
-TRACK = 320            # metal 2 track width
 TRACK_GAP = 400        # between the two tracks
 CHANNEL = 2200         # between the nfet ring and the pfet ring
-DNW_TAP_GAP = 300      # p-well ring to the n-well ring
 EXIT = 600             # track ends past the outermost shape
 
 
@@ -57,7 +54,7 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
     if body == "dnwell":
         hole = (left - ring - DNW_TAP_GAP, ny0 - ring - DNW_TAP_GAP, left + hole_width + ring + DNW_TAP_GAP,
                 n_top + DNW_TAP_GAP)
-        deep, outer = deep_nwell(cell, hole)
+        _, outer = deep_nwell(cell, hole)
         channel_y0 = hole[3]
     else:
         channel_y0 = n_top
@@ -83,7 +80,7 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
 
     # N1 and N2 verticals from the nfet pads to the pfet pads
     n_pins, p_pins = nrow.pins, prow.pins
-    first, second = ("A", "B") if layout.rows[0] == "AB" else ("B", "A")
+    first = layout.rows[0][0]
     n1 = [n_pins["DA"][0][0], n_pins["GB"][0][0]]
     n2 = [n_pins["DB"][0][0], n_pins["GA"][0][0]]
     pad_y0 = n_pins["DA"][0][1]

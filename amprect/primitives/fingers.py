@@ -4,10 +4,8 @@ from .. import tech
 from ..geometry import Cell, Rect
 from .guard_ring import guard_ring, ring_width
 from .mos import mos_row
-from .wells import deep_nwell
+from .wells import DNW_TAP_GAP, RING_CLEARANCE, deep_nwell
 
-RING_CLEARANCE = 500
-DNW_TAP_GAP = 300      # p-well ring to the n-well ring
 
 
 def mos_fingers(name, device, width, length, fingers, pattern, dummies=1, body="substrate"):
@@ -41,7 +39,7 @@ def mos_fingers(name, device, width, length, fingers, pattern, dummies=1, body="
     pins = {}
     if body == "dnwell":
         hole = (outer[0] - DNW_TAP_GAP, outer[1] - DNW_TAP_GAP, outer[2] + DNW_TAP_GAP, outer[3] + DNW_TAP_GAP)
-        deep, well = deep_nwell(cell, hole)
+        _, well = deep_nwell(cell, hole)
         band = (tech.NWELL_5A_IN + tech.NWELL_5A_OUT - ring_width(1)) // 2
         tap = guard_ring(f"{name}_well", well[2] - well[0] - 2 * (band + ring_width(1)),
                          well[3] - well[1] - 2 * (band + ring_width(1)), pattern="N", metal_side="bottom")

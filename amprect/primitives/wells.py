@@ -3,6 +3,9 @@
 from .. import tech
 from ..geometry import Rect
 
+RING_CLEARANCE = 500   # guard ring to the row inside it
+DNW_TAP_GAP = 300      # p-well ring to the n-well ring
+
 
 def deep_nwell(cell, hole):
     """Draw the deep n-well around hole (x0, y0, x1, y1) and the n-well ring over its edge.

@@ -1,5 +1,5 @@
 {% macro source(load, amp, vout_ic, vmid_ic) -%}
-.param amp={{ amp }} vout_ic={{ vout_ic }} vmid_ic={{ vmid_ic }} freq=880e6
+.param {% if amp is not none %}amp={{ amp }} {% endif %}vout_ic={{ vout_ic }} vmid_ic={{ vmid_ic }} freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15

@@ -72,7 +72,7 @@ while points < point_limit
   let first = last - 511
   let power = mean(pin[first, last])
   let vout_avg = mean(v(vout)[first, last])
-  let pce = 100*vout_avg^2/50e3/power
+  let pce = 100*vout_avg^2/{{ load }}/power
   let pabs = 10*log10(power/1e-3)
   if pce > pce_peak
     let pce_peak = pce
