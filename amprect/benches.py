@@ -36,7 +36,8 @@ BENCHES = {
     "rectifier_body": {
         "template": "benches/body.sp.j2",
         "title": "stage 2 nfet gate voltages at the source amplitude amp into 50 kOhm, for the body study",
-        "load": "50e3", "vout_ic": "{1.26*amp}", "vmid_ic": "{0.63*amp}", "vout_start": 1.26, "vmid_start": 0.63,
+        "load": "50e3", "amp": None, "vout_ic": "{1.26*amp}", "vmid_ic": "{0.63*amp}",
+        "vout_start": 1.26, "vmid_start": 0.63,
         "runs": 6, "run_time": "0.6e-6", "spacing": 32,
     },
     "rectifier_sweep": {
@@ -49,8 +50,7 @@ BENCHES = {
 
 def render(name):
     settings = dict(BENCHES[name])
-    if settings["template"] != "benches/body.sp.j2":
-        settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
+    settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
     text = environment().get_template(settings.pop("template")).render(name=name, **settings)
     return text
 

@@ -2,7 +2,7 @@
 * {{ name }}: {{ title }}
 * Written by amprect.benches from templates/benches/body.sp.j2; edit the template, not this file.
 
-{{ blocks.source(load, none, vout_ic, vmid_ic) }}
+{{ blocks.source(load, amp, vout_ic, vmid_ic) }}
 .csparam amp_value = {amp}
 
 .control
