@@ -167,9 +167,9 @@ Findings
        all, or about 35 minutes on 2 cores. The real figure is measured on
        the extraction when the benches land.
      - ``bash .ci/run`` on a clean clone pinned to 2 cores (``taskset -c
-       0,1``) took 623 s with the vout, sweep and zin benches and every
-       fault entry: spec 371 s, faults 208 s, DRC, LVS and extraction 10 s,
-       tests 19 s. Not built yet: the sens bench, whose 1 MOhm settle this
+       0,1``) took 570 s with the vout, sweep and zin benches and every
+       fault entry: spec 346 s, faults 185 s, DRC, LVS and extraction 7 s,
+       tests 17 s. Not built yet: the sens bench, whose 1 MOhm settle this
        finding is about, so sign-off prints its stretch row p1v_1meg as not
        measured.
    * - 9
