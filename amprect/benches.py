@@ -7,6 +7,11 @@ from pathlib import Path
 from .netlist import environment
 from .sizing.rectifier import estimates
 
+LEVEL_LIMITS = {
+    "vmid_share": 0.5, "inner_share": 0.58, "runs": 8, "time_limit": "20e-6", "first_run": "1e-6", "later_run": "0.6e-6",
+    "check_run": "1.2e-6", "spacing": 176, "check_spacing": 352, "end_skip": 440,
+}
+
 BENCHES = {
     "rectifier_vout": {
         "template": "benches/search.sp.j2",
@@ -16,22 +21,53 @@ BENCHES = {
         "runs": 6, "time_limit": "3e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["harmonics"], "file": "vout.dat",
     },
-    # first guesses of A and VOUT against pin_dbm, fitted to the sweep at tt on the extraction
+    # first guesses of A and VOUT against pin_dbm, cubics through the four zin points at tt on the RC extraction
     "rectifier_zin": {
         "template": "benches/search.sp.j2",
         "title": "input resistance and capacitance, parallel form, at the absorbed power pin_dbm into 50 kOhm",
         "target": None, "target_param": "pin_dbm", "load": "50e3",
-        "amp": "{pwr(10, 0.1864 + 0.03816*(pin_dbm + 10) + 0.001512*(pin_dbm + 10)*(pin_dbm + 10))}",
-        "vout_ic": "{pwr(10, 0.2867 + 0.0542*(pin_dbm + 10) - 0.003028*(pin_dbm + 10)*(pin_dbm + 10))}",
-        "vmid_ic": "{0.5*pwr(10, 0.2867 + 0.0542*(pin_dbm + 10) - 0.003028*(pin_dbm + 10)*(pin_dbm + 10))}",
+        "amp": "{pwr(10, 0.1921 + (pin_dbm + 10)*(0.03711 + (pin_dbm + 10)*(0.001064 - 2.449e-5*(pin_dbm + 10))))}",
+        "vout_ic": "{pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}",
+        "vmid_ic": "{0.5*pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}",
         "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["impedance"], "file": "zin.dat",
     },
+    # VOUT held at the target while A is searched, then one free run from the held state
+    "rectifier_sens": {
+        "template": "benches/level.sp.j2",
+        "title": "absorbed power at which VOUT settles at 1.0 V into 1 MOhm",
+        "target": 1.0, "load": "1e6", "figure": "p1v_dbm", "amp": 0.81, "first_slope": 12, **LEVEL_LIMITS,
+        "file": "sens.dat",
+    },
+    "rectifier_read": {
+        "template": "benches/level.sp.j2",
+        "title": "absorbed power at which VOUT settles at the 1.0 V read level into 50 kOhm",
+        "target": 1.0, "load": "50e3", "figure": "p_read_dbm", "amp": 1.13, "first_slope": 4, **LEVEL_LIMITS,
+        "file": "read.dat",
+    },
+    "rectifier_write": {
+        "template": "benches/level.sp.j2",
+        "title": "absorbed power at which VOUT settles at the 1.6 V write level into 50 kOhm",
+        "target": 1.6, "load": "50e3", "figure": "p_write_dbm", "amp": 1.40, "first_slope": 4, **LEVEL_LIMITS,
+        "file": "write.dat",
+    },
     "rectifier_vmax": {
         "template": "benches/level.sp.j2",
-        "title": "absorbed power at which VOUT reaches 2.0 V into 50 kOhm",
-        "target": 2.0, "figure": "p2v_dbm", "load": "50e3", "amp": 1.6, "vout_ic": 2.0, "vmid_ic": 1.0,
-        "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
+        "title": "absorbed power at which VOUT settles at 2.0 V into 50 kOhm",
+        "target": 2.0, "load": "50e3", "figure": "p2v_dbm", "amp": 1.6, "first_slope": 4, **LEVEL_LIMITS,
+        "file": "vmax.dat",
+    },
+    "rectifier_vmax_1meg": {
+        "template": "benches/level.sp.j2",
+        "title": "absorbed power at which VOUT settles at 2.0 V into 1 MOhm",
+        "target": 2.0, "load": "1e6", "figure": "p2v_dbm", "amp": 1.1, "first_slope": 12, **LEVEL_LIMITS,
+        "file": "vmax.dat",
+    },
+    # second computation of the sens figure: one free run from VOUT = 0 at the amplitude the bench found
+    "rectifier_sens_free": {
+        "template": "benches/free.sp.j2",
+        "title": "one free transient from VOUT = 0 into 1 MOhm at the source amplitude amp",
+        "load": "1e6", "amp": 0.81, "run_time": "30e-6", "spacing": 1760,
     },
     "rectifier_body": {
         "template": "benches/body.sp.j2",
@@ -48,8 +84,8 @@ BENCHES = {
 }
 
 
-def render(name):
-    settings = dict(BENCHES[name])
+def render(name, **changes):
+    settings = {**BENCHES[name], **changes}
     settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
     text = environment().get_template(settings.pop("template")).render(name=name, **settings)
     return text

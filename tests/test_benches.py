@@ -8,7 +8,12 @@ FIGURES = {
     "rectifier_vout": ["vout_v", "ripple_mv", "h2_dbc", "pabs_dbm", "pabs_check_dbm"],
     "rectifier_sweep": ["pce_peak_pct", "vstress_v"],
     "rectifier_zin": ["rin_ohm", "cin_ff"],
+    "rectifier_sens": ["p1v_dbm", "vout_v", "vout_final_v", "vout_error_pct"],
+    "rectifier_read": ["p_read_dbm", "vout_v"],
+    "rectifier_write": ["p_write_dbm", "vout_v"],
     "rectifier_vmax": ["p2v_dbm", "vout_v"],
+    "rectifier_vmax_1meg": ["p2v_dbm", "vout_v"],
+    "rectifier_sens_free": ["pabs_dbm", "vout_v", "vout_final_v"],
     "rectifier_body": ["gate_vss_v", "gate_vmid_v"],
 }
 
@@ -44,3 +49,15 @@ def test_zin_takes_its_power_from_the_row():
 
 def test_vout_target_is_the_binding_point():
     assert "let target_dbm = -10" in render("rectifier_vout")
+
+
+@pytest.mark.parametrize("name, load, target", [("rectifier_sens", "1e6", "1.0"), ("rectifier_read", "50e3", "1.0"),
+                                                ("rectifier_write", "50e3", "1.6")])
+def test_level_bench_holds_its_target(name, load, target):
+    text = render(name)
+    assert f"Rload vout 0 {load}" in text
+    assert f"Vhold hold 0 {target}" in text
+    assert "let run_limit = 8" in text and "let time_limit = 20e-6" in text
+    assert "let vout_window = 0.005" in text
+    # the last run opens the hold switch
+    assert "let release = later_run" in text and text.count("alterparam release = $&release") == 2

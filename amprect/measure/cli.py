@@ -6,6 +6,7 @@ import sys
 
 from .figures import sweep_figures, vout_figures
 from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, drop_periods, read
+from .wiring import net_resistance, read_netlist, summary
 
 
 def options(parser):
@@ -34,7 +35,12 @@ def main(argv=None):
     sweep = commands.add_parser("sweep", help="figures over the points of a power sweep")
     sweep.add_argument("files", nargs="+")
     options(sweep)
+    wiring = commands.add_parser("wiring", help="wire resistance to the device terminals of extracted nets")
+    wiring.add_argument("netlist")
+    wiring.add_argument("nets", nargs="+", metavar="NET[:PIN]", help="from the net's named node, or from its PIN terminals")
     args = parser.parse_args(argv)
+    if args.command == "wiring":
+        return wiring_table(args.netlist, args.nets)
 
     try:
         check(args)
@@ -56,4 +62,21 @@ def main(argv=None):
         print(f"amprect.measure: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def wiring_table(netlist, nets):
+    try:
+        resistors, terminals = read_netlist(netlist)
+        rows = []
+        for entry in nets:
+            net, _, reference = entry.partition(":")
+            for pin, (count, least, greatest, device) in summary(net_resistance(resistors, terminals, net, reference or None)).items():
+                rows.append((net, reference or net, pin, count, least, greatest, device))
+    except MeasureError as error:
+        print(f"amprect.measure: {error}", file=sys.stderr)
+        return 1
+    print(f"{'net':<10} {'from':<16} {'to':<16} {'count':>5} {'least_ohm':>10} {'greatest_ohm':>12}  at")
+    for net, source, pin, count, least, greatest, device in rows:
+        print(f"{net:<10} {source:<16} {pin:<16} {count:>5} {least:>10.4g} {greatest:>12.4g}  {device}")
     return 0

@@ -1,17 +1,29 @@
-{% macro source(load, amp, vout_ic, vmid_ic) -%}
-.param {% if amp is not none %}amp={{ amp }} {% endif %}vout_ic={{ vout_ic }} vmid_ic={{ vmid_ic }} freq=880e6
+{% macro source(load, amp, vout_ic, vmid_ic, hold=none, inner=[]) -%}
+.param {% if amp is not none %}amp={{ amp }} {% endif %}vout_ic={{ vout_ic }} vmid_ic={{ vmid_ic }}{% if hold is not none %} release=1{% endif %} freq=880e6
+{%- for param, node, start in inner %}
+.param {{ param }}={{ start }}
+{%- endfor %}
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
 Rn sn rfn 188.15
 Xdut rfp rfn vout 0 rectifier
 Rload vout 0 {{ load }}
-.ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
+{%- if hold is not none %}
+Shold vout hold hold_on 0 hold_switch
+Vhold hold 0 {{ hold }}
+Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 1e-9} 0)
+.model hold_switch sw vt=0.5 vh=0.2 ron=1e3 roff=1e12
+{%- endif %}
+.ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}{% for param, node, start in inner %} v({{ node }})={{ '{' }}{{ param }}{{ '}' }}{% endfor %}
 .option method=gear rshunt=1e12
 {%- endmacro %}
 
-{% macro transient(indent) -%}
+{% macro transient(indent, extra=[]) -%}
 {{ indent }}alterparam amp = $&amp
+{%- for param in extra %}
+{{ indent }}alterparam {{ param }} = $&{{ param }}
+{%- endfor %}
 {{ indent }}alterparam vout_ic = $&vout_next
 {{ indent }}alterparam vmid_ic = $&vmid_next
 {{ indent }}reset
@@ -20,11 +32,11 @@ Rload vout 0 {{ load }}
 {{ indent }}tran $&tstep $&run_time $&tstart
 {%- endmacro %}
 
-{% macro settle(indent, periods) -%}
+{% macro settle(indent, periods, skip=1) -%}
 {{ indent }}* absorbed power and energies per period, on the uniform grid of 64 samples a period; the
 {{ indent }}* last period before the stop time is left out, because its final steps read up to 1.3% off
 {{ indent }}let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-{{ indent }}let last = length(pin) - 1 - 64
+{{ indent }}let last = length(pin) - 1 - {{ 64 * skip }}
 {{ indent }}let energy_last = mean(pin[last - 63, last])
 {{ indent }}let energy_before = mean(pin[last - 127, last - 64])
 {{ indent }}let power_avg = mean(pin[last - 511, last])

@@ -1,87 +1,185 @@
 {% import "benches/_blocks.j2" as blocks -%}
+{% set vmid = target * vmid_share -%}
+{% set low = "%.4g" % (inner_share * vmid) -%}
+{% set high = "%.4g" % (vmid + inner_share * (target - vmid)) -%}
+{% set inner = [("rfp_ic", "rfp", 0), ("rfn_ic", "rfn", 0), ("s1_n1_ic", "xdut.xs1.n1", low),
+                ("s1_n2_ic", "xdut.xs1.n2", low), ("s2_n1_ic", "xdut.xs2.n1", high), ("s2_n2_ic", "xdut.xs2.n2", high)] -%}
 * {{ name }}: {{ title }}
 * Written by amprect.benches from templates/benches/level.sp.j2; edit the template, not this file.
 
-{{ blocks.source(load, amp, vout_ic, vmid_ic) }}
+{{ blocks.source(load, amp, target, vmid, hold=target, inner=inner) }}
+.save v(sp) v(sn) v(rfp) v(rfn) v(vout) v(xdut.vmid) i(vp) i(vn) i(vhold){% for param, node, start in inner[2:] %} v({{ node }}){% endfor %}
 
 .control
 set num_threads=1
 
 * search and settle limits
 let target_v = {{ target }}
-let window = 0.002
-let first_slope = 1
+let load_amps = target_v/{{ load }}
+let current_window = 1e-3
+let first_slope = {{ first_slope }}
+let step_limit = 0.1
 let run_limit = {{ runs }}
 let time_limit = {{ time_limit }}
 let first_run = {{ first_run }}
 let later_run = {{ later_run }}
+let check_run = {{ check_run }}
+let vout_window = 0.005
 let noise = 1e-5
+let current_noise = 1e-4
 
 let period = 1/880e6
 let spacing = {{ spacing }}*period
 let tail = 2*spacing + 9*period
 let amp = {{ amp }}
-let vout_next = {{ vout_ic }}
-let vmid_next = {{ vmid_ic }}
+let release = 1
+let vout_next = target_v
+let vmid_next = {{ vmid }}
+{%- for param, node, start in inner %}
+let {{ param }} = {{ start }}
+{%- endfor %}
 let runs = 0
 let simulated = 0
-let found = 0
+let held = 0
 let points = 0
 let x_last = 0
 let y_last = 0
+let share = 0
+let vmid_final = vmid_next
 
-while runs < run_limit
-  * one transient from the last state
+* VOUT held at the target through a 1 kOhm switch, which leaves the ripple current to CL and so opens without
+* a kick; the search zeroes the mean current of the hold source while VMID settles with one time constant,
+* several times shorter than that of the free output
+while runs < run_limit - 1
   let run_time = later_run
   if runs = 0
     let run_time = first_run
   end
-  if simulated + run_time > time_limit + 1e-12
+  if simulated + run_time + later_run + check_run + {{ end_skip }}*period > time_limit + 1e-12
     break
   end
-{{ blocks.transient("  ") }}
+{{ blocks.transient("  ", ["release"] + inner | map(attribute=0) | list) }}
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
 
 {{ blocks.settle("  ", spacing) }}
 
-  let p_dbm = 10*log10(power_avg/1e-3)
-  let level = levels[2]
-  let vout_next = v(vout)[length(pin) - 1]
-  let vmid_next = v(xdut.vmid)[length(pin) - 1]
-  echo "transient $&runs: amp $&amp V, $&p_dbm dBm, vout $&level V, energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
-
-  * done once settled within the window; the secant of ln VOUT against ln A steps on any settled point
-  if abs(level - target_v) <= window*target_v and settled = 1
-    let found = 1
-    break
-  end
-  if abs(level - target_v) > window*target_v and settled = 1
-    let x = ln(amp)
-    let y = ln(level)
-    let slope = first_slope
-    if points > 0
-      let slope = (y - y_last)/(x - x_last)
-      if slope < 0.3 or slope > 10
-        let slope = first_slope
+  * hold current, three period averages extrapolated; surplus of the rectifier is positive
+  let hold_avg = vector(3)
+  let hold_avg[0] = mean(i(vhold)[last - 2*gap - 63, last - 2*gap])
+  let hold_avg[1] = mean(i(vhold)[last - gap - 63, last - gap])
+  let hold_avg[2] = mean(i(vhold)[last - 63, last])
+  let d1 = hold_avg[1] - hold_avg[0]
+  let d2 = hold_avg[2] - hold_avg[1]
+  let hold_final = hold_avg[2]
+  let hold_settled = 0
+  let jump = 0
+  if abs(d1) <= current_noise*load_amps and abs(d2) <= current_noise*load_amps
+    let hold_settled = 1
+  else
+    if d1*d2 > 0 and abs(d2) < abs(d1)
+      let ratio = d2/d1
+      let hold_final = hold_avg[2] + d2*ratio/(1 - ratio)
+      let jump = abs(hold_avg[2] - hold_final)/load_amps
+      if jump <= 0.1
+        let hold_settled = 1
       end
     end
-    let x_last = x
-    let y_last = y
-    let points = points + 1
-    let amp = exp(x + (ln(target_v) - y)/slope)
+  end
+  * state at the stop time, a whole number of periods, for the next start
+  let vmid_final = finals[1]
+  let vmid_next = v(xdut.vmid)[length(pin) - 1]
+{%- for param, node, start in inner %}
+  let {{ param }} = v({{ node }})[length(pin) - 1]
+{%- endfor %}
+  let rectified = load_amps + hold_final
+  let share = 100*hold_final/load_amps
+  echo "transient $&runs: amp $&amp V, hold current $&share % of the load, vmid $&vmid_final V, energy $&settle_energy %"
+
+  if hold_settled = 1 and jump <= 0.02 and abs(hold_final) <= current_window*load_amps
+    let held = 1
+    break
+  end
+
+  * secant of ln(rectified current) against ln A; a rectifier that sinks current steps up by the limit
+  if hold_settled = 1
+    let x = ln(amp)
+    let move = step_limit
+    if rectified > 0
+      let y = ln(rectified/load_amps)
+      let slope = first_slope
+      if points > 0
+        let slope = (y - y_last)/(x - x_last)
+        if slope < 1 or slope > 40
+          let slope = first_slope
+        end
+      end
+      let x_last = x
+      let y_last = y
+      let points = points + 1
+      let move = -y/slope
+      if abs(move) > step_limit
+        let move = step_limit*move/abs(move)
+      end
+    end
+    let amp = exp(x + move)
   end
 end
 
-if found = 0
-  echo "{{ name }}: no settled point within the window of the target after $&runs transients"
+if held = 0
+  echo "{{ name }}: the hold current did not settle within 0.1% of the load current after $&runs transients"
+  quit 1
+end
+
+* one run from the held state that opens the hold switch after later_run, so that VOUT goes on without a
+* restart; a restart from .ic would leave the wire pieces of N1 and N2 at their DC value and bump VOUT.
+* The last {{ end_skip }} periods are left out, because the period averages drift by 1e-5 of the level there.
+let release = later_run
+let vout_next = target_v
+let spacing = {{ check_spacing }}*period
+let tail = 2*spacing + {{ end_skip + 8 }}*period
+let run_time = later_run + check_run + {{ end_skip }}*period
+{{ blocks.transient("", ["release"] + inner | map(attribute=0) | list) }}
+let runs = runs + 1
+let simulated = simulated + run_time
+linearize
+
+{{ blocks.settle("", check_spacing, end_skip) }}
+
+echo "free run: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
+if settled = 0
+  echo "{{ name }}: the free run at the held point did not settle"
+  quit 1
+end
+
+let first = last - 511
+let p_dbm = 10*log10(power_avg/1e-3)
+let out_avg = mean(v(vout)[first, last])
+let out_final = finals[0]
+let error = 100*(out_final - target_v)/target_v
+let pce = 100*out_avg^2/{{ load }}/power_avg
+let microseconds = simulated*1e6
+echo "free run: amp $&amp V, $&p_dbm dBm, vout $&out_avg V, final $&out_final V"
+if abs(out_final - target_v) > vout_window*target_v
+  echo "{{ name }}: the free run settles $&error % from the target"
   quit 1
 end
 
 echo "{{ figure }} = $&p_dbm"
-echo "vout_v = $&level"
+echo "vout_v = $&out_avg"
+echo "vout_final_v = $&out_final"
+echo "vout_error_pct = $&error"
+echo "pce_pct = $&pce"
 echo "amp_v = $&amp"
+echo "hold_pct = $&share"
+echo "settle_energy_pct = $&settle_energy"
+echo "settle_vout_pct = $&residual_out"
+echo "settle_vmid_pct = $&residual_mid"
 echo "transients = $&runs"
+echo "simulated_us = $&microseconds"
+
+* last stretch for the post script
+{{ blocks.tail(file, []) }}
 .endc
 .end

@@ -1,0 +1,66 @@
+import cmath
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from amprect.benches import render
+from pathlib import Path
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 880e6
+SOURCE = 188.15
+
+
+def run(tmp_path, gain=1.375, offset=0.0):
+    """The sens deck on the toy rectifier; returns ngspice's exit code and its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH", pytrace=False)
+    title, body = render("rectifier_sens").split("\n", 1)
+    toy = (CASES / "toy_rectifier.spice").read_text().replace("gain=1.375 offset=0", f"gain={gain} offset={offset}")
+    deck = tmp_path / "run.sp"
+    deck.write_text(title + "\n" + toy + body)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result.returncode, figures, result.stdout
+
+
+def toy_power(amp):
+    """Hand calculation: each terminal sees 10 kOhm and two 1 kOhm + 10 fF branches behind 188.15 Ohm."""
+    branch = 1e3 + 1 / (2j * math.pi * FREQUENCY * 10e-15)
+    load = 1 / (1 / 10e3 + 2 / branch)
+    volts = amp / 2 * load / (load + SOURCE)
+    return 2 * 0.5 * abs(volts) ** 2 * (1 / load).real
+
+
+def test_held_point_against_hand_calculation(tmp_path):
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    # the toy reaches 1.0 V into 1 MOhm where gain * A = 1.1 V behind 100 kOhm
+    assert figures["amp_v"] == pytest.approx(1.1 / 1.375, rel=1e-3)
+    expected = 10 * math.log10(toy_power(figures["amp_v"]) / 1e-3)
+    assert figures["p1v_dbm"] == pytest.approx(expected, abs=0.02)
+    assert abs(figures["vout_final_v"] - 1.0) < 1e-3
+
+
+def test_free_run_just_inside_the_window(tmp_path):
+    code, figures, _ = run(tmp_path, offset=0.004)
+    assert code == 0
+    assert figures["vout_error_pct"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.006, -0.006])
+def test_free_run_just_past_the_window(tmp_path, offset):
+    code, figures, output = run(tmp_path, offset=offset)
+    assert code != 0
+    assert "p1v_dbm" not in figures
+    assert "settles" in output and "from the target" in output
+
+
+def test_search_that_cannot_reach_fails(tmp_path):
+    code, figures, output = run(tmp_path, gain=0.5)
+    assert code != 0
+    assert "p1v_dbm" not in figures
+    assert "did not settle within 0.1% of the load current after 7 transients" in output
