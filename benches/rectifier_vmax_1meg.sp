@@ -61,6 +61,8 @@ let x_last = 0
 let y_last = 0
 let share = 0
 let vmid_final = vmid_next
+let free_run = check_run
+let settled = 0
 
 * VOUT held at the target through a 1 kOhm switch, which leaves the ripple current to CL and so opens without
 * a kick; the search zeroes the mean current of the hold source while VMID settles with one time constant,
@@ -206,80 +208,92 @@ if held = 0
   quit 1
 end
 
-* one run from the held state that opens the hold switch after later_run, so that VOUT goes on without a
+* runs from the held state that open the hold switch after later_run, so that VOUT goes on without a
 * restart; a restart from .ic would leave the wire pieces of N1 and N2 at their DC value and bump VOUT.
-* The last 440 periods are left out, because the period averages drift by 1e-5 of the level there.
+* A run whose free part has not settled is repeated with a free part twice as long. The last
+* 440 periods are left out, because the period averages drift by 1e-5 of the level there.
 let release = later_run
 let vout_next = target_v
 let spacing = 352*period
-let tail = 2*spacing + 448*period
-let run_time = later_run + check_run + 440*period
-alterparam amp = $&amp
-alterparam release = $&release
-alterparam rfp_ic = $&rfp_ic
-alterparam rfn_ic = $&rfn_ic
-alterparam s1_n1_ic = $&s1_n1_ic
-alterparam s1_n2_ic = $&s1_n2_ic
-alterparam s2_n1_ic = $&s2_n1_ic
-alterparam s2_n2_ic = $&s2_n2_ic
-alterparam vout_ic = $&vout_next
-alterparam vmid_ic = $&vmid_next
-reset
-let tstep = period/64
-let tstart = run_time - tail
-tran $&tstep $&run_time $&tstart
-let runs = runs + 1
-let simulated = simulated + run_time
-linearize
-
-* absorbed power and energies per period, on the uniform grid of 64 samples a period; the
-* last period before the stop time is left out, because its final steps read up to 1.3% off
-let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
-let last = length(pin) - 1 - 28160
-let energy_last = mean(pin[last - 63, last])
-let energy_before = mean(pin[last - 127, last - 64])
-let power_avg = mean(pin[last - 511, last])
-let settle_energy = 100*abs(energy_last - energy_before)/abs(energy_last)
-
-* three period averages, 352 periods apart, extrapolated
-let gap = 64*352
-let levels = vector(6)
-let levels[0] = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
-let levels[1] = mean(v(vout)[last - gap - 63, last - gap])
-let levels[2] = mean(v(vout)[last - 63, last])
-let levels[3] = mean(v(xdut.vmid)[last - 2*gap - 63, last - 2*gap])
-let levels[4] = mean(v(xdut.vmid)[last - gap - 63, last - gap])
-let levels[5] = mean(v(xdut.vmid)[last - 63, last])
-let residual = vector(2)
-let finals = vector(2)
-let k = 0
-while k < 2
-  let d1 = levels[3*k + 1] - levels[3*k]
-  let d2 = levels[3*k + 2] - levels[3*k + 1]
-  let level = levels[3*k + 2]
-  let residual[k] = 100
-  let finals[k] = level
-  if abs(d1) <= noise*abs(level) and abs(d2) <= noise*abs(level)
-    let residual[k] = 100*abs(d2)/abs(level)
-  else
-    if d1*d2 > 0 and abs(d2) < abs(d1)
-      let ratio = d2/d1
-      let finals[k] = level + d2*ratio/(1 - ratio)
-      let residual[k] = 100*abs(level - finals[k])/abs(finals[k])
-    end
-  end
-  let k = k + 1
-end
-let residual_out = residual[0]
-let residual_mid = residual[1]
+let free_run = check_run
 let settled = 0
-if settle_energy < 1 and residual_out < 0.1 and residual_mid < 0.1
-  let settled = 1
-end
+while runs < run_limit
+  let run_time = later_run + free_run + 440*period
+  if simulated + run_time > time_limit + 1e-12
+    break
+  end
+  let tail = 2*spacing + 448*period
+  alterparam amp = $&amp
+  alterparam release = $&release
+  alterparam rfp_ic = $&rfp_ic
+  alterparam rfn_ic = $&rfn_ic
+  alterparam s1_n1_ic = $&s1_n1_ic
+  alterparam s1_n2_ic = $&s1_n2_ic
+  alterparam s2_n1_ic = $&s2_n1_ic
+  alterparam s2_n2_ic = $&s2_n2_ic
+  alterparam vout_ic = $&vout_next
+  alterparam vmid_ic = $&vmid_next
+  reset
+  let tstep = period/64
+  let tstart = run_time - tail
+  tran $&tstep $&run_time $&tstart
+  let runs = runs + 1
+  let simulated = simulated + run_time
+  linearize
 
-echo "free run: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
+  * absorbed power and energies per period, on the uniform grid of 64 samples a period; the
+  * last period before the stop time is left out, because its final steps read up to 1.3% off
+  let pin = -v(rfp)*i(vp) - v(rfn)*i(vn)
+  let last = length(pin) - 1 - 28160
+  let energy_last = mean(pin[last - 63, last])
+  let energy_before = mean(pin[last - 127, last - 64])
+  let power_avg = mean(pin[last - 511, last])
+  let settle_energy = 100*abs(energy_last - energy_before)/abs(energy_last)
+
+  * three period averages, 352 periods apart, extrapolated
+  let gap = 64*352
+  let levels = vector(6)
+  let levels[0] = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
+  let levels[1] = mean(v(vout)[last - gap - 63, last - gap])
+  let levels[2] = mean(v(vout)[last - 63, last])
+  let levels[3] = mean(v(xdut.vmid)[last - 2*gap - 63, last - 2*gap])
+  let levels[4] = mean(v(xdut.vmid)[last - gap - 63, last - gap])
+  let levels[5] = mean(v(xdut.vmid)[last - 63, last])
+  let residual = vector(2)
+  let finals = vector(2)
+  let k = 0
+  while k < 2
+    let d1 = levels[3*k + 1] - levels[3*k]
+    let d2 = levels[3*k + 2] - levels[3*k + 1]
+    let level = levels[3*k + 2]
+    let residual[k] = 100
+    let finals[k] = level
+    if abs(d1) <= noise*abs(level) and abs(d2) <= noise*abs(level)
+      let residual[k] = 100*abs(d2)/abs(level)
+    else
+      if d1*d2 > 0 and abs(d2) < abs(d1)
+        let ratio = d2/d1
+        let finals[k] = level + d2*ratio/(1 - ratio)
+        let residual[k] = 100*abs(level - finals[k])/abs(finals[k])
+      end
+    end
+    let k = k + 1
+  end
+  let residual_out = residual[0]
+  let residual_mid = residual[1]
+  let settled = 0
+  if settle_energy < 1 and residual_out < 0.1 and residual_mid < 0.1
+    let settled = 1
+  end
+
+  echo "free run $&runs: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
+  if settled = 1
+    break
+  end
+  let free_run = 2*free_run
+end
 if settled = 0
-  echo "rectifier_vmax_1meg: the free run at the held point did not settle"
+  echo "rectifier_vmax_1meg: the free run at the held point did not settle after $&runs transients"
   quit 1
 end
 

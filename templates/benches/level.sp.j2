@@ -46,6 +46,8 @@ let x_last = 0
 let y_last = 0
 let share = 0
 let vmid_final = vmid_next
+let free_run = check_run
+let settled = 0
 
 * VOUT held at the target through a 1 kOhm switch, which leaves the ripple current to CL and so opens without
 * a kick; the search zeroes the mean current of the hold source while VMID settles with one time constant,
@@ -132,24 +134,36 @@ if held = 0
   quit 1
 end
 
-* one run from the held state that opens the hold switch after later_run, so that VOUT goes on without a
+* runs from the held state that open the hold switch after later_run, so that VOUT goes on without a
 * restart; a restart from .ic would leave the wire pieces of N1 and N2 at their DC value and bump VOUT.
-* The last {{ end_skip }} periods are left out, because the period averages drift by 1e-5 of the level there.
+* A run whose free part has not settled is repeated with a free part twice as long. The last
+* {{ end_skip }} periods are left out, because the period averages drift by 1e-5 of the level there.
 let release = later_run
 let vout_next = target_v
 let spacing = {{ check_spacing }}*period
-let tail = 2*spacing + {{ end_skip + 8 }}*period
-let run_time = later_run + check_run + {{ end_skip }}*period
-{{ blocks.transient("", ["release"] + inner | map(attribute=0) | list) }}
-let runs = runs + 1
-let simulated = simulated + run_time
-linearize
+let free_run = check_run
+let settled = 0
+while runs < run_limit
+  let run_time = later_run + free_run + {{ end_skip }}*period
+  if simulated + run_time > time_limit + 1e-12
+    break
+  end
+  let tail = 2*spacing + {{ end_skip + 8 }}*period
+{{ blocks.transient("  ", ["release"] + inner | map(attribute=0) | list) }}
+  let runs = runs + 1
+  let simulated = simulated + run_time
+  linearize
 
-{{ blocks.settle("", check_spacing, end_skip) }}
+{{ blocks.settle("  ", check_spacing, end_skip) }}
 
-echo "free run: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
+  echo "free run $&runs: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %"
+  if settled = 1
+    break
+  end
+  let free_run = 2*free_run
+end
 if settled = 0
-  echo "{{ name }}: the free run at the held point did not settle"
+  echo "{{ name }}: the free run at the held point did not settle after $&runs transients"
   quit 1
 end
 
