@@ -12,12 +12,17 @@ LEVEL_LIMITS = {
     "check_run": "1.2e-6", "spacing": 176, "check_spacing": 352, "end_skip": 440,
 }
 
+# At 1 MOhm the free output settles with about 2 us, and averages 0.4 us apart step by too little for
+# the geometric test to tell the decay from the simulator's noise, so they are 1.2 us apart there.
+SLOW_OUTPUT = {"check_run": "2.8e-6", "check_spacing": 1056}
+
 BENCHES = {
     "rectifier_vout": {
         "template": "benches/search.sp.j2",
         "title": "VOUT, ripple and second harmonic at -10 dBm absorbed into 50 kOhm",
-        "target": -10, "target_param": None, "load": "50e3",
-        "vout_ic": 1.8, "vmid_ic": 0.9,
+        # first guess from the search at tt on the RC extraction, so that most runs need one transient
+        "target": -10, "target_param": None, "load": "50e3", "amp": 1.56,
+        "vout_ic": 1.9, "vmid_ic": 0.95,
         "runs": 6, "time_limit": "3e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["harmonics"], "file": "vout.dat",
     },
@@ -36,8 +41,8 @@ BENCHES = {
     "rectifier_sens": {
         "template": "benches/level.sp.j2",
         "title": "absorbed power at which VOUT settles at 1.0 V into 1 MOhm",
-        "target": 1.0, "load": "1e6", "figure": "p1v_dbm", "amp": 0.81, "first_slope": 12, **LEVEL_LIMITS,
-        "file": "sens.dat",
+        "target": 1.0, "load": "1e6", "figure": "p1v_dbm", "amp": 0.81, "first_slope": 12,
+        **LEVEL_LIMITS, **SLOW_OUTPUT, "file": "sens.dat",
     },
     "rectifier_read": {
         "template": "benches/level.sp.j2",
@@ -57,11 +62,12 @@ BENCHES = {
         "target": 2.0, "load": "50e3", "figure": "p2v_dbm", "amp": 1.6, "first_slope": 4, **LEVEL_LIMITS,
         "file": "vmax.dat",
     },
+    # a study outside CI; near its open-circuit voltage the current moves steeply with A, so it may take more runs
     "rectifier_vmax_1meg": {
         "template": "benches/level.sp.j2",
         "title": "absorbed power at which VOUT settles at 2.0 V into 1 MOhm",
-        "target": 2.0, "load": "1e6", "figure": "p2v_dbm", "amp": 1.1, "first_slope": 12, **LEVEL_LIMITS,
-        "file": "vmax.dat",
+        "target": 2.0, "load": "1e6", "figure": "p2v_dbm", "amp": 1.25, "first_slope": 40,
+        **LEVEL_LIMITS, **SLOW_OUTPUT, "runs": 12, "time_limit": "30e-6", "file": "vmax.dat",
     },
     # second computation of the sens figure: one free run from VOUT = 0 at the amplitude the bench found
     "rectifier_sens_free": {

@@ -74,6 +74,7 @@ let first = last - 511
 let p_dbm = 10*log10(power_avg/1e-3)
 let out_avg = mean(v(vout)[first, last])
 let pce = 100*out_avg^2/1e6/power_avg
+let out_final = finals[0]
 
 if settled = 0
   echo "rectifier_sens_free: not settled after $&run_time s"
@@ -81,7 +82,7 @@ if settled = 0
 end
 echo "pabs_dbm = $&p_dbm"
 echo "vout_v = $&out_avg"
-echo "vout_final_v = $&finals[0]"
+echo "vout_final_v = $&out_final"
 echo "pce_pct = $&pce"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"

@@ -1,7 +1,7 @@
 * rectifier_vmax_1meg: absorbed power at which VOUT settles at 2.0 V into 1 MOhm
 * Written by amprect.benches from templates/benches/level.sp.j2; edit the template, not this file.
 
-.param amp=1.1 vout_ic=2.0 vmid_ic=1.0 release=1 freq=880e6
+.param amp=1.25 vout_ic=2.0 vmid_ic=1.0 release=1 freq=880e6
 .param rfp_ic=0
 .param rfn_ic=0
 .param s1_n1_ic=0.58
@@ -29,21 +29,21 @@ set num_threads=1
 let target_v = 2.0
 let load_amps = target_v/1e6
 let current_window = 1e-3
-let first_slope = 12
+let first_slope = 40
 let step_limit = 0.1
-let run_limit = 8
-let time_limit = 20e-6
+let run_limit = 12
+let time_limit = 30e-6
 let first_run = 1e-6
 let later_run = 0.6e-6
-let check_run = 1.2e-6
+let check_run = 2.8e-6
 let vout_window = 0.005
 let noise = 1e-5
-let current_noise = 1e-4
+let current_noise = 2e-4
 
 let period = 1/880e6
 let spacing = 176*period
 let tail = 2*spacing + 9*period
-let amp = 1.1
+let amp = 1.25
 let release = 1
 let vout_next = target_v
 let vmid_next = 1.0
@@ -63,6 +63,12 @@ let share = 0
 let vmid_final = vmid_next
 let free_run = check_run
 let settled = 0
+let have_low = 0
+let have_high = 0
+let x_low = 0
+let x_high = 0
+let y_low = 0
+let y_high = 0
 
 * VOUT held at the target through a 1 kOhm switch, which leaves the ripple current to CL and so opens without
 * a kick; the search zeroes the mean current of the hold source while VMID settles with one time constant,
@@ -178,29 +184,58 @@ while runs < run_limit - 1
     break
   end
 
-  * secant of ln(rectified current) against ln A; a rectifier that sinks current steps up by the limit
+  * secant of ln(rectified current) against ln A from the last two points, or the first slope; a rectifier
+  * that sinks current steps up by the limit. An unsettled run steps on its last average and only a settled
+  * one narrows the bracket, inside which every later step must land.
+  let x = ln(amp)
   if hold_settled = 1
-    let x = ln(amp)
-    let move = step_limit
-    if rectified > 0
-      let y = ln(rectified/load_amps)
-      let slope = first_slope
-      if points > 0
-        let slope = (y - y_last)/(x - x_last)
-        if slope < 1 or slope > 40
-          let slope = first_slope
-        end
-      end
-      let x_last = x
-      let y_last = y
-      let points = points + 1
-      let move = -y/slope
-      if abs(move) > step_limit
-        let move = step_limit*move/abs(move)
+    if hold_final < 0
+      let have_low = 1
+      let x_low = x
+      let y_low = hold_final/load_amps
+    else
+      let have_high = 1
+      let x_high = x
+      let y_high = hold_final/load_amps
+    end
+  end
+  let move = step_limit
+  if rectified > 0
+    let y = ln(rectified/load_amps)
+    let slope = first_slope
+    if points > 0 and abs(x - x_last) > 1e-6
+      let slope = (y - y_last)/(x - x_last)
+      if slope < 1 or slope > 1000
+        let slope = first_slope
       end
     end
-    let amp = exp(x + move)
+    let x_last = x
+    let y_last = y
+    let points = points + 1
+    let move = -y/slope
+    if abs(move) > step_limit
+      let move = step_limit*move/abs(move)
+    end
   end
+  let x_next = x + move
+  if have_low = 1 and have_high = 1
+    let lower = x_low + 0.1*(x_high - x_low)
+    let upper = x_high - 0.1*(x_high - x_low)
+    if x_high < x_low
+      let lower = x_high + 0.1*(x_low - x_high)
+      let upper = x_low - 0.1*(x_low - x_high)
+    end
+    if x_next < lower or x_next > upper
+      let x_next = x_low + (x_high - x_low)*y_low/(y_low - y_high)
+      if x_next < lower
+        let x_next = lower
+      end
+      if x_next > upper
+        let x_next = upper
+      end
+    end
+  end
+  let amp = exp(x_next)
 end
 
 if held = 0
@@ -214,7 +249,7 @@ end
 * 440 periods are left out, because the period averages drift by 1e-5 of the level there.
 let release = later_run
 let vout_next = target_v
-let spacing = 352*period
+let spacing = 1056*period
 let free_run = check_run
 let settled = 0
 while runs < run_limit
@@ -250,8 +285,8 @@ while runs < run_limit
   let power_avg = mean(pin[last - 511, last])
   let settle_energy = 100*abs(energy_last - energy_before)/abs(energy_last)
 
-  * three period averages, 352 periods apart, extrapolated
-  let gap = 64*352
+  * three period averages, 1056 periods apart, extrapolated
+  let gap = 64*1056
   let levels = vector(6)
   let levels[0] = mean(v(vout)[last - 2*gap - 63, last - 2*gap])
   let levels[1] = mean(v(vout)[last - gap - 63, last - gap])

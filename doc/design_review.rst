@@ -16,10 +16,12 @@ project now contains the two-stage rectifier block ``rectifier`` and its
 stage cell ``rect_stage`` (layout and netlist, in both body placements), the
 primitives they are drawn from (MOS row, cross-coupled pair, cap_mim_m3_1
 unit array and guard ring), the first sizing code, the vout, sweep and zin
-benches with ``amprect.measure`` as their post script, and ``signoff run
-signoff/rectifier.toml`` with DRC, LVS, extraction, the specification rows
-and seven planted fault entries. The covering tests of the guard-ring
-invariant, the sens bench and the whole supply monitor are not built yet.
+benches with ``amprect.measure`` as their post script, the sens, read and
+write benches that hold VOUT at a level while they search the power, and
+``signoff run signoff/rectifier.toml`` with DRC, LVS, extraction with wire
+resistance, the specification rows and seven planted fault entries. The
+covering tests of the guard-ring invariant and the whole supply monitor are
+not built yet.
 
 Findings
 --------
@@ -151,8 +153,9 @@ Findings
        value. Power is averaged over the last 8 settled periods, because the
        energy of a single period scatters by up to 2.5% at low power. Each
        bench has its own limit on simulated time (sens 12 us from cold).
-     - Both tests run in the vout and sweep benches on every transient, and
-       again in ``amprect.measure``. ``tests/test_measure.py`` rebuilds the
+     - Both tests run in the vout and sweep benches on every transient, in
+       the free run that confirms each point of the sens, read and write
+       benches, and again in ``amprect.measure``. ``tests/test_measure.py`` rebuilds the
        two 1 MOhm cases of the review as synthetic waveforms (from 0 V and
        from an overshoot), which
        must not settle, a settled waveform, which must, and cases just past

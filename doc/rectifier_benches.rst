@@ -68,11 +68,67 @@ Benches
        points, and adds points until -20 and -5 dBm are both covered
      - 12 points, 3 us a point (0.6 us transients)
      - pce_peak_pct, vstress_v, pabs_min_dbm, pabs_max_dbm, points
+   * - ``benches/rectifier_sens.sp``
+     - Searches A for VOUT = 1.0 V into 1 MOhm with VOUT held, then confirms
+       the point in a free run (see below)
+     - 8 transients, 20 us
+     - p1v_dbm, vout_v, vout_final_v, vout_error_pct, pce_pct, amp_v,
+       hold_pct, settle figures, transients, simulated_us
+   * - ``benches/rectifier_read.sp``, ``benches/rectifier_write.sp``
+     - The same search for 1.0 V (read level) and 1.6 V (write level) into
+       50 kOhm
+     - 8 transients, 20 us
+     - p_read_dbm, p_write_dbm, and the figures of the sens bench
 
 The decks are written by ``python -m amprect.benches`` (``make benches``)
 from the templates in ``templates/benches/``, which share the source, the
 transient step and the settle tests. CI writes them again into
 ``build/benches/`` and sign-off holds the committed copies equal to those.
+
+Level benches
+-------------
+
+At 1 MOhm the output settles with a time constant of about 2 us, so a
+search that waits for VOUT to settle after every step of A would need tens
+of microseconds a corner. The sens, read and write benches therefore hold
+VOUT at its target through a switch of 1 kOhm to a DC source, beside the
+load. With VOUT held, only VMID moves, with a single time constant (about
+0.7 us at 1 MOhm and tt in a trial run), and the rectified current at the target voltage is the load
+current plus the mean current into the hold source. The bench extrapolates
+that mean current from three one-period averages 0.2 us apart and steps A by
+a secant of ln(rectified current) against ln A until the hold current is
+within 0.1% of the load current. Each transient starts from the last one's
+state at the stop time, which is a whole number of periods, with .ic on
+VOUT, VMID, RFP, RFN and the four N nodes.
+
+The point is then confirmed in one more transient at the same A. It starts
+held, so that the restart settles into the hold source, and the switch opens
+after 0.6 us. The free part must pass both settle tests, with its averages
+0.4 us apart, and VOUT must settle within 0.5% of the target. The absorbed
+power is measured over the last 8 periods of that free part, as in the other
+benches, and a free part that has not settled is run again twice as long.
+The 1 kOhm of the switch matters. Through 1 Ohm the hold source carried the
+ripple current, and opening the switch then moved VOUT by 0.4 mV, which took
+longer to settle than the free part lasts. The last 440 periods (0.5 us)
+of the confirming run are left out, because the period averages of VOUT and
+VMID drift by about 1e-5 of their level over the last 0.3 us before the stop
+time, which is the size of the flat-step test.
+
+A restart from .ic alone does not work for the free run. The .ic reaches
+only the named node of N1 and N2, and with wire resistance the pieces of
+those nets (the Cc top plates among them) start at that node's DC value, so
+the Cc charge starts wrong. In a trial run at 1 MOhm that set only VOUT and
+VMID, VOUT jumped by 1.6 mV. With the N nodes set as well, free runs
+restarted from .ic still failed the settle test at three of the fifteen
+corner runs. Neither trial deck is kept.
+
+``tests/test_level_bench.py`` runs the sens deck on a toy rectifier
+(``tests/cases/toy_rectifier.spice``, a Thevenin source behind 100 kOhm with
+resistive inputs) and holds its absorbed power to a hand calculation within
+0.02 dB. On the same toy the free run settles 0.4% off the target and passes,
+0.6% off either way and fails, and a toy that cannot reach the target ends
+the search after 7 transients without a figure. The retry of the free part
+is not exercised by these tests.
 
 The second harmonic is taken on the differential current
 (i(RFP) - i(RFN)) / 2, the current that a floating antenna carries, as

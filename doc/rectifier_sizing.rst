@@ -179,3 +179,131 @@ at 1.18 V and 1.80 V for 182 um2 of area. The substrate version reads
 0.7 points more PCE at -10 dBm, so the body effect that the architecture
 expected to cost PCE does not show at this size. We keep the deep n-well
 for the device voltage.
+
+The body study was run on the extraction with capacitance only, and
+``studies/stage2_dnwell.toml`` and ``studies/stage2_substrate.toml`` keep
+``parasitics = "c"`` so that it can be repeated as it was run.
+
+Wire resistance
+---------------
+
+The block and both stage cells are signed off with ``parasitics = "rc"``,
+so Magic extracts the resistance of every wire as well as its capacitance.
+The table compares the worst figure of each row on the two extractions of
+the same tree. The C-only figures are from ``signoff run build/c_only.toml
+--only spec``, a copy of ``signoff/rectifier.toml`` with ``parasitics =
+"c"`` that is not committed, and the RC figures from ``signoff run
+signoff/rectifier.toml`` on 8 cores. Both runs were made in the session
+that moved the sign-off to RC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - C only
+     - RC
+     - Change
+   * - vout_m10dbm (worst corner, cold)
+     - at least 0.9 V
+     - 1.915 V
+     - 1.881 V
+     - -34 mV
+   * - ripple_m10dbm (worst corner, hot)
+     - at most 20 mV
+     - 3.20 mV
+     - 4.28 mV
+     - +1.1 mV
+   * - h2_corners (worst corner, ff)
+     - at most -30 dBc
+     - -99.4 dBc
+     - -64.0 dBc
+     - +35 dB
+   * - h2_mc (worst of 40, sample 39)
+     - at most -30 dBc
+     - -37.8 dBc
+     - -40.0 dBc
+     - -2.2 dB
+   * - vout_mc (mean - 3 sigma)
+     - at least 0.9 V
+     - 1.927 V
+     - 1.894 V
+     - -33 mV
+   * - pce_peak (tt)
+     - at least 25%
+     - 74.5%
+     - 71.9%
+     - -2.6 points
+   * - area
+     - at most 30,000 um2
+     - 8,102 um2
+     - 8,102 um2
+     - none
+   * - p1v_1meg (stretch, worst corner, cold)
+     - at most -23.4 dBm
+     - -27.69 dBm (ss did not settle)
+     - -27.40 dBm
+     - +0.3 dB
+
+Every binding row still holds with a wide margin. VOUT, its mean minus
+3 sigma and the peak PCE move by more than the search resolves (the 0.05 dB
+window of the vout bench is worth about 11 mV of VOUT), and the reason is the
+resistance between the coupling capacitors and the switches.
+``python3 -m amprect.measure wiring`` reads it from the RC netlist that
+sign-off simulates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Resistance
+   * - RFP, RFN
+     - port
+     - Cc bottom plates
+     - 0.13 Ohm
+   * - N1, N2 (both stages)
+     - Cc top plates
+     - nfet drains
+     - 201 to 202 Ohm
+   * - N1, N2 (both stages)
+     - Cc top plates
+     - pfet drains
+     - 255 to 256 Ohm
+   * - N1, N2 (both stages)
+     - Cc top plates
+     - nfet and pfet gates
+     - 523 to 761 Ohm
+   * - VSS
+     - port
+     - stage 1 nfet sources
+     - 97 to 184 Ohm
+   * - VMID
+     - label
+     - stage 1 pfet and stage 2 nfet sources
+     - 88 to 328 Ohm
+   * - VOUT
+     - port
+     - stage 2 pfet sources
+     - 144 to 337 Ohm
+   * - VOUT, VMID
+     - port or label
+     - CL and Ci top plates
+     - 7 and 15 Ohm
+
+The metal routes add less than an ohm. The drain of every finger reaches its
+metal1 pad through a li1 strap 0.17 um wide, 2.2 um long on a 1 um nfet finger
+and 3.2 um long on a 2 um pfet finger. At the 12.8 Ohm per square of li1 in
+the kit's Magic technology that is 13 and 19 squares, or 165 and 241 Ohm by
+hand, against 201 and 255 Ohm in the extraction, which adds the contacts and
+the spread along the contact stripe. The sources reach their rails through
+straps of the same kind, and the gates through their poly bar and strap.
+These resistances sit in series with switches of about 405 Ohm (nfet) and
+861 Ohm (pfet) at tt, so they add roughly a third to the conduction loss,
+which is the 2.6 points of PCE and the 34 mV of VOUT. The two halves match
+to 0.4 Ohm, which is why the corner harmonic leaves the numerical floor of
+the C-only netlist (-99 dBc) but stays 34 dB inside its row. The ripple rises
+by 1.1 mV and its worst mismatch sample moves by 2.2 dB. Neither was traced
+to a wire by a separate run. Widening or doubling the straps with metal1 is
+the first lever for the sizing study.

@@ -64,3 +64,10 @@ def test_search_that_cannot_reach_fails(tmp_path):
     assert code != 0
     assert "p1v_dbm" not in figures
     assert "did not settle within 0.1% of the load current after 7 transients" in output
+
+
+def test_far_first_guess_is_reached(tmp_path):
+    # the toy needs A = 1.1 V here, and the search climbs from 0.81 V in steps of 10% while the toy sinks current
+    code, figures, _ = run(tmp_path, gain=1.0)
+    assert code == 0
+    assert figures["amp_v"] == pytest.approx(1.1, rel=1e-3)
