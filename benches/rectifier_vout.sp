@@ -38,11 +38,17 @@ let points = 0
 let x_last = 0
 let p_last = 0
 
+let run_time = first_run
+let repeat = 0
 while runs < run_limit
-  * one transient from the last state
-  let run_time = later_run
-  if runs = 0
-    let run_time = first_run
+  * one transient from the last state; a run that repeats A is twice as long as the one before, because a
+  * restart from .ic alone retraces the same bump on the RC extraction and would never settle
+  if runs > 0
+    if repeat = 1
+      let run_time = 2*run_time
+    else
+      let run_time = later_run
+    end
   end
   if simulated + run_time > time_limit + 1e-12
     break
@@ -113,7 +119,9 @@ while runs < run_limit
     let found = 1
     break
   end
+  let repeat = 1
   if abs(p_dbm - target_dbm) > window_db and settle_energy < 1
+    let repeat = 0
     let x = 20*log10(amp)
     let slope = first_slope
     if points > 0

@@ -275,6 +275,8 @@ simulated for them here, and they will be run when the monitor is built.
        the external clamp this needs until the limiter exists. Absorbed-power
        limits are given per load, measured at 50 kOhm and 1 MOhm.
      - Not built yet, open in signoff/pending
-       (supply_monitor:spec:abs_max_load). The 50 kOhm point is measured:
-       VOUT reaches 2.0 V at -9.60 to -9.72 dBm absorbed over the corners
-       (``doc/crossings.rst``). The 1 MOhm point is not.
+       (supply_monitor:spec:abs_max_load). Both points are measured on the
+       RC extraction (``doc/crossings.rst``): VOUT reaches 2.0 V at -9.43 to
+       -9.56 dBm absorbed into 50 kOhm and at -21.97 to -19.17 dBm into
+       1 MOhm over the corners, below the -17.4 dBm of the case, because the
+       block runs at 33 to 63% there rather than 22%.

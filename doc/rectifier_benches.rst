@@ -122,6 +122,50 @@ VMID, VOUT jumped by 1.6 mV. With the N nodes set as well, free runs
 restarted from .ic still failed the settle test at three of the fifteen
 corner runs. Neither trial deck is kept.
 
+As a second computation of p1v_dbm, ``python3 studies/sens_free.py`` runs the
+sens bench at tt, then one free transient of 30 us at the amplitude it found,
+from VOUT = VMID = 0 (``benches/rectifier_sens_free.sp``, written with that
+amplitude into ``build/studies/`` and run through ``studies/sens_free.toml``).
+The free run must settle within 1% of 1.0 V and absorb within 0.1 dB of the
+bench's figure, or the script exits 1. Its run in the session that added the
+bench, on the RC extraction, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sens bench
+     - free run from 0 V
+   * - A
+     - 0.81165 V
+     - 0.81165 V
+   * - absorbed power
+     - -28.133 dBm
+     - -28.136 dBm
+   * - VOUT
+     - 1.0001 V (within 0.5%)
+     - 1.00005 V, extrapolated final 1.00006 V
+   * - settle tests (energy, VOUT, VMID)
+     - passed
+     - 7e-6%, 7e-4%, 1.2e-3%
+
+The free run took 11.8 minutes of one core, so it stays outside CI.
+``tests/test_sens_free.py`` holds the comparison to its limits with cases
+just inside and just past 0.1 dB and 1% in both directions, and fails on a
+missing or garbled figure.
+
+On the extraction with capacitance only, which CI does not sign off, the sens
+bench is weaker (``signoff sim`` on a copy of the configuration with
+``parasitics = "c"``). At tt its search stopped after two held runs with the
+hold current at 0.03% of the load, yet the free run settled 0.26% below
+1.0 V, and at ss two free runs of 2.8 and 5.6 us did not pass the settle
+tests within the 20 us limit. At ff and hot the free runs settled 0.17% and
+0.21% low. The held runs end after 0.6 us, and a
+VMID that still moves more slowly than the 0.2 us spacing of their averages
+can be read as settled. On the RC extraction the free runs of the sens, read
+and write benches settle within 0.05% of their targets at every corner, but
+this is a known weakness of the stop test.
+
 ``tests/test_level_bench.py`` runs the sens deck on a toy rectifier
 (``tests/cases/toy_rectifier.spice``, a Thevenin source behind 100 kOhm with
 resistive inputs) and holds its absorbed power to a hand calculation within
@@ -160,9 +204,12 @@ out took the settle energy figure from 0.006% to 0.0001%.
 Results
 -------
 
-The figures below are from ``signoff run signoff/rectifier.toml -v`` on the
-extracted layout (parasitic capacitance, ``parasitics = "c"``), at the five
-corners and over 40 mismatch samples at tt.
+The figures below are from ``bash .ci/run`` on a clean clone pinned to two
+cores (``taskset -c 0,1``), in the session that moved the sign-off to the
+extraction with wire resistance (``parasitics = "rc"``). The run's
+``spec/values.csv`` holds every figure, at the five corners and over 40
+mismatch samples at tt. ``doc/rectifier_sizing.rst`` compares them with the
+extraction with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -174,34 +221,34 @@ corners and over 40 mismatch samples at tt.
      - Margin
    * - vout_m10dbm
      - at least 0.9 V
-     - 1.915 V
-     - cold (1.915 to 1.936 V over the corners)
-     - 1.015 V
+     - 1.884 V
+     - cold (1.884 to 1.907 V over the corners)
+     - 0.984 V
    * - ripple_m10dbm
      - at most 20 mV
-     - 3.20 mV
+     - 4.30 mV
      - hot
-     - 16.8 mV
+     - 15.7 mV
    * - h2_corners
      - at most -30 dBc
-     - -99.4 dBc
+     - -63.9 dBc
      - ff
-     - 69.4 dB
+     - 33.9 dB
    * - h2_mc
      - at most -30 dBc
-     - -37.8 dBc
+     - -40.0 dBc
      - tt, sample 39 of 40
-     - 7.8 dB
+     - 10.0 dB
    * - vout_mc
      - mean - 3 sigma at least 0.9 V
-     - 1.927 V
+     - 1.896 V
      - tt, 40 samples
-     - 1.027 V
+     - 0.996 V
    * - pce_peak
      - at least 25%
-     - 74.5%
+     - 71.9%
      - tt, near -10.5 dBm
-     - 49.5 points
+     - 46.9 points
    * - area
      - at most 30,000 um2
      - 8,102 um2
@@ -209,25 +256,63 @@ corners and over 40 mismatch samples at tt.
      - 21,898 um2
    * - vstress (stretch)
      - at most 1.98 V
-     - 3.11 V
+     - 3.09 V
      - tt, at -4.7 dBm (VOUT across CL)
      - missed, as expected until the shunt limiter exists
+   * - p1v_1meg (stretch)
+     - at most -23.4 dBm
+     - -27.40 dBm
+     - cold (-28.34 to -27.40 dBm over the corners)
+     - 4.0 dB
+
+The project's own stretch rows give the power at which the tag can read and
+write into 50 kOhm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.0 V into 1 MOhm (p1v_1meg)
+     - 1.0 V into 50 kOhm (p_read)
+     - 1.6 V into 50 kOhm (p_write)
+   * - tt
+     - -28.13 dBm
+     - -14.21 dBm
+     - -11.33 dBm
+   * - ss
+     - -27.91 dBm
+     - -14.01 dBm
+     - -11.23 dBm
+   * - ff
+     - -28.34 dBm
+     - -14.41 dBm
+     - -11.43 dBm
+   * - cold
+     - -27.40 dBm
+     - -13.82 dBm
+     - -11.10 dBm
+   * - hot
+     - -28.30 dBm
+     - -14.47 dBm
+     - -11.39 dBm
 
 The sweep's peak is the greatest PCE over its nine points, and its points
-nearest the peak lie at -10.5 and -8.3 dBm. The vout bench reads 75.0% at
+nearest the peak lie at -10.5 and -8.3 dBm. The vout bench reads 72.4% at
 -10.0 dBm, so the true peak lies a little above the sweep's figure.
 
-Without mismatch the block is symmetric to the numerical floor of the
-bench, so the corner harmonic figures sit near -100 dBc. The mismatch
-samples set the harmonic margin. The ripple is about half of the
-I / (2 f CL) estimate (5.5 mV at 38.7 uA and 4 pF), because Ci and the
+Without mismatch the two halves differ only by the wiring, which matches to
+0.4 Ohm, so the corner harmonic figures sit near -65 dBc. The mismatch
+samples set the harmonic margin. The ripple is 70 to 80% of the
+I / (2 f CL) estimate (5.4 mV at 38 uA and 4 pF), because Ci and the
 coupling capacitors also feed the output between conduction peaks.
 
-The search needed 3 transients at every corner and sample, 1.8 us of
-simulated time against the 3 us limit.
+The vout search starts from the amplitude that it found at tt, so it needed
+one transient (1.0 us) at 42 of the 45 corners and samples and two (1.4 us)
+at the other three, against the 3 us limit. The level benches needed 4 to 7
+transients and 4.5 to 7.9 us, except write at hot, which ran its free part
+again and took 13.9 us of the 20 us limit.
 
-The input impedance rows are stretch rows measured at tt (``signoff sim
-signoff/rectifier.toml zin --corner tt`` on the extraction):
+The input impedance rows are stretch rows measured at tt in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -237,29 +322,32 @@ signoff/rectifier.toml zin --corner tt`` on the extraction):
      - Cin (parallel)
      - VOUT
    * - -20 dBm
-     - 38.4 kOhm
-     - 21.4 fF
-     - 0.328 V
+     - 38.7 kOhm
+     - 21.3 fF
+     - 0.323 V
    * - -15 dBm
-     - 17.2 kOhm
-     - 22.2 fF
-     - 0.885 V
+     - 17.7 kOhm
+     - 22.0 fF
+     - 0.865 V
    * - -10 dBm
-     - 10.7 kOhm
-     - 24.5 fF
-     - 1.936 V
+     - 11.1 kOhm
+     - 24.0 fF
+     - 1.896 V
    * - -5 dBm
-     - 8.0 kOhm
-     - 31.8 fF
-     - 3.034 V
+     - 8.6 kOhm
+     - 29.4 fF
+     - 3.007 V
 
-As a hand check at -10 dBm, 10.7 kOhm in parallel with 24.5 fF is
-3.45 kOhm - j5.00 kOhm at 880 MHz. Behind the 376.3 Ohm source at
-A = 1.536 V that leaves 1.482 V across the input, and 1/2 V^2 / Rin then
-gives 103 uW against the 100 uW absorbed. The post script finds the same
-split on the vout bench (post_fund_share_pct = 102.5), because the block
-returns about 2.5% of the power at the harmonics, which the parallel form of
-the fundamental leaves out.
+As a hand check at -10 dBm, 11.14 kOhm in parallel with 24.0 fF is
+3.49 kOhm - j5.17 kOhm at 880 MHz. Behind the 376.3 Ohm source at
+A = 1.556 V that leaves 1.504 V across the input, and 1/2 V^2 / Rin then
+gives 101.5 uW against the 99.3 uW absorbed. The post script finds the same
+split (post_fund_share_pct = 102.0), because the block returns about 2% of
+the power at the harmonics, which the parallel form of the fundamental
+leaves out. The zin search starts from cubics in the absorbed power fitted
+through the four points of this extraction, because the first guesses fitted
+to the capacitance-only extraction left the -20 dBm point unsettled after
+8 transients.
 
 Planted faults
 --------------

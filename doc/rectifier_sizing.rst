@@ -190,11 +190,13 @@ Wire resistance
 The block and both stage cells are signed off with ``parasitics = "rc"``,
 so Magic extracts the resistance of every wire as well as its capacitance.
 The table compares the worst figure of each row on the two extractions of
-the same tree. The C-only figures are from ``signoff run build/c_only.toml
---only spec``, a copy of ``signoff/rectifier.toml`` with ``parasitics =
-"c"`` that is not committed, and the RC figures from ``signoff run
-signoff/rectifier.toml`` on 8 cores. Both runs were made in the session
-that moved the sign-off to RC.
+the same layout. The C-only figures are from ``signoff run build/c_only.toml
+--only spec`` (8 cores), a copy of ``signoff/rectifier.toml`` with
+``parasitics = "c"`` that is not committed, and the RC figures from
+``bash .ci/run`` on a clean clone pinned to two cores. Both runs were made
+in the session that moved the sign-off to RC. The vout bench of the C-only
+run still started its search from the hand estimate of 1.47 V, and its
+results lie within the same 0.05 dB window of -10 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +209,17 @@ that moved the sign-off to RC.
    * - vout_m10dbm (worst corner, cold)
      - at least 0.9 V
      - 1.915 V
-     - 1.881 V
-     - -34 mV
+     - 1.884 V
+     - -31 mV
    * - ripple_m10dbm (worst corner, hot)
      - at most 20 mV
      - 3.20 mV
-     - 4.28 mV
+     - 4.30 mV
      - +1.1 mV
    * - h2_corners (worst corner, ff)
      - at most -30 dBc
      - -99.4 dBc
-     - -64.0 dBc
+     - -63.9 dBc
      - +35 dB
    * - h2_mc (worst of 40, sample 39)
      - at most -30 dBc
@@ -227,8 +229,8 @@ that moved the sign-off to RC.
    * - vout_mc (mean - 3 sigma)
      - at least 0.9 V
      - 1.927 V
-     - 1.894 V
-     - -33 mV
+     - 1.896 V
+     - -31 mV
    * - pce_peak (tt)
      - at least 25%
      - 74.5%
@@ -239,11 +241,31 @@ that moved the sign-off to RC.
      - 8,102 um2
      - 8,102 um2
      - none
+   * - vstress (stretch, tt)
+     - at most 1.98 V
+     - 3.11 V
+     - 3.09 V
+     - -0.02 V
    * - p1v_1meg (stretch, worst corner, cold)
      - at most -23.4 dBm
      - -27.69 dBm (ss did not settle)
      - -27.40 dBm
-     - +0.3 dB
+     - +0.29 dB
+   * - p_read (project's, worst corner, cold)
+     - none
+     - -13.91 dBm
+     - -13.82 dBm
+     - +0.09 dB
+   * - p_write (project's, worst corner, cold)
+     - none
+     - -11.20 dBm
+     - -11.10 dBm
+     - +0.10 dB
+   * - rin and cin at -10 dBm (stretch, tt)
+     - none
+     - 10.7 kOhm, 24.6 fF
+     - 11.1 kOhm, 24.0 fF
+     - +0.4 kOhm, -0.6 fF
 
 Every binding row still holds with a wide margin. VOUT, its mean minus
 3 sigma and the peak PCE move by more than the search resolves (the 0.05 dB
@@ -301,7 +323,7 @@ the spread along the contact stripe. The sources reach their rails through
 straps of the same kind, and the gates through their poly bar and strap.
 These resistances sit in series with switches of about 405 Ohm (nfet) and
 861 Ohm (pfet) at tt, so they add roughly a third to the conduction loss,
-which is the 2.6 points of PCE and the 34 mV of VOUT. The two halves match
+which is the 2.6 points of PCE and the 31 mV of VOUT. The two halves match
 to 0.4 Ohm, which is why the corner harmonic leaves the numerical floor of
 the C-only netlist (-99 dBc) but stays 34 dB inside its row. The ripple rises
 by 1.1 mV and its worst mismatch sample moves by 2.2 dB. Neither was traced

@@ -61,3 +61,11 @@ def test_level_bench_holds_its_target(name, load, target):
     assert "let vout_window = 0.005" in text
     # the last run opens the hold switch
     assert "let release = later_run" in text and text.count("alterparam release = $&release") == 2
+
+
+@pytest.mark.parametrize("name", ["rectifier_vout", "rectifier_zin"])
+def test_search_lengthens_a_repeated_run(name):
+    text = render(name)
+    assert "let run_time = 2*run_time" in text
+    # a step of A clears the repeat before the next run
+    assert text.index("let repeat = 1") < text.index("let repeat = 0\n    let x = 20*log10(amp)")
