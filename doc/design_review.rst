@@ -169,12 +169,14 @@ Findings
      - The budget carries sens at 26 core-minutes, about 70 core-minutes in
        all, or about 35 minutes on 2 cores. The real figure is measured on
        the extraction when the benches land.
-     - ``bash .ci/run`` on a clean clone pinned to 2 cores (``taskset -c
-       0,1``) took 570 s with the vout, sweep and zin benches and every
-       fault entry: spec 346 s, faults 185 s, DRC, LVS and extraction 7 s,
-       tests 17 s. Not built yet: the sens bench, whose 1 MOhm settle this
-       finding is about, so sign-off prints its stretch row p1v_1meg as not
-       measured.
+     - The sens bench holds VOUT at 1.0 V while it searches, so VMID alone
+       settles, and a free run confirms the point. It takes 5 to 7
+       transients and 6.7 to 7.9 us of simulated time a corner, about
+       2.3 core-minutes, against the 20 us and 8 transients it may use.
+       ``bash .ci/run`` on a clean clone pinned to 2 cores (``taskset -c
+       0,1``) took 1,990 s with every bench on the RC extraction and every
+       fault entry: spec 1,470 s, faults 459 s, DRC, LVS and extraction
+       11 s, tests 32 s.
    * - 9
      - VOUT leaves the monitor's range 0.3 dB above the binding point.
      - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm

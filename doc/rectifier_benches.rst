@@ -354,7 +354,8 @@ Planted faults
 
 Each fault is a patch under ``tests/faults/`` that sign-off applies to a
 copy of the project before it rebuilds the layout and netlists. The figures
-are from the same run, on the extracted netlist of each faulted copy.
+are from ``signoff run signoff/rectifier.toml -v`` on 8 cores on the final
+tree of the RC session, on the RC extraction of each faulted copy.
 
 .. list-table::
    :header-rows: 1
@@ -378,19 +379,22 @@ are from the same run, on the extracted netlist of each faulted copy.
    * - pfet_shrink_h2
      - RFP half pfets of both stages at one eighth of W
      - h2_corners
-     - caught at 4 of 5 corners (-23.4 to -27.4 dBc), hot reads -30.2 dBc
+     - caught at 3 of 5 corners (-26.5 dBc at cold, -29.0 at ff, -29.6 at
+       tt), ss reads -30.5 dBc and hot -34.4 dBc
    * - pfet_shrink_vout
      - the same
      - vout_m10dbm
-     - listed miss: VOUT 1.742 to 1.810 V
+     - listed miss: VOUT 1.698 to 1.764 V
    * - cap_open_h2
      - as cap_open_lvs
      - h2_corners
-     - listed miss: -33.8 to -44.0 dBc, VOUT 1.141 to 1.237 V
+     - listed miss: -36.5 to -45.0 dBc and VOUT 1.115 to 1.203 V at four
+       corners; at tt the search reaches -9.99 dBm but VOUT does not settle
+       within the 3 us limit, so that corner gives no figure
    * - cap_open_stage1_h2
      - as cap_open_stage1_lvs
      - h2_corners
-     - listed miss: -36.5 to -38.9 dBc, VOUT 1.143 to 1.238 V
+     - listed miss: -36.2 to -38.9 dBc, VOUT 1.124 to 1.211 V
 
 One eighth of the 2 um pfet finger is under the kit's least width, so the
 pfet_shrink patch narrows both fingers of the RFP inverter to 0.5 um and
@@ -398,6 +402,13 @@ ties the gate of the second one to HI. One 0.5 um finger then conducts,
 against 4 um in the RFN half. The two rows of each pair keep their columns
 in line because the generator widens the column where the diffusion width
 changes in both rows.
+
+On the extraction with capacitance only, pfet_shrink_h2 was caught at four
+corners (-23.4 to -27.4 dBc) and cap_open_h2 gave a figure at every corner
+(-33.8 to -44.0 dBc), so wire resistance takes about 2 dB off the harmonic
+of the shrunk pfet. At tt with the open stage 2 Cc, the last two runs at the
+same A, of 0.4 and 0.8 us, ended with VOUT averages that do not converge
+geometrically, and the cause was not traced.
 
 The misses stay in ``signoff/pending`` with their figures. The block keeps
 its margin, and it is not made weaker so that a fault would be caught. An

@@ -104,6 +104,16 @@ def size():
                          store_pattern=pattern(STORE_UNITS, STORE_COLUMNS))
 
 
+def variant(n_width, p_width, length, cc, fingers=FINGERS):
+    """Sizes with other switch widths (um, each inverter), length (um) or Cc (F), for studies."""
+    base = size()
+    stage = StageSize(n_width=tech.snap(n_width * 1000 / fingers), p_width=tech.snap(p_width * 1000 / fingers),
+                      length=tech.snap(length * 1000), fingers=fingers, cap_unit=unit_side(cc, CC_UNITS),
+                      cap_units=CC_UNITS, cap_pattern=base.stage.cap_pattern)
+    return RectifierSize(stage=stage, store_unit=base.store_unit, store_units=base.store_units,
+                         store_pattern=base.store_pattern)
+
+
 def table():
     figures = estimates()
     sizes = size()
