@@ -329,3 +329,134 @@ the C-only netlist (-99 dBc) but stays 34 dB inside its row. The ripple rises
 by 1.1 mV and its worst mismatch sample moves by 2.2 dB. Neither was traced
 to a wire by a separate run. Widening or doubling the straps with metal1 is
 the first lever for the sizing study.
+
+Sizing sweep on the schematic
+-----------------------------
+
+``python3 studies/sizing_sweep.py`` builds the schematic netlist of the
+block for each entry of its table of sizes, runs the project's benches on
+it at tt without mismatch (``signoff sim studies/sizing.toml ...
+--schematic``), and writes ``studies/sizing_sweep.csv``. Widths are per
+inverter, in two fingers. The table below is its first run, with 6 variants
+at a time on 6 cores (8.5 minutes). It is the netlist step of the sizing
+study, so it carries no wire resistance, and the hand analysis that it is to
+be held against is not written yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - nfet, pfet, L (um)
+     - Cc
+     - VOUT at -10 dBm
+     - PCE at -10 dBm
+     - 1.0 V, 50 kOhm
+     - 1.6 V, 50 kOhm
+     - 1.0 V, 1 MOhm
+   * - base
+     - 2, 4, 0.15
+     - 0.2 pF
+     - 1.938 V
+     - 75.1%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+   * - n1
+     - 1, 4, 0.15
+     - 0.2 pF
+     - 1.919 V
+     - 73.6%
+     - -14.12 dBm
+     - -11.33 dBm
+     - -28.31 dBm
+   * - n4
+     - 4, 4, 0.15
+     - 0.2 pF
+     - 1.911 V
+     - 73.1%
+     - -14.34 dBm
+     - -11.41 dBm
+     - -28.41 dBm
+   * - p2
+     - 2, 2, 0.15
+     - 0.2 pF
+     - 1.841 V
+     - 67.3%
+     - -14.00 dBm
+     - -11.02 dBm
+     - -28.35 dBm
+   * - p8
+     - 2, 8, 0.15
+     - 0.2 pF
+     - 1.986 V
+     - 78.9%
+     - -14.47 dBm
+     - -11.73 dBm
+     - -28.48 dBm
+   * - n1p2
+     - 1, 2, 0.15
+     - 0.2 pF
+     - 1.846 V
+     - 68.0%
+     - -13.91 dBm
+     - -11.02 dBm
+     - -28.28 dBm
+   * - n4p8
+     - 4, 8, 0.15
+     - 0.2 pF
+     - 1.973 V
+     - 77.9%
+     - -14.61 dBm
+     - -11.77 dBm
+     - -28.55 dBm
+   * - l25
+     - 2, 4, 0.25
+     - 0.2 pF
+     - 1.843 V
+     - 68.1%
+     - -13.67 dBm
+     - -10.95 dBm
+     - -27.51 dBm
+   * - l50
+     - 2, 4, 0.50
+     - 0.2 pF
+     - 1.696 V
+     - 57.3%
+     - -13.01 dBm
+     - -10.33 dBm
+     - -26.35 dBm
+   * - cc100
+     - 2, 4, 0.15
+     - 0.1 pF
+     - 1.940 V
+     - 75.3%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+   * - cc400
+     - 2, 4, 0.15
+     - 0.4 pF
+     - 1.938 V
+     - 75.1%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+
+The pfet is the weaker switch. Doubling it to 8 um gains 3.8 points of PCE
+at -10 dBm and 0.17 dB of read sensitivity, halving it loses 7.8 points,
+while the nfet is near its best at 2 um. A longer channel loses at every
+power, even into 1 MOhm, so at these sizes the on-resistance outweighs the
+off-state leakage. Cc changes the source amplitude that a point needs
+(1.048 V against 1.076 V at the read level for 0.4 and 0.2 pF) but not the
+power the block absorbs for it, because the capacitor itself loses
+nothing. The best
+variant here, n4p8, is still 0.9 dB short of the -15.5 dBm read target and
+0.45 dB short of the -29 dBm sensitivity target on the schematic, before
+the 0.1 to 0.3 dB that the wiring takes.
+
+The peak PCE column of the CSV is empty for every variant but base, cc100
+and cc400. ``benches/rectifier_sweep.sp`` starts at A = 0.87 V (about
+-21 dBm), and there VOUT did not settle within the 3 us that each point may
+take, so the sweep gave no figure and ``sizing_sweep.py`` exited 1. On base the
+sweep's peak (74.6%) lies below the PCE of the vout bench at -10 dBm
+(75.1%), because no sweep point falls at -10 dBm.
