@@ -96,23 +96,28 @@ load. With VOUT held, only VMID moves, with a single time constant (about
 0.7 us at 1 MOhm and tt in a trial run), and the rectified current at the target voltage is the load
 current plus the mean current into the hold source. The bench extrapolates
 that mean current from three one-period averages 0.2 us apart and steps A by
-a secant of ln(rectified current) against ln A until the hold current is
-within 0.1% of the load current. Each transient starts from the last one's
+a secant of ln(rectified current) against ln A, kept inside the bracket of
+the settled points on either side, until the hold current is within 0.1% of
+the load current. A run whose hold current has not settled but lies within
+1% of the load current is run again at the same A for twice as long, so that
+VMID can settle. Each transient starts from the last one's
 state at the stop time, which is a whole number of periods, with .ic on
 VOUT, VMID, RFP, RFN and the four N nodes.
 
 The point is then confirmed in one more transient at the same A. It starts
 held, so that the restart settles into the hold source, and the switch opens
 after 0.6 us. The free part must pass both settle tests, with its averages
-0.4 us apart, and VOUT must settle within 0.5% of the target. The absorbed
+0.4 us apart (1.2 us at 1 MOhm, where the free output settles with about
+2 us), and VOUT must settle within 0.5% of the target. The absorbed
 power is measured over the last 8 periods of that free part, as in the other
 benches, and a free part that has not settled is run again twice as long.
-The 1 kOhm of the switch matters. Through 1 Ohm the hold source carried the
-ripple current, and opening the switch then moved VOUT by 0.4 mV, which took
-longer to settle than the free part lasts. The last 440 periods (0.5 us)
-of the confirming run are left out, because the period averages of VOUT and
-VMID drift by about 1e-5 of their level over the last 0.3 us before the stop
-time, which is the size of the flat-step test.
+The 1 kOhm of the switch matters. In a trial run of the write bench at tt
+with a 1 Ohm switch, the hold source carried the ripple current, and opening
+the switch moved VOUT by 0.4 mV, which took longer to settle than the free
+part lasts. The last 440 periods (0.5 us) of the confirming run are left
+out, because in the same trial runs the period averages of VOUT and VMID
+drifted by about 1e-5 of their level over the last 0.3 us before the stop
+time, whatever that time was, which is the size of the flat-step test.
 
 A restart from .ic alone does not work for the free run. The .ic reaches
 only the named node of N1 and N2, and with wire resistance the pieces of
@@ -162,7 +167,8 @@ hold current at 0.03% of the load, yet the free run settled 0.26% below
 tests within the 20 us limit. At ff and hot the free runs settled 0.17% and
 0.21% low. The held runs end after 0.6 us, and a
 VMID that still moves more slowly than the 0.2 us spacing of their averages
-can be read as settled. On the RC extraction the free runs of the sens, read
+can be read as settled. These C-only runs were made before held runs near the
+target were lengthened, and were not repeated after that change. On the RC extraction the free runs of the sens, read
 and write benches settle within 0.05% of their targets at every corner, but
 this is a known weakness of the stop test.
 

@@ -338,7 +338,8 @@ block for each entry of its table of sizes, runs the project's benches on
 it at tt without mismatch (``signoff sim studies/sizing.toml ...
 --schematic``), and writes ``studies/sizing_sweep.csv``. Widths are per
 inverter, in two fingers. The table below is its first run, with 6 variants
-at a time on 6 cores (8.5 minutes). It is the netlist step of the sizing
+at a time on 6 cores (8.5 minutes), and later runs of p16 and n4p16 added
+to it. It is the netlist step of the sizing
 study, so it carries no wire resistance, and the hand analysis that it is to
 be held against is not written yet.
 
@@ -409,6 +410,22 @@ be held against is not written yet.
      - -14.61 dBm
      - -11.77 dBm
      - -28.55 dBm
+   * - p16
+     - 2, 16, 0.15
+     - 0.2 pF
+     - 2.003 V
+     - 79.4%
+     - -14.58 dBm
+     - -11.86 dBm
+     - -28.49 dBm
+   * - n4p16
+     - 4, 16, 0.15
+     - 0.2 pF
+     - 1.991 V
+     - 79.3%
+     - -14.80 dBm
+     - -12.00 dBm
+     - -28.67 dBm
    * - l25
      - 2, 4, 0.25
      - 0.2 pF
@@ -449,10 +466,17 @@ power, even into 1 MOhm, so at these sizes the on-resistance outweighs the
 off-state leakage. Cc changes the source amplitude that a point needs
 (1.048 V against 1.076 V at the read level for 0.4 and 0.2 pF) but not the
 power the block absorbs for it, because the capacitor itself loses
-nothing. The best
-variant here, n4p8, is still 0.9 dB short of the -15.5 dBm read target and
-0.45 dB short of the -29 dBm sensitivity target on the schematic, before
-the 0.1 to 0.3 dB that the wiring takes.
+nothing. Past 8 um the pfet gains little: p16 reads 79.4% and -14.58 dBm.
+The best variant here, n4p16, is still 0.7 dB short of the -15.5 dBm read
+target and 0.33 dB short of the -29 dBm sensitivity target on the
+schematic, before the 0.1 to 0.3 dB that the wiring takes.
+
+In the first run of n4p16 the sens bench gave no figure. Its held runs ended
+with the hold current at -0.029%, -0.009%, +0.002% and -0.00004% of the
+load, all inside the 0.1% window, but none of them passed the test that the
+hold current has settled, so the search ran out of transients. Held runs
+near the target are now run again twice as long at the same A, and the
+n4p16 row of the table is from a run after that change.
 
 The peak PCE column of the CSV is empty for every variant but base, cc100
 and cc400. ``benches/rectifier_sweep.sp`` starts at A = 0.87 V (about

@@ -1,8 +1,6 @@
 """Second computation of p1v_dbm at tt: one free run from VOUT = 0 at the amplitude that the sens bench found."""
 
 import argparse
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from amprect.benches import render  # noqa: E402
+from amprect.simlog import SimLogError, bench_figures  # noqa: E402
 
 VOUT_TOLERANCE = 0.01          # of the 1.0 V target
 POWER_TOLERANCE_DB = 0.1
@@ -21,19 +20,12 @@ class StudyError(Exception):
 
 
 def figures(output, bench):
-    """The name=value pairs of the tt line that signoff sim prints for a bench."""
-    match = re.search(rf"^{bench} tt: (.*)$", output, re.M)
-    if not match:
-        raise StudyError(f"signoff sim printed no figures for {bench} at tt")
-    values = {}
-    for pair in match.group(1).split(", "):
-        name, _, value = pair.partition("=")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = math.nan
-        if not math.isfinite(values[name]):
-            raise StudyError(f"{bench} at tt: {pair!r} is no figure")
+    try:
+        values = bench_figures(output, bench)
+    except SimLogError as error:
+        raise StudyError(str(error)) from None
+    if values is None:
+        raise StudyError(f"{bench} at tt gave no figures")
     return values
 
 

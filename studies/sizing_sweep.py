@@ -2,8 +2,6 @@
 
 import argparse
 import csv
-import math
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from amprect import netlist  # noqa: E402
 from amprect.blocks.rectifier import rectifier  # noqa: E402
+from amprect.simlog import SimLogError, bench_figures  # noqa: E402
 from amprect.sizing.rectifier import variant  # noqa: E402
 
 # one size at a time around the design note's start, and two corners of the plane of widths
@@ -25,6 +24,8 @@ VARIANTS = {
     "p8": (2.0, 8.0, 0.15, 0.2e-12),
     "n1p2": (1.0, 2.0, 0.15, 0.2e-12),
     "n4p8": (4.0, 8.0, 0.15, 0.2e-12),
+    "p16": (2.0, 16.0, 0.15, 0.2e-12),
+    "n4p16": (4.0, 16.0, 0.15, 0.2e-12),
     "l25": (2.0, 4.0, 0.25, 0.2e-12),
     "l50": (2.0, 4.0, 0.50, 0.2e-12),
     "cc100": (2.0, 4.0, 0.15, 0.1e-12),
@@ -45,23 +46,11 @@ class StudyError(Exception):
 
 
 def figures(output, bench):
-    """The name=value pairs of the tt line that signoff sim prints for one bench, or None if it failed."""
-    match = re.search(rf"^{bench} tt: (.*)$", output, re.M)
-    if not match:
-        raise StudyError(f"signoff sim printed nothing for {bench} at tt")
-    values = {}
-    for pair in match.group(1).split(", "):
-        name, equals, value = pair.partition("=")
-        if not equals:
-            return None
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"{bench} at tt: {pair!r} is no figure") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{bench} at tt: {pair!r} is no figure")
-        values[name] = number
-    return values
+    """The figures of one bench at tt, or None if it failed."""
+    try:
+        return bench_figures(output, bench)
+    except SimLogError as error:
+        raise StudyError(str(error)) from None
 
 
 def row(name, sizes, results):
@@ -107,10 +96,16 @@ def main(argv=None):
     except StudyError as error:
         print(f"sizing_sweep: {error}", file=sys.stderr)
         return 1
+    # rows of variants not run this time are kept from the table as it was
+    kept = {}
+    if TABLE.exists():
+        with TABLE.open(newline="") as handle:
+            kept = {line["variant"]: line for line in csv.DictReader(handle) if line["variant"] in VARIANTS}
+    kept.update({line["variant"]: line for line in rows})
     with TABLE.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=["variant"] + [column for column, _ in COLUMNS])
         writer.writeheader()
-        writer.writerows(rows)
+        writer.writerows(kept[name] for name in VARIANTS if name in kept)
     print(TABLE.read_text(), end="")
     return 0 if all(all(value != "" for value in line.values()) for line in rows) else 1
 

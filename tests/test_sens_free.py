@@ -45,7 +45,7 @@ def test_figures_read_from_the_tt_line():
 
 
 def test_no_tt_line_fails():
-    with pytest.raises(sens_free.StudyError, match="no figures for sens at tt"):
+    with pytest.raises(sens_free.StudyError, match="printed nothing for sens at tt"):
         sens_free.figures("sens ss: p1v_dbm=-27.9\n", "sens")
 
 
@@ -53,3 +53,8 @@ def test_no_tt_line_fails():
 def test_garbled_figure_fails(value):
     with pytest.raises(sens_free.StudyError, match="is no figure"):
         sens_free.figures(f"sens tt: p1v_dbm={value}, amp_v=0.8\n", "sens")
+
+
+def test_failed_bench_fails():
+    with pytest.raises(sens_free.StudyError, match="sens at tt gave no figures"):
+        sens_free.figures("sens tt: ngspice: exit code 1; see run.log\n", "sens")

@@ -66,3 +66,16 @@ def test_row_leaves_a_failed_bench_empty():
 def test_row_fails_on_a_missing_figure():
     with pytest.raises(sizing_sweep.StudyError, match="sweep printed no pce_peak_pct"):
         sizing_sweep.row("base", SIZES, {**GOOD, "sweep": {"points": 9}})
+
+
+def test_table_keeps_rows_not_run(tmp_path, monkeypatch):
+    table = tmp_path / "sweep.csv"
+    monkeypatch.setattr(sizing_sweep, "TABLE", table)
+    monkeypatch.setattr(sizing_sweep, "run", lambda name: sizing_sweep.row(name, sizing_sweep.VARIANTS[name], GOOD))
+    assert sizing_sweep.main(["n1", "base"]) == 0
+    monkeypatch.setattr(sizing_sweep, "run", lambda name: sizing_sweep.row(name, sizing_sweep.VARIANTS[name],
+                                                                           {**GOOD, "sens": None}))
+    assert sizing_sweep.main(["n1"]) == 1
+    lines = table.read_text().splitlines()
+    assert [line.split(",")[0] for line in lines[1:]] == ["base", "n1"]
+    assert lines[1].endswith(",-28.4") and lines[2].endswith(",")

@@ -58,10 +58,15 @@ let y_high = 0
 * VOUT held at the target through a 1 kOhm switch, which leaves the ripple current to CL and so opens without
 * a kick; the search zeroes the mean current of the hold source while VMID settles with one time constant,
 * several times shorter than that of the free output
+let run_time = first_run
+let repeat = 0
 while runs < run_limit - 1
-  let run_time = later_run
-  if runs = 0
-    let run_time = first_run
+  if runs > 0
+    if repeat = 1
+      let run_time = 2*run_time
+    else
+      let run_time = later_run
+    end
   end
   if simulated + run_time + later_run + check_run + {{ end_skip }}*period > time_limit + 1e-12
     break
@@ -110,58 +115,66 @@ while runs < run_limit - 1
     break
   end
 
+  * an unsettled run already near the target is run again twice as long at the same A, so that VMID settles
+  let repeat = 0
+  if hold_settled = 0 and abs(hold_final) <= 10*current_window*load_amps
+    let repeat = 1
+  end
+
   * secant of ln(rectified current) against ln A from the last two points, or the first slope; a rectifier
-  * that sinks current steps up by the limit. An unsettled run steps on its last average and only a settled
-  * one narrows the bracket, inside which every later step must land.
-  let x = ln(amp)
-  if hold_settled = 1
-    if hold_final < 0
-      let have_low = 1
-      let x_low = x
-      let y_low = hold_final/load_amps
-    else
-      let have_high = 1
-      let x_high = x
-      let y_high = hold_final/load_amps
-    end
-  end
-  let move = step_limit
-  if rectified > 0
-    let y = ln(rectified/load_amps)
-    let slope = first_slope
-    if points > 0 and abs(x - x_last) > 1e-6
-      let slope = (y - y_last)/(x - x_last)
-      if slope < 1 or slope > 1000
-        let slope = first_slope
+  * that sinks current steps up by the limit. An unsettled run far from the target steps on its last average,
+  * and only a settled one narrows the bracket, inside which every later step must land.
+  if repeat = 0
+    let x = ln(amp)
+    if hold_settled = 1
+      if hold_final < 0
+        let have_low = 1
+        let x_low = x
+        let y_low = hold_final/load_amps
+      else
+        let have_high = 1
+        let x_high = x
+        let y_high = hold_final/load_amps
       end
     end
-    let x_last = x
-    let y_last = y
-    let points = points + 1
-    let move = -y/slope
-    if abs(move) > step_limit
-      let move = step_limit*move/abs(move)
-    end
-  end
-  let x_next = x + move
-  if have_low = 1 and have_high = 1
-    let lower = x_low + 0.1*(x_high - x_low)
-    let upper = x_high - 0.1*(x_high - x_low)
-    if x_high < x_low
-      let lower = x_high + 0.1*(x_low - x_high)
-      let upper = x_low - 0.1*(x_low - x_high)
-    end
-    if x_next < lower or x_next > upper
-      let x_next = x_low + (x_high - x_low)*y_low/(y_low - y_high)
-      if x_next < lower
-        let x_next = lower
+    let move = step_limit
+    if rectified > 0
+      let y = ln(rectified/load_amps)
+      let slope = first_slope
+      if points > 0 and abs(x - x_last) > 1e-6
+        let slope = (y - y_last)/(x - x_last)
+        if slope < 1 or slope > 1000
+          let slope = first_slope
+        end
       end
-      if x_next > upper
-        let x_next = upper
+      let x_last = x
+      let y_last = y
+      let points = points + 1
+      let move = -y/slope
+      if abs(move) > step_limit
+        let move = step_limit*move/abs(move)
       end
     end
+    let x_next = x + move
+    if have_low = 1 and have_high = 1
+      let lower = x_low + 0.1*(x_high - x_low)
+      let upper = x_high - 0.1*(x_high - x_low)
+      if x_high < x_low
+        let lower = x_high + 0.1*(x_low - x_high)
+        let upper = x_low - 0.1*(x_low - x_high)
+      end
+      if x_next < lower or x_next > upper
+        let x_next = x_low + (x_high - x_low)*y_low/(y_low - y_high)
+        if x_next < lower
+          let x_next = lower
+        end
+        if x_next > upper
+          let x_next = upper
+        end
+      end
+    end
+    let amp = exp(x_next)
   end
-  let amp = exp(x_next)
 end
 
 if held = 0
