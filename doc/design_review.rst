@@ -98,11 +98,11 @@ Findings
      - Stage 2 of the block is drawn from the deep n-well placement of the
        stage (rect_stage_dnw), with its p-well at VMID and its deep n-well
        at VOUT, and passes DRC and LVS in signoff/rectifier.toml. The body
-       study in ``doc/rectifier_sizing.rst`` (outside CI, tt, extraction)
+       study in ``doc/rectifier_sizing.rst`` (outside CI, tt, C-only extraction)
        finds the stage 2 gate-to-body voltage at 1.18 V at -10 dBm and
        1.80 V at -4.7 dBm, against 2.15 V and 3.39 V with stage 2 on the
        substrate. Sign-off prints the vstress row of the sweep as a missed
-       stretch row at 3.11 V (VOUT across CL near -5 dBm).
+       stretch row at 3.09 V (VOUT across CL near -5 dBm).
    * - 5
      - The pfet-shrink fault never fails the VOUT row, and the harmonic row
        catches it only in stage 1.
@@ -119,9 +119,10 @@ Findings
        is resolved.
      - The fault entries pfet_shrink_h2 and pfet_shrink_vout in
        ``signoff/rectifier.toml`` (``tests/faults/pfet_shrink.patch``), run on
-       the extracted netlist at every corner. The harmonic row catches it at
-       four corners (-23.4 to -27.4 dBc) and reads -30.2 dBc at hot. The
-       VOUT entry is a listed miss in signoff/pending (1.742 to 1.810 V).
+       the extracted netlist at every corner. On the RC extraction the
+       harmonic row catches it at three corners (-26.5 to -29.6 dBc) and
+       reads -30.5 dBc at ss and -34.4 dBc at hot. The VOUT entry is a
+       listed miss in signoff/pending (1.698 to 1.764 V).
    * - 6
      - The open-capacitor fault is missed by the harmonic row in stage 1.
      - A floating stage 1 Cc top plate gives -34 to -42 dBc with VOUT 1.06
@@ -135,9 +136,10 @@ Findings
        corner before its entry is written.
      - The fault entries cap_open_lvs and cap_open_stage1_lvs are caught by
        LVS. The entries cap_open_h2 (stage 2) and cap_open_stage1_h2 on the
-       harmonic row are listed misses in signoff/pending. On the extracted
-       layout they read -33.8 to -44.0 dBc and -36.5 to -38.9 dBc, so the
-       stage 2 placement is no closer to the row than the stage 1 one here.
+       harmonic row are listed misses in signoff/pending. On the RC
+       extraction they read -36.5 to -45.0 dBc (no figure at tt, where the
+       vout search does not settle) and -36.2 to -38.9 dBc, so the stage 2
+       placement is no closer to the row than the stage 1 one here.
    * - 7
      - The steady-state test accepts an output still far from its final
        value.

@@ -8,7 +8,9 @@ the starting point of the design note and the hand estimates below, and its
 ``size()`` is what the stage and block generators and the templates read.
 The flow runs hand analysis, netlist, benches, corners and Monte Carlo,
 layout, extraction and re-simulation, and each step records its numbers
-here. This is the first step, plus a first look at the extracted layout.
+here. So far that is the hand analysis, a first look at the extracted
+layout, the body study, the effect of wire resistance, and a first sweep of
+the sizes on the schematic.
 
 Hand analysis
 -------------
