@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from .netlist import environment
-from .sizing.rectifier import estimates
 
 LEVEL_LIMITS = {
     "vmid_share": 0.5, "inner_share": 0.58, "runs": 8, "time_limit": "20e-6", "first_run": "1e-6", "later_run": "0.6e-6",
@@ -92,7 +91,6 @@ BENCHES = {
 
 def render(name, **changes):
     settings = {**BENCHES[name], **changes}
-    settings.setdefault("amp", round(estimates()["amplitude_volts"], 2))
     text = environment().get_template(settings.pop("template")).render(name=name, **settings)
     return text
 

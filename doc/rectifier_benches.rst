@@ -48,11 +48,12 @@ Benches
      - Limits
      - Figures
    * - ``benches/rectifier_vout.sp``
-     - Searches A for -10 dBm absorbed, secant on the dB scale from 1.47 V
-       (first slope 1.5, steps held to 3 dB), stepping from any transient
-       whose power has settled and stopping at a fully settled one within
-       0.05 dB
-     - 6 transients, 3 us (1 us first, 0.4 us after)
+     - Searches A for -10 dBm absorbed, secant on the dB scale from 1.56 V
+       (the tt point on the RC extraction, first slope 1.5, steps held to
+       3 dB), stepping from any transient whose power has settled and
+       stopping at a fully settled one within 0.05 dB
+     - 6 transients, 3 us (1 us first, 0.4 us after, and twice the last
+       run where A is repeated)
      - vout_v, ripple_mv, h2_dbc, pabs_dbm, pabs_check_dbm, pce_pct, amp_v,
        settle_energy_pct, settle_vout_pct, settle_vmid_pct, transients,
        simulated_us
