@@ -483,6 +483,11 @@ n4p16 row of the table is from a run after that change.
 The peak PCE column of the CSV is empty for every variant but base, cc100
 and cc400. ``benches/rectifier_sweep.sp`` starts at A = 0.87 V (about
 -21 dBm), and there VOUT did not settle within the 3 us that each point may
-take, so the sweep gave no figure and ``sizing_sweep.py`` exited 1. On base the
+take, so the sweep gave no figure and ``sizing_sweep.py`` exited 1. A sweep run
+from the top down was tried once and is not kept: VOUT then falls to each
+point through the load, but on the RC extraction at tt it still stopped at
+its -20.3 dBm point, which did not settle in 3 us, and on the schematic of
+n1 at -16.4 dBm. The VMID residual there stays near 0.16% from one 0.6 us
+run to the next, while VMID itself moves by less than 0.01%. On base the
 sweep's peak (74.6%) lies below the PCE of the vout bench at -10 dBm
 (75.1%), because no sweep point falls at -10 dBm.
