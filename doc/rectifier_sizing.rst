@@ -488,6 +488,6 @@ from the top down was tried once and is not kept: VOUT then falls to each
 point through the load, but on the RC extraction at tt it still stopped at
 its -20.3 dBm point, which did not settle in 3 us, and on the schematic of
 n1 at -16.4 dBm. The VMID residual there stays near 0.16% from one 0.6 us
-run to the next, while VMID itself moves by less than 0.01%. On base the
+run to the next, while VOUT itself moves by less than 0.01%. On base the
 sweep's peak (74.6%) lies below the PCE of the vout bench at -10 dBm
 (75.1%), because no sweep point falls at -10 dBm.
