@@ -176,9 +176,10 @@ Findings
        transients and 6.7 to 7.9 us of simulated time a corner, about
        2.3 core-minutes, against the 20 us and 8 transients it may use.
        ``bash .ci/run`` on a clean clone pinned to 2 cores (``taskset -c
-       0,1``) took 1,990 s with every bench on the RC extraction and every
-       fault entry: spec 1,470 s, faults 459 s, DRC, LVS and extraction
-       11 s, tests 32 s.
+       0,1``), with every bench on the RC extraction and every fault entry,
+       took 1,990 s (spec 1,470 s, faults 459 s, DRC, LVS and extraction
+       11 s, tests 32 s), and 2,088 s and 2,219 s for two later commits
+       while other runs shared the machine's remaining cores.
    * - 9
      - VOUT leaves the monitor's range 0.3 dB above the binding point.
      - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm
