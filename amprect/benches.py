@@ -84,7 +84,7 @@ BENCHES = {
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",
-        "load": "50e3", "amp": 0.87, "vout_ic": 0.3, "vmid_ic": 0.15, "spacing": 32,
+        "load": "50e3", "amp": 0.87, "vout_ic": 0.3, "vmid_ic": 0.15, "inner_share": 0.58, "spacing": 32,
     },
 }
 

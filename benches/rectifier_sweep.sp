@@ -2,13 +2,19 @@
 * Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
 .param amp=0.87 vout_ic=0.3 vmid_ic=0.15 freq=880e6
+.param rfp_ic=0
+.param rfn_ic=0
+.param s1_n1_ic=0.087
+.param s1_n2_ic=0.087
+.param s2_n1_ic=0.237
+.param s2_n2_ic=0.237
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
 Rn sn rfn 188.15
 Xdut rfp rfn vout 0 rectifier
 Rload vout 0 50e3
-.ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
+.ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic} v(rfp)={rfp_ic} v(rfn)={rfn_ic} v(xdut.xs1.n1)={s1_n1_ic} v(xdut.xs1.n2)={s1_n2_ic} v(xdut.xs2.n1)={s2_n1_ic} v(xdut.xs2.n2)={s2_n2_ic}
 .option method=gear rshunt=1e12
 
 .control
@@ -41,6 +47,20 @@ let p_last = 0
 let slope = 1
 let x_first = 0
 let p_first = 0
+let vout_first = 0
+let vmid_first = 0
+let rfp_ic = 0
+let rfp_ic_first = 0
+let rfn_ic = 0
+let rfn_ic_first = 0
+let s1_n1_ic = 0.087
+let s1_n1_ic_first = 0
+let s1_n2_ic = 0.087
+let s1_n2_ic_first = 0
+let s2_n1_ic = 0.237
+let s2_n1_ic_first = 0
+let s2_n2_ic = 0.237
+let s2_n2_ic_first = 0
 let slope_low = 1
 let vout_next = 0.3
 let vmid_next = 0.15
@@ -60,6 +80,12 @@ while points < point_limit
       break
     end
     alterparam amp = $&amp
+    alterparam rfp_ic = $&rfp_ic
+    alterparam rfn_ic = $&rfn_ic
+    alterparam s1_n1_ic = $&s1_n1_ic
+    alterparam s1_n2_ic = $&s1_n2_ic
+    alterparam s2_n1_ic = $&s2_n1_ic
+    alterparam s2_n2_ic = $&s2_n2_ic
     alterparam vout_ic = $&vout_next
     alterparam vmid_ic = $&vmid_next
     reset
@@ -115,6 +141,12 @@ while points < point_limit
     end
     let vout_next = v(vout)[length(pin) - 1]
     let vmid_next = v(xdut.vmid)[length(pin) - 1]
+    let rfp_ic = v(rfp)[length(pin) - 1]
+    let rfn_ic = v(rfn)[length(pin) - 1]
+    let s1_n1_ic = v(xdut.xs1.n1)[length(pin) - 1]
+    let s1_n2_ic = v(xdut.xs1.n2)[length(pin) - 1]
+    let s2_n1_ic = v(xdut.xs2.n1)[length(pin) - 1]
+    let s2_n2_ic = v(xdut.xs2.n2)[length(pin) - 1]
     echo "  amp $&amp V after $&simulated s: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %, vout $&vout_next V"
   end
   if settled = 0
@@ -191,6 +223,14 @@ while points < point_limit
   if points = 1
     let x_first = x
     let p_first = pabs
+    let vout_first = vout_next
+    let vmid_first = vmid_next
+    let rfp_ic_first = rfp_ic
+    let rfn_ic_first = rfn_ic
+    let s1_n1_ic_first = s1_n1_ic
+    let s1_n2_ic_first = s1_n2_ic
+    let s2_n1_ic_first = s2_n1_ic
+    let s2_n2_ic_first = s2_n2_ic
   end
   if points = 2
     let slope_low = (pabs - p_first)/(x - x_first)
@@ -207,7 +247,16 @@ while points < point_limit
     let x_next = x + (targets[points] - pabs)/slope
   else
     if pabs_min > low_dbm
+      * start below the first point from its settled state, not from the top of the sweep
       let x_next = x_first + (pabs_min - 1 - p_first)/slope_low
+      let vout_next = vout_first
+      let vmid_next = vmid_first
+      let rfp_ic = rfp_ic_first
+      let rfn_ic = rfn_ic_first
+      let s1_n1_ic = s1_n1_ic_first
+      let s1_n2_ic = s1_n2_ic_first
+      let s2_n1_ic = s2_n1_ic_first
+      let s2_n2_ic = s2_n2_ic_first
     else
       if pabs_max < high_dbm
         let x_next = x + (pabs_max + 1 - pabs)/slope

@@ -15,7 +15,8 @@ from amprect.blocks.rectifier import rectifier  # noqa: E402
 from amprect.simlog import SimLogError, bench_figures  # noqa: E402
 from amprect.sizing.rectifier import variant  # noqa: E402
 
-# one size at a time around the design note's start, and two corners of the plane of widths
+# one size at a time around the design note's start, then the plane of widths that the stage model
+# points to; widths per inverter (um), L (um), Cc (F) and fingers, two unless given
 VARIANTS = {
     "base": (2.0, 4.0, 0.15, 0.2e-12),
     "n1": (1.0, 4.0, 0.15, 0.2e-12),
@@ -26,6 +27,13 @@ VARIANTS = {
     "n4p8": (4.0, 8.0, 0.15, 0.2e-12),
     "p16": (2.0, 16.0, 0.15, 0.2e-12),
     "n4p16": (4.0, 16.0, 0.15, 0.2e-12),
+    "n3p16": (3.0, 16.0, 0.15, 0.2e-12),
+    "n4p24": (4.0, 24.0, 0.15, 0.2e-12),
+    "n4p32": (4.0, 32.0, 0.15, 0.2e-12),
+    "n6p16": (6.0, 16.0, 0.15, 0.2e-12),
+    "n6p24": (6.0, 24.0, 0.15, 0.2e-12),
+    "n8p24": (8.0, 24.0, 0.15, 0.2e-12),
+    "n6p24f12": (6.0, 24.0, 0.15, 0.2e-12, 12),
     "l25": (2.0, 4.0, 0.25, 0.2e-12),
     "l50": (2.0, 4.0, 0.50, 0.2e-12),
     "cc100": (2.0, 4.0, 0.15, 0.1e-12),
@@ -33,7 +41,7 @@ VARIANTS = {
 }
 BENCHES = ("vout", "sweep", "read", "write", "sens")
 COLUMNS = [
-    ("n_um", None), ("p_um", None), ("l_um", None), ("cc_ff", None),
+    ("n_um", None), ("p_um", None), ("l_um", None), ("cc_ff", None), ("fingers", None),
     ("vout_m10dbm_v", ("vout", "vout_v")), ("pce_m10dbm_pct", ("vout", "pce_pct")),
     ("pce_peak_pct", ("sweep", "pce_peak_pct")), ("p_read_dbm", ("read", "p_read_dbm")),
     ("p_write_dbm", ("write", "p_write_dbm")), ("p1v_1meg_dbm", ("sens", "p1v_dbm")),
@@ -55,8 +63,9 @@ def figures(output, bench):
 
 def row(name, sizes, results):
     """One line of the table; a bench that gave no figure leaves its cells empty."""
-    n_um, p_um, l_um, cc = sizes
-    line = {"variant": name, "n_um": n_um, "p_um": p_um, "l_um": l_um, "cc_ff": round(cc * 1e15)}
+    n_um, p_um, l_um, cc, *fingers = sizes
+    line = {"variant": name, "n_um": n_um, "p_um": p_um, "l_um": l_um, "cc_ff": round(cc * 1e15),
+            "fingers": fingers[0] if fingers else 2}
     for column, source in COLUMNS:
         if source is None:
             continue
@@ -71,7 +80,8 @@ def row(name, sizes, results):
 def run(name):
     sizes = VARIANTS[name]
     folder = ROOT / "build" / "study_sizing" / name
-    cell = rectifier(variant(*sizes))
+    n_um, p_um, l_um, cc, *fingers = sizes
+    cell = rectifier(variant(n_um, p_um, l_um, cc, fingers=fingers[0] if fingers else 2))
     for part in cell.subcells() + [cell]:
         netlist.write(part, folder)
     command = ["signoff", "sim", "studies/sizing.toml", *BENCHES, "--corner", "tt", "--schematic", "--samples", "0",

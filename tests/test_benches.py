@@ -69,3 +69,16 @@ def test_search_lengthens_a_repeated_run(name):
     assert "let run_time = 2*run_time" in text
     # a step of A clears the repeat before the next run
     assert text.index("let repeat = 1") < text.index("let repeat = 0\n    let x = 20*log10(amp)")
+
+
+def test_sweep_starts_every_node_of_a_point():
+    text = render("rectifier_sweep")
+    for node in ("rfp", "rfn", "xdut.xs1.n1", "xdut.xs1.n2", "xdut.xs2.n1", "xdut.xs2.n2"):
+        assert re.search(rf"\.ic .*v\({re.escape(node)}\)=", text)
+
+
+def test_sweep_reaches_below_from_its_first_point():
+    # the extra point under the range starts from the settled first point, not from the top of the sweep
+    low = render("rectifier_sweep").split("if pabs_min > low_dbm", 1)[1].split("else", 1)[0]
+    for name in ("vout_next = vout_first", "vmid_next = vmid_first", "s1_n1_ic = s1_n1_ic_first"):
+        assert name in low

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from amprect.sizing.rectifier import size, variant
+from amprect.sizing.rectifier import CC, FINGERS, LENGTH, N_WIDTH, P_WIDTH, size, variant
 
 PATH = Path(__file__).resolve().parents[1] / "studies" / "sizing_sweep.py"
 spec = importlib.util.spec_from_file_location("sizing_sweep", PATH)
@@ -20,12 +20,12 @@ GOOD = {
 }
 
 
-def test_base_variant_is_the_design():
-    assert variant(*SIZES) == size()
+def test_chosen_variant_is_the_design():
+    assert variant(N_WIDTH, P_WIDTH, LENGTH, CC, fingers=FINGERS) == size()
 
 
 def test_variant_splits_width_over_fingers():
-    stage = variant(1.0, 8.0, 0.25, 0.4e-12).stage
+    stage = variant(1.0, 8.0, 0.25, 0.4e-12, fingers=2).stage
     assert (stage.n_width, stage.p_width, stage.length, stage.fingers) == (500, 4000, 250, 2)
     assert stage.cap_unit > size().stage.cap_unit
 
@@ -56,6 +56,11 @@ def test_row_of_a_full_run():
     line = sizing_sweep.row("base", SIZES, GOOD)
     assert line["cc_ff"] == 200
     assert (line["vout_m10dbm_v"], line["pce_peak_pct"], line["p1v_1meg_dbm"]) == ("1.93", "74.5", "-28.4")
+
+
+def test_row_names_its_fingers():
+    assert sizing_sweep.row("base", SIZES, GOOD)["fingers"] == 2
+    assert sizing_sweep.row("wide", (6.0, 24.0, 0.15, 0.2e-12, 12), GOOD)["fingers"] == 12
 
 
 def test_row_leaves_a_failed_bench_empty():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from amprect.sizing.rectifier import estimates
+from amprect.sizing.rectifier import N_WIDTH, P_WIDTH, estimates
 
 DECK = Path(__file__).parent / "cases" / "switch_resistance.sp"
 
@@ -18,7 +18,8 @@ def simulate(tmp_path):
     if not root:
         pytest.fail("PDK_ROOT is not set")
     deck = tmp_path / "switch.sp"
-    deck.write_text(DECK.read_text().replace("{pdk_root}", root))
+    deck.write_text(DECK.read_text().replace("{pdk_root}", root).replace("{n_width}", f"{N_WIDTH:g}")
+                    .replace("{p_width}", f"{P_WIDTH:g}"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"^(\w+_ohms) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE))
     if result.returncode or len(figures) != 2:

@@ -1,10 +1,12 @@
-"""First sizing of the two-stage rectifier from hand estimates; python -m amprect.sizing.rectifier prints it."""
+"""Sizes of the two-stage rectifier and their hand analysis; python -m amprect.sizing.rectifier [--model | --plane]"""
 
+import argparse
 import math
 from dataclasses import dataclass
 
 from .. import tech
 from ..primitives.mim_array import unit_capacitance
+from . import stage_model
 
 # operating point of the design note
 FREQUENCY = 880e6
@@ -21,11 +23,14 @@ KN = 270e-6                  # nfet_01v8 un Cox, A/V2
 KP = 65e-6                   # pfet_01v8 up Cox, A/V2
 OVERDRIVE = 1.0
 
-# starting sizes
-N_WIDTH = 2.0                # um, each inverter
-P_WIDTH = 4.0
+# design note's starting sizes
+START = stage_model.Size(n_width=2.0, p_width=4.0, fingers=2)
+
+# chosen by the sizing study
+N_WIDTH = 6.0                # um, each inverter
+P_WIDTH = 24.0
 LENGTH = 0.15
-FINGERS = 2
+FINGERS = 12
 CC = 0.2e-12
 CC_UNITS = 4
 STORE_UNITS = 20             # units in each of Ci and CL
@@ -119,8 +124,8 @@ def table():
     sizes = size()
     rows = [
         ("Cc reactance at 880 MHz", f"{figures['cc_ohms']:.0f} Ohm"),
-        ("nfet switch, 2/0.15 um", f"{figures['n_switch_ohms']:.0f} Ohm"),
-        ("pfet switch, 4/0.15 um", f"{figures['p_switch_ohms']:.0f} Ohm"),
+        (f"nfet switch, {N_WIDTH:g}/{LENGTH:g} um", f"{figures['n_switch_ohms']:.0f} Ohm"),
+        (f"pfet switch, {P_WIDTH:g}/{LENGTH:g} um", f"{figures['p_switch_ohms']:.0f} Ohm"),
         ("load current at 1.8 V", f"{figures['load_amps'] * 1e6:.1f} uA"),
         ("CL for 20 mV ripple", f"{figures['store_min_farads'] * 1e12:.2f} pF"),
         ("CL and Ci chosen", f"{figures['store_farads'] * 1e12:.2f} pF, "
@@ -133,9 +138,84 @@ def table():
         ("Ci and CL unit", f"{sizes.store_units} x {sizes.store_unit / 1000:.3f} um, "
                            f"{sizes.store_units * unit_capacitance(sizes.store_unit, sizes.store_unit) * 1e12:.3f} pF"),
     ]
+    return aligned(rows)
+
+
+def aligned(rows):
     width = max(len(name) for name, _ in rows)
     return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
 
 
+# the project's operating points for the sizing study
+POINTS = {
+    "vout": ("VOUT at -10 dBm, 50 kOhm", lambda size: stage_model.at_power(PABS_DBM, LOAD_OHMS, size)),
+    "read": ("1.0 V into 50 kOhm", lambda size: stage_model.at_vout(1.0, LOAD_OHMS, size)),
+    "write": ("1.6 V into 50 kOhm", lambda size: stage_model.at_vout(1.6, LOAD_OHMS, size)),
+    "sens": ("1.0 V into 1 MOhm", lambda size: stage_model.at_vout(1.0, 1e6, size)),
+    "peak": ("peak PCE, 50 kOhm", lambda size: stage_model.peak(LOAD_OHMS, size)),
+}
+
+
+def chosen():
+    return stage_model.Size(n_width=N_WIDTH, p_width=P_WIDTH, fingers=FINGERS)
+
+
+def predictions(size):
+    """Stage-model figures at the project's four points."""
+    return {key: find(size) for key, (_, find) in POINTS.items()}
+
+
+def prediction_table():
+    rows = []
+    for label, size in (("start", START), ("chosen", chosen())):
+        for wire in (False, True):
+            sized = stage_model.Size(size.n_width, size.p_width, size.fingers, wire)
+            figures = predictions(sized)
+            point = figures["vout"]
+            name = (f"{label} {size.n_width:g}/{size.p_width:g} um, {size.fingers} fingers"
+                    f"{', li1 straps' if wire else ''}")
+            rows += [
+                (name, f"{point.vout:.3f} V and {100 * point.pce:.1f}% at -10 dBm"),
+                ("  peak PCE", f"{100 * figures['peak'].pce:.1f}% at {figures['peak'].absorbed_dbm:.1f} dBm"),
+                ("  losses at -10 dBm", f"conduction {point.conduction_loss * 1e6:.1f} uW, "
+                                        f"reverse {point.reverse_loss * 1e6:.1f} uW, wire {point.wire_loss * 1e6:.1f} uW"),
+                ("  1.0 V and 1.6 V, 50 kOhm", f"{figures['read'].absorbed_dbm:.2f} and "
+                                               f"{figures['write'].absorbed_dbm:.2f} dBm"),
+                ("  1.0 V, 1 MOhm", f"{figures['sens'].absorbed_dbm:.2f} dBm, reverse charge "
+                                    f"{100 * figures['sens'].reverse_charge:.1f}% of forward"),
+            ]
+    return aligned(rows)
+
+
+PLANE_N = (2.0, 3.0, 4.0, 6.0, 8.0)
+PLANE_P = (4.0, 8.0, 12.0, 16.0, 24.0, 32.0)
+
+
+def plane():
+    """Schematic figures over the plane of widths, as CSV lines."""
+    lines = ["n_um,p_um,vout_m10dbm_v,pce_m10dbm_pct,pce_peak_pct,p_read_dbm,p_write_dbm,p1v_1meg_dbm"]
+    for n_width in PLANE_N:
+        for p_width in PLANE_P:
+            figures = predictions(stage_model.Size(n_width, p_width))
+            point = figures["vout"]
+            lines.append(f"{n_width:g},{p_width:g},{point.vout:.3f},{100 * point.pce:.1f},{100 * figures['peak'].pce:.1f},"
+                         f"{figures['read'].absorbed_dbm:.2f},{figures['write'].absorbed_dbm:.2f},"
+                         f"{figures['sens'].absorbed_dbm:.2f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m amprect.sizing.rectifier")
+    parser.add_argument("--model", action="store_true", help="stage-model figures of the start and the chosen sizes")
+    parser.add_argument("--plane", action="store_true", help="stage-model figures over the plane of widths, as CSV")
+    args = parser.parse_args(argv)
+    if args.plane:
+        print(plane())
+    elif args.model:
+        print(prediction_table())
+    else:
+        print(table())
+
+
 if __name__ == "__main__":
-    print(table())
+    main()

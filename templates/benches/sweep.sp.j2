@@ -1,8 +1,12 @@
 {% import "benches/_blocks.j2" as blocks -%}
+{% set low = "%.4g" % (inner_share * vmid_ic) -%}
+{% set high = "%.4g" % (vmid_ic + inner_share * (vout_ic - vmid_ic)) -%}
+{% set inner = [("rfp_ic", "rfp", 0), ("rfn_ic", "rfn", 0), ("s1_n1_ic", "xdut.xs1.n1", low),
+                ("s1_n2_ic", "xdut.xs1.n2", low), ("s2_n1_ic", "xdut.xs2.n1", high), ("s2_n2_ic", "xdut.xs2.n2", high)] -%}
 * {{ name }}: {{ title }}
 * Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
-{{ blocks.source(load, amp, vout_ic, vmid_ic) }}
+{{ blocks.source(load, amp, vout_ic, vmid_ic, inner=inner) }}
 
 .control
 set num_threads=1
@@ -34,6 +38,12 @@ let p_last = 0
 let slope = 1
 let x_first = 0
 let p_first = 0
+let vout_first = 0
+let vmid_first = 0
+{%- for param, node, start in inner %}
+let {{ param }} = {{ start }}
+let {{ param }}_first = 0
+{%- endfor %}
 let slope_low = 1
 let vout_next = {{ vout_ic }}
 let vmid_next = {{ vmid_ic }}
@@ -52,13 +62,16 @@ while points < point_limit
     if simulated + run_time > point_time_limit + 1e-12
       break
     end
-{{ blocks.transient("    ") }}
+{{ blocks.transient("    ", inner | map(attribute=0) | list) }}
     let simulated = simulated + run_time
     linearize
 
 {{ blocks.settle("    ", spacing) }}
     let vout_next = v(vout)[length(pin) - 1]
     let vmid_next = v(xdut.vmid)[length(pin) - 1]
+{%- for param, node, start in inner %}
+    let {{ param }} = v({{ node }})[length(pin) - 1]
+{%- endfor %}
     echo "  amp $&amp V after $&simulated s: energy $&settle_energy %, vout $&residual_out %, vmid $&residual_mid %, vout $&vout_next V"
   end
   if settled = 0
@@ -123,6 +136,11 @@ while points < point_limit
   if points = 1
     let x_first = x
     let p_first = pabs
+    let vout_first = vout_next
+    let vmid_first = vmid_next
+{%- for param, node, start in inner %}
+    let {{ param }}_first = {{ param }}
+{%- endfor %}
   end
   if points = 2
     let slope_low = (pabs - p_first)/(x - x_first)
@@ -139,7 +157,13 @@ while points < point_limit
     let x_next = x + (targets[points] - pabs)/slope
   else
     if pabs_min > low_dbm
+      * start below the first point from its settled state, not from the top of the sweep
       let x_next = x_first + (pabs_min - 1 - p_first)/slope_low
+      let vout_next = vout_first
+      let vmid_next = vmid_first
+{%- for param, node, start in inner %}
+      let {{ param }} = {{ param }}_first
+{%- endfor %}
     else
       if pabs_max < high_dbm
         let x_next = x + (pabs_max + 1 - pabs)/slope

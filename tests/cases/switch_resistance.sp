@@ -1,7 +1,7 @@
 switch resistance of the stage's nfet and pfet at tt, small drain voltage, full gate drive
 .lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt
-Xn nd ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xp pd pg 0 0 sky130_fd_pr__pfet_01v8 w=4 l=0.15
+Xn nd ng 0 0 sky130_fd_pr__nfet_01v8 w={n_width} l=0.15
+Xp pd pg 0 0 sky130_fd_pr__pfet_01v8 w={p_width} l=0.15
 Vnd nd 0 0.05
 Vng ng 0 1.8
 Vpd pd 0 -0.05

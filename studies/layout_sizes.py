@@ -1,0 +1,75 @@
+"""Candidate sizes drawn, extracted with wire resistance and run at tt: python3 studies/layout_sizes.py [-j N] [NAME ...]"""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from amprect.blocks.rectifier import rectifier  # noqa: E402
+from amprect.build import build  # noqa: E402
+from amprect.simlog import SimLogError, bench_figures  # noqa: E402
+from amprect.sizing.rectifier import variant  # noqa: E402
+
+# widths per inverter (um) and fingers, at L = 0.15 um and Cc = 0.2 pF
+CANDIDATES = {
+    "n2p4f2": (2.0, 4.0, 2),
+    "n2p8f2": (2.0, 8.0, 2),
+    "n2p8f4": (2.0, 8.0, 4),
+    "n4p16f4": (4.0, 16.0, 4),
+    "n4p16f8": (4.0, 16.0, 8),
+    "n6p24f12": (6.0, 24.0, 12),
+}
+REPORT = ROOT / "studies" / "layout_sizes.csv"
+
+
+def elements(path):
+    """Resistors and device instances of the extracted netlist."""
+    text = Path(path).read_text()
+    return len(re.findall(r"^R", text, re.MULTILINE)), len(re.findall(r"^X", text, re.MULTILINE))
+
+
+def run(name):
+    n_um, p_um, fingers = CANDIDATES[name]
+    folder = ROOT / "build" / "study_layout" / name
+    build([rectifier(variant(n_um, p_um, 0.15, 0.2e-12, fingers=fingers))], folder)
+    out = ROOT / "build" / "signoff" / f"layout-{name}"
+    command = ["signoff", "sim", "studies/layout_sizes.toml", "vout", "--corner", "tt", "--samples", "0", "-j", "1",
+               "-D", f"variant={name}", "--out", str(out)]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    try:
+        figures = bench_figures(result.stdout, "vout")
+    except SimLogError as error:
+        raise SystemExit(f"layout_sizes: {name}: {error}")
+    resistors, devices = elements(out / "spec" / "vout" / "tt" / "cells.spice")
+    return (f"{name},{n_um:g},{p_um:g},{fingers},{resistors},{devices},{seconds:.0f},"
+            + ("," if figures is None else f"{figures['vout_v']:.4g},{figures['pce_pct']:.4g}"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 studies/layout_sizes.py")
+    parser.add_argument("-j", type=int, default=3, help="candidates run at once")
+    parser.add_argument("names", nargs="*", help=f"candidates, of {', '.join(CANDIDATES)}")
+    args = parser.parse_args(argv)
+    names = args.names or list(CANDIDATES)
+    unknown = [name for name in names if name not in CANDIDATES]
+    if unknown:
+        parser.error(f"unknown candidate {', '.join(unknown)}")
+    with ThreadPoolExecutor(max_workers=args.j) as pool:
+        lines = list(pool.map(run, names))
+    header = "candidate,n_um,p_um,fingers,resistors,devices,vout_bench_s,vout_m10dbm_v,pce_m10dbm_pct"
+    REPORT.write_text("\n".join([header] + lines) + "\n")
+    print(REPORT.read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
