@@ -20,20 +20,21 @@ BENCHES = {
         "template": "benches/search.sp.j2",
         "title": "VOUT, ripple and second harmonic at -10 dBm absorbed into 50 kOhm",
         # first guess from the search at tt on the RC extraction, so that most runs need one transient
-        "target": -10, "target_param": None, "load": "50e3", "amp": 1.56,
-        "vout_ic": 1.9, "vmid_ic": 0.95,
+        "target": -10, "target_param": None, "load": "50e3", "amp": 1.55,
+        "vout_ic": 1.96, "vmid_ic": 0.98,
         "runs": 6, "time_limit": "3e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["harmonics"], "file": "vout.dat",
     },
-    # first guesses of A and VOUT against pin_dbm, cubics through the four zin points at tt on the RC extraction
+    # first guesses of A and VOUT against pin_dbm, cubics through the zin points at -15, -10 and -5 dBm and the
+    # sweep's at -20 dBm, at tt on the RC extraction
     "rectifier_zin": {
         "template": "benches/search.sp.j2",
         "title": "input resistance and capacitance, parallel form, at the absorbed power pin_dbm into 50 kOhm",
         "target": None, "target_param": "pin_dbm", "load": "50e3",
-        "amp": "{pwr(10, 0.1921 + (pin_dbm + 10)*(0.03711 + (pin_dbm + 10)*(0.001064 - 2.449e-5*(pin_dbm + 10))))}",
-        "vout_ic": "{pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}",
-        "vmid_ic": "{0.5*pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}",
-        "runs": 8, "time_limit": "4e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
+        "amp": "{pwr(10, 0.1904 + (pin_dbm + 10)*(0.03723 + (pin_dbm + 10)*(0.001062 - 3.17e-05*(pin_dbm + 10))))}",
+        "vout_ic": "{pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}",
+        "vmid_ic": "{0.5*pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}",
+        "runs": 8, "time_limit": "6e-6", "first_run": "1e-6", "later_run": "0.4e-6", "spacing": 32,
         "figures": ["impedance"], "file": "zin.dat",
     },
     # VOUT held at the target while A is searched, then one free run from the held state
@@ -84,7 +85,9 @@ BENCHES = {
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",
-        "load": "50e3", "amp": 0.87, "vout_ic": 0.3, "vmid_ic": 0.15, "inner_share": 0.58, "spacing": 32,
+        # first point near -20.3 dBm and the slope of power against A there, at tt on the RC extraction
+        "load": "50e3", "amp": 0.90, "vout_ic": 0.3, "vmid_ic": 0.15, "inner_share": 0.58, "first_slope": 3,
+        "spacing": 32,
     },
 }
 

@@ -1,7 +1,7 @@
 * rectifier_sweep: PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm
 * Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
-.param amp=0.87 vout_ic=0.3 vmid_ic=0.15 freq=880e6
+.param amp=0.9 vout_ic=0.3 vmid_ic=0.15 freq=880e6
 .param rfp_ic=0
 .param rfn_ic=0
 .param s1_n1_ic=0.087
@@ -21,17 +21,18 @@ Rload vout 0 50e3
 set num_threads=1
 
 * targets and limits
-let targets = vector(9)
+let targets = vector(10)
 let targets[0] = -20.3
 let targets[1] = -18
 let targets[2] = -16
 let targets[3] = -14
 let targets[4] = -12
-let targets[5] = -10
-let targets[6] = -8
-let targets[7] = -6.5
-let targets[8] = -4.7
-let amp_first = 0.87
+let targets[5] = -11
+let targets[6] = -10
+let targets[7] = -8
+let targets[8] = -6.5
+let targets[9] = -4.7
+let amp_first = 0.9
 let point_limit = 12
 let point_time_limit = 3e-6
 let run_time = 0.6e-6
@@ -44,7 +45,7 @@ let tail = (2*32 + 9)*period
 let amp = amp_first
 let x_last = 0
 let p_last = 0
-let slope = 1
+let slope = 3
 let x_first = 0
 let p_first = 0
 let vout_first = 0
@@ -243,7 +244,7 @@ while points < point_limit
   end
   let x_last = x
   let p_last = pabs
-  if points < 9
+  if points < 10
     let x_next = x + (targets[points] - pabs)/slope
   else
     if pabs_min > low_dbm

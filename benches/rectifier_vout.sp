@@ -1,7 +1,7 @@
 * rectifier_vout: VOUT, ripple and second harmonic at -10 dBm absorbed into 50 kOhm
 * Written by amprect.benches from templates/benches/search.sp.j2; edit the template, not this file.
 
-.param amp=1.56 vout_ic=1.9 vmid_ic=0.95 freq=880e6
+.param amp=1.55 vout_ic=1.96 vmid_ic=0.98 freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
@@ -28,9 +28,9 @@ let noise = 1e-5
 let period = 1/880e6
 let spacing = 32*period
 let tail = 2*spacing + 9*period
-let amp = 1.56
-let vout_next = 1.9
-let vmid_next = 0.95
+let amp = 1.55
+let vout_next = 1.96
+let vmid_next = 0.98
 let runs = 0
 let simulated = 0
 let found = 0

@@ -1,7 +1,7 @@
 * rectifier_zin: input resistance and capacitance, parallel form, at the absorbed power pin_dbm into 50 kOhm
 * Written by amprect.benches from templates/benches/search.sp.j2; edit the template, not this file.
 
-.param amp={pwr(10, 0.1921 + (pin_dbm + 10)*(0.03711 + (pin_dbm + 10)*(0.001064 - 2.449e-5*(pin_dbm + 10))))} vout_ic={pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))} vmid_ic={0.5*pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))} freq=880e6
+.param amp={pwr(10, 0.1904 + (pin_dbm + 10)*(0.03723 + (pin_dbm + 10)*(0.001062 - 3.17e-05*(pin_dbm + 10))))} vout_ic={pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))} vmid_ic={0.5*pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))} freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
@@ -11,9 +11,9 @@ Rload vout 0 50e3
 .ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
 .option method=gear rshunt=1e12
 .csparam target_dbm = {pin_dbm}
-.csparam amp_start = {pwr(10, 0.1921 + (pin_dbm + 10)*(0.03711 + (pin_dbm + 10)*(0.001064 - 2.449e-5*(pin_dbm + 10))))}
-.csparam vout_start = {pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}
-.csparam vmid_start = {0.5*pwr(10, 0.2778 + (pin_dbm + 10)*(0.05597 - (pin_dbm + 10)*(0.002816 + 7.333e-5*(pin_dbm + 10))))}
+.csparam amp_start = {pwr(10, 0.1904 + (pin_dbm + 10)*(0.03723 + (pin_dbm + 10)*(0.001062 - 3.17e-05*(pin_dbm + 10))))}
+.csparam vout_start = {pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}
+.csparam vmid_start = {0.5*pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ let window_db = 0.05
 let step_limit = 3
 let first_slope = 1.5
 let run_limit = 8
-let time_limit = 4e-6
+let time_limit = 6e-6
 let first_run = 1e-6
 let later_run = 0.4e-6
 let noise = 1e-5

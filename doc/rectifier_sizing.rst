@@ -4,13 +4,13 @@ Rectifier sizing
 The rectifier is two cross-coupled stages stacked between VSS and VOUT, each
 fed from RFP and RFN through its own 0.2 pF coupling capacitors, with Ci on
 VMID and CL on VOUT. Its sizes are code: ``amprect.sizing.rectifier`` holds
-the starting point of the design note and the hand estimates below, and its
-``size()`` is what the stage and block generators and the templates read.
-The flow runs hand analysis, netlist, benches, corners and Monte Carlo,
-layout, extraction and re-simulation, and each step records its numbers
-here. So far that is the hand analysis, a first look at the extracted
-layout, the body study, the effect of wire resistance, and a first sweep of
-the sizes on the schematic.
+them with the hand analysis, and its ``size()`` is what the stage and block
+generators and the templates read. Each inverter has a 2 um nfet and an
+8 um pfet at L = 0.15 um, both in two fingers, and the drains and sources
+are strapped with metal1 over their contact stripes. The design note
+started from a 4 um pfet. The sections below follow the flow: hand
+analysis, netlist, benches, corners and Monte Carlo, layout, extraction and
+re-simulation.
 
 Hand analysis
 -------------
@@ -26,8 +26,8 @@ The table lists what ``python -m amprect.sizing.rectifier`` prints.
      - 904 Ohm
    * - nfet switch, 2/0.15 um
      - 278 Ohm
-   * - pfet switch, 4/0.15 um
-     - 577 Ohm
+   * - pfet switch, 8/0.15 um
+     - 288 Ohm
    * - load current at 1.8 V
      - 36.0 uA
    * - CL for 20 mV ripple
@@ -48,18 +48,617 @@ The table lists what ``python -m amprect.sizing.rectifier`` prints.
 The switch resistances are square-law estimates with 1 V of overdrive and
 un Cox of 270 uA/V2 (nfet) and 65 uA/V2 (pfet). The square law leaves out
 velocity saturation, so it reads low at L = 0.15 um. The kit model at tt
-gives 405 Ohm for the nfet and 861 Ohm for the pfet with 1.8 V of gate drive
+gives 405 Ohm for the nfet and 417 Ohm for the pfet with 1.8 V of gate drive
 and 50 mV across the switch (``tests/test_switch_resistance.py``, which holds
-the estimates to within a factor of 1.7 below these). The nfet switch is then
-well under the 904 Ohm of Cc, but the pfet switch is close to it, so the
-pfet width is the first size that the benches' study will move. The leakage side of
-the trade-off (the reverse current of the off switch against the 36 uA load)
-is not estimated yet and comes with the benches.
+the estimates to within a factor of 1.7 below these). At the design note's
+4 um the pfet read 861 Ohm, close to the 904 Ohm of Cc, which is why the
+pfet is the size that moved.
 
 The first guess for the amplitude assumes that the block absorbs 14% of the
 available power A^2 / (8 Rs), as the schematic probe of the architecture did.
 The MiM unit sides are solved from the kit's area and perimeter terms
 (2 fF/um2 and 0.19 fF/um) and rounded up to the 5 nm grid.
+
+Stage model
+~~~~~~~~~~~
+
+The resistances above say nothing about leakage, so the trade-off is worked
+out with a quasi-static model of one stage (``amprect.sizing.stage_model``).
+N1 and N2 swing as antiphase sines of amplitude a about a common level. Each
+switch follows an EKV-style law that runs from weak to strong inversion and
+conducts in either direction, with its threshold, slope, specific current,
+mobility term and DIBL fitted to DC sweeps of the kit model at tt
+(``python3 studies/switch_fit.py``). For a given a and load the model finds
+the node level at which Cc carries no DC current and the rail at which the
+stage delivers the load current. The absorbed power is the output power plus
+the dissipation of every switch over one period, split into forward
+conduction (the on-resistance side) and current against the rectifying
+direction (the leakage side, which holds both the subthreshold current and
+the reverse conduction while a node is past its rail). Both stages see the
+same a, so VOUT is twice the stage rail. Searches on a give the four figures
+of the study: VOUT and PCE at -10 dBm into 50 kOhm, the power for 1.0 V and
+1.6 V into 50 kOhm, and the power for 1.0 V into 1 MOhm. The peak PCE is the
+best of 40 amplitudes that absorb -20 to -5 dBm.
+
+For the drawn layout the model adds two losses, each from the currents it
+has already found. The diffusion contacts carry the switch current through
+185 Ohm (n) or 585 Ohm (p) per licon, one licon every 0.34 um of finger,
+with the drain stripe in series with the two source stripes in parallel.
+The gates carry the current that charges their capacitance (1.15 fF/um
+for the nfet and 0.83 fF/um for the pfet, from a transient of the kit
+model at the 1 MOhm point, ``studies/gate_charge.sp``) through the poly
+finger, contacted at one end, the bar and its single licon of 152 Ohm.
+
+``python -m amprect.sizing.rectifier --model`` gives, for the design note's
+start and the chosen sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Start 2/4 um
+     - Start, drawn
+     - Chosen 2/8 um
+     - Chosen, drawn
+   * - VOUT at -10 dBm
+     - 1.942 V
+     - 1.917 V
+     - 1.972 V
+     - 1.948 V
+   * - PCE at -10 dBm
+     - 75.4%
+     - 73.5%
+     - 77.8%
+     - 75.9%
+   * - peak PCE
+     - 75.6% at -10.7 dBm
+     - 73.7% at -10.6 dBm
+     - 78.6% at -11.1 dBm
+     - 76.7% at -11.0 dBm
+   * - forward, reverse, contact, gate loss at -10 dBm
+     - 22.1, 2.5, 0, 0 uW
+     - 21.6, 2.2, 2.5, 0.1 uW
+     - 19.2, 3.0, 0, 0 uW
+     - 18.7, 2.7, 2.1, 0.5 uW
+   * - 1.0 V into 50 kOhm
+     - -14.64 dBm
+     - -14.57 dBm
+     - -14.76 dBm
+     - -14.67 dBm
+   * - 1.6 V into 50 kOhm
+     - -11.61 dBm
+     - -11.51 dBm
+     - -11.79 dBm
+     - -11.69 dBm
+   * - 1.0 V into 1 MOhm
+     - -28.69 dBm
+     - -28.55 dBm
+     - -28.69 dBm
+     - -28.21 dBm
+   * - reverse over forward charge at 1 MOhm
+     - 0.9%
+     - 0.9%
+     - 3.4%
+     - 3.4%
+
+At -10 dBm the forward conduction loss dominates: the 38 uA load passes
+through switches that see only a few hundred millivolts of gate drive, so
+most of the loss is the drop across a switch in moderate inversion, and the
+reverse current is a tenth of it. At 1.0 V into 1 MOhm the stage runs with
+a = 0.34 V, deep in weak inversion, where a wider switch gains only
+n Ut ln 2 (27 mV for the nfet, 41 mV for the pfet) of drop for each doubling while its reverse charge
+grows in proportion, so the sensitivity barely moves with width. On the
+drawn layout the gate loss is what separates the sizes at 1 MOhm: the pfet
+gate current grows with its width and the poly resistance with its finger
+length, so the loss of two long fingers grows with the square of the width.
+
+The model is held to the benches at one point by
+``tests/test_stage_model.py``: the start sizes on the schematic at tt
+(``studies/sizing_sweep.csv``, row base) within 3% in VOUT, 3 points in PCE
+and 1 dB in each power. It reads 1.942 V against 1.938 V, 75.4% against
+75.1%, -14.64, -11.61 and -28.69 dBm against -14.30, -11.47 and
+-28.42 dBm, and a peak of 75.6% against the sweep's 74.6%, which
+has no point at its peak. On the RC extraction at tt the drawn model reads
+73.5% for the start sizes against 73.5% from the vout bench, and 75.9% and
+-28.21 dBm for the chosen sizes against 76.7% and -27.72 dBm (``studies/layout_sizes.csv``).
+
+The model over the plane of widths, each in two fingers, is
+``studies/sizing_plane.csv`` (schematic, ``--plane``) and
+``studies/sizing_plane_drawn.csv`` (with contacts and gates,
+``--plane --drawn``). On the schematic it predicts that the nfet wants
+3 to 4 um and the pfet 12 to 24 um: peak PCE rises to 80 to 83% there and
+the read level improves by 0.3 to 0.4 dB, while the 1 MOhm power stays
+within 0.3 dB of -28.7 dBm over the whole plane. Drawn in two fingers the
+PCE at -10 dBm flattens at 75.9% for 2/8 and 3/12 um, and the 1 MOhm power
+loses 0.7 dB from 2/8 to 2/12 um, because the contact and gate losses grow
+with the finger width. The predicted optimum of the drawn block is therefore
+a 2 to 3 um nfet with an 8 um pfet. More fingers would keep the fingers
+short, but the extraction cost that stops that is in the layout section
+below.
+
+Cc, Ci and CL
+~~~~~~~~~~~~~
+
+Cc carries no loss in the model, so it only sets the source amplitude that
+a point needs, through its divider with the node capacitance (the gates of
+the other inverter, about 9 fF at the chosen sizes, and the drain
+junctions). The schematic sweep confirms this: 0.1, 0.2 and 0.4 pF absorb
+the same power for the same VOUT. Cc stays at the design note's 0.2 pF,
+four units of 4.8 um. Ci and CL stay at 4 pF, four times what the 20 mV
+ripple row needs at 1.8 V into 50 kOhm. The sixteen Cc units and the 40
+store units hold about 4,200 um2 of MiM, half of the block's 8,461 um2.
+
+Sizing sweep on the schematic
+-----------------------------
+
+``python3 studies/sizing_sweep.py`` builds the schematic netlist of the
+block for each entry of its table of sizes, runs the project's benches on
+it at tt without mismatch (``signoff sim studies/sizing.toml ...
+--schematic``), and writes ``studies/sizing_sweep.csv``. Widths are per
+inverter, in two fingers unless the table says otherwise. The schematic
+carries no wire resistance, so this is the netlist step of the study, and
+its figures sit next to the stage model's plane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - nfet, pfet, L (um)
+     - Cc
+     - VOUT at -10 dBm
+     - PCE at -10 dBm
+     - peak PCE
+     - 1.0 V, 50 kOhm
+     - 1.6 V, 50 kOhm
+     - 1.0 V, 1 MOhm
+   * - base
+     - 2, 4, 0.15
+     - 0.2 pF
+     - 1.938 V
+     - 75.1%
+     - 74.6%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+   * - n1
+     - 1, 4, 0.15
+     - 0.2 pF
+     - 1.919 V
+     - 73.6%
+     - 72.7%
+     - -14.12 dBm
+     - -11.33 dBm
+     - -28.31 dBm
+   * - n4
+     - 4, 4, 0.15
+     - 0.2 pF
+     - 1.911 V
+     - 73.1%
+     - no figure
+     - -14.34 dBm
+     - -11.41 dBm
+     - -28.41 dBm
+   * - p2
+     - 2, 2, 0.15
+     - 0.2 pF
+     - 1.841 V
+     - 67.3%
+     - 67.4%
+     - -14.00 dBm
+     - -11.02 dBm
+     - -28.35 dBm
+   * - p8
+     - 2, 8, 0.15
+     - 0.2 pF
+     - 1.986 V
+     - 78.9%
+     - 79.1%
+     - -14.47 dBm
+     - -11.73 dBm
+     - -28.48 dBm
+   * - n1p2
+     - 1, 2, 0.15
+     - 0.2 pF
+     - 1.846 V
+     - 68.0%
+     - 69.1%
+     - -13.91 dBm
+     - -11.02 dBm
+     - -28.28 dBm
+   * - n4p8
+     - 4, 8, 0.15
+     - 0.2 pF
+     - 1.973 V
+     - 77.9%
+     - 78.9%
+     - -14.61 dBm
+     - -11.77 dBm
+     - -28.55 dBm
+   * - p16
+     - 2, 16, 0.15
+     - 0.2 pF
+     - 2.003 V
+     - 79.4%
+     - 80.7%
+     - -14.58 dBm
+     - -11.86 dBm
+     - -28.49 dBm
+   * - n4p16
+     - 4, 16, 0.15
+     - 0.2 pF
+     - 1.991 V
+     - 79.3%
+     - 81.8%
+     - -14.80 dBm
+     - -12.00 dBm
+     - -28.67 dBm
+   * - n3p16
+     - 3, 16, 0.15
+     - 0.2 pF
+     - 1.996 V
+     - 79.7%
+     - 81.8%
+     - -14.73 dBm
+     - -11.97 dBm
+     - -28.62 dBm
+   * - n4p24
+     - 4, 24, 0.15
+     - 0.2 pF
+     - 1.981 V
+     - 79.1%
+     - 81.9%
+     - -14.87 dBm
+     - -12.08 dBm
+     - -28.69 dBm
+   * - n4p32
+     - 4, 32, 0.15
+     - 0.2 pF
+     - 1.979 V
+     - 78.3%
+     - 83.7%
+     - -14.91 dBm
+     - -12.11 dBm
+     - -28.66 dBm
+   * - n6p16
+     - 6, 16, 0.15
+     - 0.2 pF
+     - 1.982 V
+     - 78.2%
+     - 81.1%
+     - -14.84 dBm
+     - -12.00 dBm
+     - no figure
+   * - n6p24
+     - 6, 24, 0.15
+     - 0.2 pF
+     - 1.974 V
+     - 78.0%
+     - 82.0%
+     - -14.94 dBm
+     - -12.10 dBm
+     - -28.75 dBm
+   * - n8p24
+     - 8, 24, 0.15
+     - 0.2 pF
+     - 1.963 V
+     - 77.1%
+     - 82.0%
+     - -14.97 dBm
+     - -12.09 dBm
+     - -28.76 dBm
+   * - n6p24f12
+     - 6, 24, 0.15, 12 fingers
+     - 0.2 pF
+     - 1.975 V
+     - 78.0%
+     - 81.7%
+     - -14.95 dBm
+     - -12.10 dBm
+     - -28.72 dBm
+   * - l25
+     - 2, 4, 0.25
+     - 0.2 pF
+     - 1.843 V
+     - 68.0%
+     - 70.7%
+     - -13.67 dBm
+     - -10.95 dBm
+     - -27.51 dBm
+   * - l50
+     - 2, 4, 0.50
+     - 0.2 pF
+     - 1.696 V
+     - 57.2%
+     - 65.4%
+     - -13.01 dBm
+     - -10.33 dBm
+     - -26.35 dBm
+   * - cc100
+     - 2, 4, 0.15
+     - 0.1 pF
+     - 1.940 V
+     - 75.3%
+     - 74.8%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+   * - cc400
+     - 2, 4, 0.15
+     - 0.4 pF
+     - 1.938 V
+     - 75.1%
+     - 74.5%
+     - -14.30 dBm
+     - -11.47 dBm
+     - -28.42 dBm
+
+The pfet is the weaker switch. Doubling it to 8 um gains about four points
+of PCE at -10 dBm and 0.17 dB of read level, and halving it loses eight
+points, while the nfet is near its best at 2 to 3 um. A longer channel loses
+at every power, even into 1 MOhm, so at these sizes the on-resistance
+outweighs the off-state leakage. Cc changes the source amplitude that a
+point needs (1.048 V against 1.076 V at the read level for 0.4 and 0.2 pF)
+but not the power the block absorbs for it. Wider switches keep raising the
+peak PCE, to about 82 to 84% for pfets of 24 to 32 um, and the read level, to
+-14.97 dBm for n8p24, but the 1 MOhm power stays between -28.3 and
+-28.8 dBm over every width at L = 0.15 um. The stage model reads the same
+way (``studies/sizing_plane.csv``).
+
+Layout candidates and the cost of extraction
+--------------------------------------------
+
+The schematic's best sizes do not survive the layout as drawn in two
+fingers. ``python3 studies/layout_sizes.py`` draws each candidate with
+``amprect.blocks.rectifier``, extracts it with wire resistance
+(``studies/layout_sizes.toml``) and runs the vout, sens and read benches at
+tt. Its first run, at commit e4d505f, was on the layout that reached every
+drain and source through a 0.17 um li1 strap. That strap gave the
+design note's sizes 72.4% at -10 dBm, and a 4/16 um pair in eight fingers
+75.7%.
+
+Every licon of a stripe now lands on li1 that is covered by a metal1 strap
+(``amprect.primitives.mos``), so the drain current runs on metal1 to its pad
+and the source current to its rail. From the Cc top plate the drains are
+100 Ohm (nfet) and 76 Ohm (pfet) away on the chosen sizes, against 201 and
+255 Ohm with the li1 straps at the start sizes (``python3 -m
+amprect.measure wiring``). What is left is the licon itself, 185 Ohm on
+n diffusion and 585 Ohm on p diffusion in the kit's Magic technology.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - nfet, pfet (um), fingers
+     - Resistors
+     - VOUT at -10 dBm
+     - PCE at -10 dBm
+     - 1.0 V, 50 kOhm
+     - 1.0 V, 1 MOhm
+   * - n2p4f2
+     - 2, 4, 2
+     - 517
+     - 1.925 V
+     - 73.5%
+     - -14.24 dBm
+     - -28.16 dBm
+   * - n2p8f2
+     - 2, 8, 2
+     - 517
+     - 1.962 V
+     - 76.7%
+     - -14.37 dBm
+     - -27.72 dBm
+   * - n2p6f2
+     - 2, 6, 2
+     - 517
+     - 1.952 V
+     - 75.9%
+     - -14.34 dBm
+     - -28.00 dBm
+   * - n2p8f4
+     - 2, 8, 4
+     - 1,335
+     - 1.938 V
+     - 75.6%
+     - -14.37 dBm
+     - -27.42 dBm
+   * - n2p10f2
+     - 2, 10, 2
+     - 517
+     - 1.964 V
+     - 76.5%
+     - -14.38 dBm
+     - -27.32 dBm
+   * - n3p8f2
+     - 3, 8, 2
+     - 517
+     - 1.959 V
+     - 76.4%
+     - -14.47 dBm
+     - -27.71 dBm
+   * - n3p10f2
+     - 3, 10, 2
+     - 517
+     - 1.960 V
+     - 76.6%
+     - -14.49 dBm
+     - -27.35 dBm
+   * - n3p12f2
+     - 3, 12, 2
+     - 517
+     - 1.956 V
+     - 76.2%
+     - -14.48 dBm
+     - -26.91 dBm
+   * - n4p16f2
+     - 4, 16, 2
+     - 517
+     - 1.922 V
+     - 74.2%
+     - -14.46 dBm
+     - -25.78 dBm
+
+The 1 MOhm power gets worse as the pfet widens, by 0.16 dB from 4 to 6 um,
+0.28 dB from 6 to 8 um and 0.40 dB from 8 to 10 um, and so does the PCE
+past 8 to 10 um. The fingers grow with the width, and the current that
+charges the gates runs the full length of each poly finger from the bar at
+its end. The stage model with contacts and gates follows the same course
+(``studies/sizing_plane_drawn.csv``), 0.4 to 0.5 dB more hopeful at
+1 MOhm.
+
+More fingers would shorten them, but the RC extraction grows with the
+finger count, not with the width. Magic extracts every wire with
+``extresist`` at a threshold of 0, so every finger adds its own network of
+contacts, well and poly. The CPU time of one fixed 0.2 us transient on each
+extraction (``python3 studies/extraction_cost.py``, one run after another
+on a loaded machine) was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Resistors
+     - CPU s per simulated us
+   * - n2p4f2
+     - 517
+     - 33.8
+   * - n2p8f2
+     - 517
+     - 27.9
+   * - n2p8f4
+     - 1,335
+     - 74.1
+   * - n4p16f4
+     - 1,018
+     - 59.3
+   * - n4p16f8
+     - 2,205
+     - 133.3
+
+n4p16f4 and n4p16f8 are the li1-strap extractions of commit e4d505f, which
+were not drawn again. A 6/24 um pair in twelve fingers, tried before the
+study script existed, extracted to 3,741 resistors, and a first transient on
+it ran about nine times as long as the same one on the start layout. It was
+not timed again with the script.
+CI signs off on two cores in about 2,000 to 2,200 s of its 45 minutes,
+most of it in these transients, so the layout can afford about a quarter
+more cost, not the doubling of four fingers. On the chosen width four
+fingers also read lower (75.6% and -27.42 dBm against 76.7% and
+-27.72 dBm), so two fingers is the choice for both reasons.
+
+The choice
+----------
+
+Each inverter has a 2 um nfet and an 8 um pfet at L = 0.15 um, in two
+fingers, with metal1 straps on every stripe, and Cc, Ci and CL stay as the
+design note had them. This is the best PCE of the drawn candidates and ties
+n3p10 in VOUT at -10 dBm. It loses 0.4 dB of 1 MOhm power against the
+design note's 4 um pfet on the same straps. The read level moves by
+0.13 dB and no candidate reaches the targets of the read level or the
+1 MOhm power, so PCE decides. Stage 2 stays in its deep n-well. The block
+grows from 8,102 to 8,461 um2.
+
+Corners, Monte Carlo and re-simulation
+--------------------------------------
+
+The chosen sizes went through the whole sign-off, ``signoff run
+signoff/rectifier.toml``, on the RC extraction: every corner, 40 mismatch
+samples at tt, DRC and LVS. The table compares the worst figure of each row
+with the last CI run on the start sizes and li1 straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Start, li1 straps
+     - Chosen
+   * - vout_m10dbm (worst corner)
+     - at least 0.9 V
+     - 1.884 V (cold)
+     - 1.918 V (hot)
+   * - ripple_m10dbm (worst corner)
+     - at most 20 mV
+     - 4.30 mV (hot)
+     - 6.32 mV (hot)
+   * - h2_corners (worst corner)
+     - at most -30 dBc
+     - -63.9 dBc (ff)
+     - -75.3 dBc (cold)
+   * - h2_mc (worst of 40)
+     - at most -30 dBc
+     - -40.0 dBc (sample 39)
+     - -42.7 dBc (sample 4)
+   * - vout_mc (mean - 3 sigma)
+     - at least 0.9 V
+     - 1.896 V
+     - 1.959 V
+   * - pce_peak (tt)
+     - at least 25%
+     - 71.9%
+     - 76.9%
+   * - area
+     - at most 30,000 um2
+     - 8,102 um2
+     - 8,461 um2
+   * - vstress (stretch, tt)
+     - at most 1.98 V
+     - 3.09 V
+     - 3.03 V
+   * - p1v_1meg (stretch, worst corner)
+     - at most -23.4 dBm
+     - -27.40 dBm (cold)
+     - -26.93 dBm (cold)
+   * - p_read (project's, worst corner)
+     - none
+     - -13.82 dBm (cold)
+     - -14.00 dBm (cold)
+   * - p_write (project's, worst corner)
+     - none
+     - -11.10 dBm (cold)
+     - -11.40 dBm (cold)
+   * - rin and cin at -10 dBm (stretch, tt)
+     - none
+     - 11.1 kOhm, 24.0 fF
+     - 10.9 kOhm, 31.1 fF
+
+Every binding row still holds with a wide margin, and VOUT and its
+mismatch figure gain 34 to 63 mV. The ripple grows with the output, and the
+input capacitance by 7 fF, the gates of the wider pfet. The 1 MOhm power
+loses 0.47 dB at its worst corner, the gate loss that the layout study
+showed. At tt the level benches give -27.72 dBm (1 MOhm), -14.37 dBm (read)
+and -11.62 dBm (write), and the sweep peaks at 76.9% near -10.2 dBm.
+
+Targets
+-------
+
+The project set itself three targets for the study, on the RC extraction.
+None is reached. The trade-off stops each of them as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Reached
+     - What stops it
+   * - 1.0 V into 50 kOhm at -15.5 dBm or lower, worst corner
+     - -14.00 dBm (cold), -14.37 dBm at tt
+     - the switches run in weak to moderate inversion at the read level, where width buys only n Ut ln 2 a doubling; the best schematic variant reads -14.97 dBm at tt
+   * - 1.0 V into 1 MOhm at -29 dBm or lower, every corner
+     - -27.85 to -26.93 dBm
+     - no width on the schematic goes past -28.8 dBm at tt; on the layout the gate loss costs 0.4 dB more at 8 um than at 4 um
+   * - peak PCE of 78% or more at tt
+     - 76.9%
+     - the contact and gate loss of long fingers, and the extraction cost of more fingers; the schematic reaches 79.1% at these sizes
+
+Three layouts were tried toward them: wider pairs in four to eight fingers
+with li1 straps (at best 75.7% at -10 dBm, at two to four times the
+simulation cost), metal1 straps in two fingers over pfets of 4 to 16 um
+(the chosen 8 um is the best), and the chosen sizes in four fingers (75.6%
+and 0.3 dB worse at 1 MOhm). The next levers are outside the sizes:
+contacting every gate finger at both ends, more licons on the gate bar,
+and, for the read level and the 1 MOhm power, switches with a lower
+threshold, which the requirements do not allow for the rectifier.
 
 Layout
 ------
@@ -89,12 +688,15 @@ sit 3 um below stage 1. VMID and VOUT run down the centre line on metal3, at
      - metal1
      - stage 1 HI, stage 2 LO and its isolated p-well, and Ci
 
-The bounding box is 8,102.2 um2 (the ``rectifier.area_um2`` figure of
+The bounding box is 8,461.4 um2 (the ``rectifier.area_um2`` figure of
 ``signoff run signoff/rectifier.toml``), against the specification's
 30,000 um2.
 
 First look on the extraction
 ----------------------------
+
+This and the next two sections were run on the design note's sizes, with
+the 4 um pfet and li1 straps.
 
 One plain transient was run outside CI on the netlist that ``signoff extract
 signoff/rectifier.toml rectifier`` wrote, at tt, with the balanced
@@ -331,163 +933,3 @@ the C-only netlist (-99 dBc) but stays 34 dB inside its row. The ripple rises
 by 1.1 mV and its worst mismatch sample moves by 2.2 dB. Neither was traced
 to a wire by a separate run. Widening or doubling the straps with metal1 is
 the first lever for the sizing study.
-
-Sizing sweep on the schematic
------------------------------
-
-``python3 studies/sizing_sweep.py`` builds the schematic netlist of the
-block for each entry of its table of sizes, runs the project's benches on
-it at tt without mismatch (``signoff sim studies/sizing.toml ...
---schematic``), and writes ``studies/sizing_sweep.csv``. Widths are per
-inverter, in two fingers. The table below is its first run, with 6 variants
-at a time on 6 cores (8.5 minutes), and later runs of p16 and n4p16 added
-to it. It is the netlist step of the sizing
-study, so it carries no wire resistance, and the hand analysis that it is to
-be held against is not written yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Variant
-     - nfet, pfet, L (um)
-     - Cc
-     - VOUT at -10 dBm
-     - PCE at -10 dBm
-     - 1.0 V, 50 kOhm
-     - 1.6 V, 50 kOhm
-     - 1.0 V, 1 MOhm
-   * - base
-     - 2, 4, 0.15
-     - 0.2 pF
-     - 1.938 V
-     - 75.1%
-     - -14.30 dBm
-     - -11.47 dBm
-     - -28.42 dBm
-   * - n1
-     - 1, 4, 0.15
-     - 0.2 pF
-     - 1.919 V
-     - 73.6%
-     - -14.12 dBm
-     - -11.33 dBm
-     - -28.31 dBm
-   * - n4
-     - 4, 4, 0.15
-     - 0.2 pF
-     - 1.911 V
-     - 73.1%
-     - -14.34 dBm
-     - -11.41 dBm
-     - -28.41 dBm
-   * - p2
-     - 2, 2, 0.15
-     - 0.2 pF
-     - 1.841 V
-     - 67.3%
-     - -14.00 dBm
-     - -11.02 dBm
-     - -28.35 dBm
-   * - p8
-     - 2, 8, 0.15
-     - 0.2 pF
-     - 1.986 V
-     - 78.9%
-     - -14.47 dBm
-     - -11.73 dBm
-     - -28.48 dBm
-   * - n1p2
-     - 1, 2, 0.15
-     - 0.2 pF
-     - 1.846 V
-     - 68.0%
-     - -13.91 dBm
-     - -11.02 dBm
-     - -28.28 dBm
-   * - n4p8
-     - 4, 8, 0.15
-     - 0.2 pF
-     - 1.973 V
-     - 77.9%
-     - -14.61 dBm
-     - -11.77 dBm
-     - -28.55 dBm
-   * - p16
-     - 2, 16, 0.15
-     - 0.2 pF
-     - 2.003 V
-     - 79.4%
-     - -14.58 dBm
-     - -11.86 dBm
-     - -28.49 dBm
-   * - n4p16
-     - 4, 16, 0.15
-     - 0.2 pF
-     - 1.991 V
-     - 79.3%
-     - -14.80 dBm
-     - -12.00 dBm
-     - -28.67 dBm
-   * - l25
-     - 2, 4, 0.25
-     - 0.2 pF
-     - 1.843 V
-     - 68.1%
-     - -13.67 dBm
-     - -10.95 dBm
-     - -27.51 dBm
-   * - l50
-     - 2, 4, 0.50
-     - 0.2 pF
-     - 1.696 V
-     - 57.3%
-     - -13.01 dBm
-     - -10.33 dBm
-     - -26.35 dBm
-   * - cc100
-     - 2, 4, 0.15
-     - 0.1 pF
-     - 1.940 V
-     - 75.3%
-     - -14.30 dBm
-     - -11.47 dBm
-     - -28.42 dBm
-   * - cc400
-     - 2, 4, 0.15
-     - 0.4 pF
-     - 1.938 V
-     - 75.1%
-     - -14.30 dBm
-     - -11.47 dBm
-     - -28.42 dBm
-
-The pfet is the weaker switch. Doubling it to 8 um gains 3.8 points of PCE
-at -10 dBm and 0.17 dB of read sensitivity, halving it loses 7.8 points,
-while the nfet is near its best at 2 um. A longer channel loses at every
-power, even into 1 MOhm, so at these sizes the on-resistance outweighs the
-off-state leakage. Cc changes the source amplitude that a point needs
-(1.048 V against 1.076 V at the read level for 0.4 and 0.2 pF) but not the
-power the block absorbs for it, because the capacitor itself loses
-nothing. Past 8 um the pfet gains little: p16 reads 79.4% and -14.58 dBm.
-The best variant here, n4p16, is still 0.7 dB short of the -15.5 dBm read
-target and 0.33 dB short of the -29 dBm sensitivity target on the
-schematic, before the 0.1 to 0.3 dB that the wiring takes.
-
-In the first run of n4p16 the sens bench gave no figure. Its held runs ended
-with the hold current at -0.029%, -0.009%, +0.002% and -0.00004% of the
-load, all inside the 0.1% window, but none of them passed the test that the
-hold current has settled, so the search ran out of transients. Held runs
-near the target are now run again twice as long at the same A, and the
-n4p16 row of the table is from a run after that change.
-
-The peak PCE column of the CSV is empty for every variant but base, cc100
-and cc400. ``benches/rectifier_sweep.sp`` starts at A = 0.87 V (about
--21 dBm), and there VOUT did not settle within the 3 us that each point may
-take, so the sweep gave no figure and ``sizing_sweep.py`` exited 1. A sweep run
-from the top down was tried once and is not kept: VOUT then falls to each
-point through the load, but on the RC extraction at tt it still stopped at
-its -20.3 dBm point, which did not settle in 3 us, and on the schematic of
-n1 at -16.4 dBm. The VMID residual there stays near 0.16% from one 0.6 us
-run to the next, while VOUT itself moves by less than 0.01%. On base the
-sweep's peak (74.6%) lies below the PCE of the vout bench at -10 dBm
-(75.1%), because no sweep point falls at -10 dBm.

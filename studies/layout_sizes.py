@@ -4,7 +4,6 @@ import argparse
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,12 +19,20 @@ from amprect.sizing.rectifier import variant  # noqa: E402
 CANDIDATES = {
     "n2p4f2": (2.0, 4.0, 2),
     "n2p8f2": (2.0, 8.0, 2),
+    "n2p6f2": (2.0, 6.0, 2),
     "n2p8f4": (2.0, 8.0, 4),
+    "n2p10f2": (2.0, 10.0, 2),
+    "n3p8f2": (3.0, 8.0, 2),
+    "n3p10f2": (3.0, 10.0, 2),
+    "n3p12f2": (3.0, 12.0, 2),
+    "n4p16f2": (4.0, 16.0, 2),
     "n4p16f4": (4.0, 16.0, 4),
     "n4p16f8": (4.0, 16.0, 8),
+    "n6p24f2": (6.0, 24.0, 2),
     "n6p24f12": (6.0, 24.0, 12),
 }
 REPORT = ROOT / "studies" / "layout_sizes.csv"
+BENCHES = ("vout", "sens", "read")
 
 
 def elements(path):
@@ -39,19 +46,18 @@ def run(name):
     folder = ROOT / "build" / "study_layout" / name
     build([rectifier(variant(n_um, p_um, 0.15, 0.2e-12, fingers=fingers))], folder)
     out = ROOT / "build" / "signoff" / f"layout-{name}"
-    command = ["signoff", "sim", "studies/layout_sizes.toml", "vout", "--corner", "tt", "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", "studies/layout_sizes.toml", *BENCHES, "--corner", "tt", "--samples", "0", "-j", "1",
                "-D", f"variant={name}", "--out", str(out)]
-    start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
     (folder / "sim.log").write_text(result.stdout + result.stderr)
     try:
-        figures = bench_figures(result.stdout, "vout")
+        vout, sens, read = (bench_figures(result.stdout, bench) for bench in BENCHES)
     except SimLogError as error:
         raise SystemExit(f"layout_sizes: {name}: {error}")
     resistors, devices = elements(out / "spec" / "vout" / "tt" / "cells.spice")
-    return (f"{name},{n_um:g},{p_um:g},{fingers},{resistors},{devices},{seconds:.0f},"
-            + ("," if figures is None else f"{figures['vout_v']:.4g},{figures['pce_pct']:.4g}"))
+    cells = [("" if vout is None else f"{vout['vout_v']:.4g}"), ("" if vout is None else f"{vout['pce_pct']:.4g}"),
+             ("" if read is None else f"{read['p_read_dbm']:.4g}"), ("" if sens is None else f"{sens['p1v_dbm']:.4g}")]
+    return f"{name},{n_um:g},{p_um:g},{fingers},{resistors},{devices}," + ",".join(cells)
 
 
 def main(argv=None):
@@ -65,8 +71,15 @@ def main(argv=None):
         parser.error(f"unknown candidate {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=args.j) as pool:
         lines = list(pool.map(run, names))
-    header = "candidate,n_um,p_um,fingers,resistors,devices,vout_bench_s,vout_m10dbm_v,pce_m10dbm_pct"
-    REPORT.write_text("\n".join([header] + lines) + "\n")
+    header = ("candidate,n_um,p_um,fingers,resistors,devices,vout_m10dbm_v,pce_m10dbm_pct,"
+              "p_read_dbm,p1v_1meg_dbm")
+    # rows of candidates not run this time are kept
+    rows = {}
+    if REPORT.exists():
+        rows = {line.split(",", 1)[0]: line for line in REPORT.read_text().splitlines()[1:] if line}
+    rows.update({line.split(",", 1)[0]: line for line in lines})
+    ordered = [rows[name] for name in CANDIDATES if name in rows]
+    REPORT.write_text("\n".join([header] + ordered) + "\n")
     print(REPORT.read_text(), end="")
     return 0
 

@@ -1,6 +1,7 @@
-"""Fit the stage model's switch constants to the kit at tt: python3 studies/switch_fit.py"""
+"""Fit the stage model's switch and gate constants to the kit at tt: python3 studies/switch_fit.py"""
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -14,18 +15,33 @@ sys.path.insert(0, str(ROOT))
 from amprect.sizing.stage_model import Switch, channel  # noqa: E402
 
 DECK = ROOT / "studies" / "switch_fit.sp"
+GATE_DECK = ROOT / "studies" / "gate_charge.sp"
 DRAIN = {"linear": 0.05, "saturated": 0.9}
 
 
-def sweeps(folder):
+def simulate(template, folder):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SystemExit("switch_fit: PDK_ROOT is not set")
-    deck = Path(folder) / "fit.sp"
-    deck.write_text(DECK.read_text().replace("{pdk_root}", root))
+    deck = Path(folder) / template.name
+    deck.write_text(template.read_text().replace("{pdk_root}", root))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
     if result.returncode:
-        raise SystemExit(f"switch_fit: ngspice failed\n{result.stdout[-800:]}{result.stderr[-800:]}")
+        raise SystemExit(f"switch_fit: ngspice failed on {template.name}\n{result.stdout[-800:]}{result.stderr[-800:]}")
+    return result.stdout
+
+
+def gate_capacitance(folder):
+    """Gate capacitance per um of width, from the gate current at the 1 MOhm operating point."""
+    output = simulate(GATE_DECK, folder)
+    values = dict(re.findall(r"^([np])_farads_per_um = ([-+0-9.eE]+)$", output, re.MULTILINE))
+    if set(values) != {"n", "p"}:
+        raise SystemExit(f"switch_fit: gate_charge.sp printed no capacitance\n{output[-800:]}")
+    return {kind: float(value) for kind, value in values.items()}
+
+
+def sweeps(folder):
+    simulate(DECK, folder)
     data = {}
     for kind in "np":
         for region in DRAIN:
@@ -73,11 +89,13 @@ def nelder_mead(function, start, steps=8000):
 def main():
     with tempfile.TemporaryDirectory() as folder:
         data = sweeps(folder)
+        gate = gate_capacitance(folder)
     for kind, name in (("n", "NFET"), ("p", "PFET")):
         values = nelder_mead(lambda values: error(values, data, kind), [0.45, 1.4, 1e-6, 0.5, 0.05])
         threshold, slope, specific, mobility, dibl = values
         print(f"{name} = Switch(threshold={threshold:.3f}, slope={slope:.3f}, specific={specific:.3g}, "
               f"mobility={mobility:.3f}, dibl={dibl:.3f})   # misfit {error(values, data, kind):.3g}")
+    print(f"GATE_CAP_N = {gate['n']:.3g}\nGATE_CAP_P = {gate['p']:.3g}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pytest import approx
 
 from amprect.sizing import stage_model
 from amprect.sizing.rectifier import START, predictions
-from amprect.sizing.stage_model import ModelError, Size, at_power, at_vout, currents, midpoint, solve, strap_ohms
+from amprect.sizing.stage_model import ModelError, Size, at_power, at_vout, contacts, currents, midpoint, solve, stripe_ohms
 
 TABLE = Path(__file__).resolve().parents[1] / "studies" / "sizing_sweep.csv"
 
@@ -55,11 +55,17 @@ def test_wider_pfet_lowers_conduction_loss():
     assert wide.reverse_charge > narrow.reverse_charge
 
 
-def test_strap_by_hand():
-    # a 1 um finger: 2.2 um of 0.17 um li1 at 12.8 Ohm a square, one drain and two source stripes
-    strap = 12.8 * 2.2 / 0.17
-    assert strap_ohms(1.0, 2) == approx(strap + strap / 2)
-    assert strap_ohms(1.0, 8) == approx(strap / 4 + strap / 5)
+@pytest.mark.parametrize("width, count", [(0.42, 1), (0.63, 2), (1.0, 3), (2.0, 6)])
+def test_contacts_along_a_finger(width, count):
+    # 0.17 um licons at 0.34 um pitch, 0.06 um inside each end of the diffusion
+    assert contacts(width) == count
+
+
+def test_stripe_by_hand():
+    # 1 um nfet fingers: three licons of 185 Ohm a stripe, one drain and two source stripes
+    stripe = 185 / 3
+    assert stripe_ohms(1.0, 2, 185) == approx(stripe + stripe / 2)
+    assert stripe_ohms(1.0, 8, 185) == approx(stripe / 4 + stripe / 5)
 
 
 def test_wire_loss_only_when_asked():
@@ -114,7 +120,7 @@ def fake_points(monkeypatch, values):
     def solve_stub(amplitude, load, size):
         dbm, pce = next(points)
         absorbed = 1e-3 * 10 ** (dbm / 10)
-        return stage_model.Point(amplitude, 1.0, load, absorbed, pce * absorbed, 0, 0, 0, 0)
+        return stage_model.Point(amplitude, 1.0, load, absorbed, pce * absorbed, 0, 0, 0, 0, 0)
 
     monkeypatch.setattr(stage_model, "solve", solve_stub)
 

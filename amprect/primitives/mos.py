@@ -204,6 +204,18 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
         if net == "S":
             x = column_x[column]
             cell.add(Rect("locali", x - contact // 2, rail_y0, x + contact // 2, stripe_top[column] + tech.LI_5))
+
+    # metal 1 over every contact stripe, on to its pad or the rail; the 0.17 um li1 strap alone
+    # was 12.8 Ohm a square along the whole finger
+    strap = contact // 2 + tech.MET1_4
+    for column, net in enumerate(column_net):
+        x = column_x[column]
+        cell.add(Rect("viali", x - contact // 2, stripe_y0, x + contact // 2, stripe_top[column]))
+        if net == "S":
+            y0, y1 = rail_y0 + 55, stripe_top[column] + tech.MET1_5
+        else:
+            y0, y1 = stripe_y0 - tech.MET1_5, pad_y1
+        cell.add(Rect("metal1", x - strap, y0, x + strap, y1))
     cell.add(Rect("locali", 0, rail_y0, diff_x1, rail_y1))
     cell.add(Rect("viali", contact, rail_y0 + 115, diff_x1 - contact, rail_y1 - 115))
     cell.add(Rect("metal1", 0, rail_y0 + 55, diff_x1, rail_y1 - 55))

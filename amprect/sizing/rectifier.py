@@ -27,10 +27,10 @@ OVERDRIVE = 1.0
 START = stage_model.Size(n_width=2.0, p_width=4.0, fingers=2)
 
 # chosen by the sizing study
-N_WIDTH = 6.0                # um, each inverter
-P_WIDTH = 24.0
+N_WIDTH = 2.0                # um, each inverter
+P_WIDTH = 8.0
 LENGTH = 0.15
-FINGERS = 12
+FINGERS = 2
 CC = 0.2e-12
 CC_UNITS = 4
 STORE_UNITS = 20             # units in each of Ci and CL
@@ -173,16 +173,18 @@ def prediction_table():
             figures = predictions(sized)
             point = figures["vout"]
             name = (f"{label} {size.n_width:g}/{size.p_width:g} um, {size.fingers} fingers"
-                    f"{', li1 straps' if wire else ''}")
+                    f"{', with contacts and gates' if wire else ''}")
             rows += [
                 (name, f"{point.vout:.3f} V and {100 * point.pce:.1f}% at -10 dBm"),
                 ("  peak PCE", f"{100 * figures['peak'].pce:.1f}% at {figures['peak'].absorbed_dbm:.1f} dBm"),
                 ("  losses at -10 dBm", f"conduction {point.conduction_loss * 1e6:.1f} uW, "
-                                        f"reverse {point.reverse_loss * 1e6:.1f} uW, wire {point.wire_loss * 1e6:.1f} uW"),
+                                        f"reverse {point.reverse_loss * 1e6:.1f} uW, contacts {point.wire_loss * 1e6:.1f} uW, "
+                                        f"gates {point.gate_loss * 1e6:.1f} uW"),
                 ("  1.0 V and 1.6 V, 50 kOhm", f"{figures['read'].absorbed_dbm:.2f} and "
                                                f"{figures['write'].absorbed_dbm:.2f} dBm"),
                 ("  1.0 V, 1 MOhm", f"{figures['sens'].absorbed_dbm:.2f} dBm, reverse charge "
-                                    f"{100 * figures['sens'].reverse_charge:.1f}% of forward"),
+                                    f"{100 * figures['sens'].reverse_charge:.1f}% of forward, "
+                                    f"gates {figures['sens'].gate_loss * 1e9:.0f} nW"),
             ]
     return aligned(rows)
 
@@ -191,12 +193,12 @@ PLANE_N = (2.0, 3.0, 4.0, 6.0, 8.0)
 PLANE_P = (4.0, 8.0, 12.0, 16.0, 24.0, 32.0)
 
 
-def plane():
-    """Schematic figures over the plane of widths, as CSV lines."""
+def plane(drawn=False):
+    """Figures over the plane of widths in two fingers, as CSV lines; drawn adds the contacts and gates."""
     lines = ["n_um,p_um,vout_m10dbm_v,pce_m10dbm_pct,pce_peak_pct,p_read_dbm,p_write_dbm,p1v_1meg_dbm"]
     for n_width in PLANE_N:
         for p_width in PLANE_P:
-            figures = predictions(stage_model.Size(n_width, p_width))
+            figures = predictions(stage_model.Size(n_width, p_width, 2, drawn))
             point = figures["vout"]
             lines.append(f"{n_width:g},{p_width:g},{point.vout:.3f},{100 * point.pce:.1f},{100 * figures['peak'].pce:.1f},"
                          f"{figures['read'].absorbed_dbm:.2f},{figures['write'].absorbed_dbm:.2f},"
@@ -208,9 +210,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amprect.sizing.rectifier")
     parser.add_argument("--model", action="store_true", help="stage-model figures of the start and the chosen sizes")
     parser.add_argument("--plane", action="store_true", help="stage-model figures over the plane of widths, as CSV")
+    parser.add_argument("--drawn", action="store_true", help="with --plane, add the loss of contacts and gates")
     args = parser.parse_args(argv)
     if args.plane:
-        print(plane())
+        print(plane(args.drawn))
     elif args.model:
         print(prediction_table())
     else:

@@ -7,9 +7,17 @@ import numpy as np
 
 THERMAL = 0.02585            # kT/q at 27 C
 SAMPLES = 256                # points over one period
-LI1_SHEET = 12.8             # Ohm per square, li1 in the kit's Magic technology
-STRAP_WIDTH = 0.17           # um
-STRAP_RUN = 1.2              # um of strap past the finger, to the metal1 pad
+NDIFF_CONTACT = 185.0        # Ohm a licon, the kit's Magic technology
+PDIFF_CONTACT = 585.0
+CONTACT_PITCH = 0.34         # um, licons along a stripe
+CONTACT_ROOM = 0.29          # um of a finger that holds no further licon
+POLY_SHEET = 48.2            # Ohm per square
+POLY_CONTACT = 152.0         # Ohm, one licon on the gate bar
+GATE_BAR = 2.0               # squares of bar between the licon and the fingers
+GATE_CAP_N = 1.15e-15        # F per um at the 1 MOhm point, python3 studies/switch_fit.py
+GATE_CAP_P = 8.32e-16
+LENGTH = 0.15                # um
+FREQUENCY = 880e6
 
 
 class ModelError(ValueError):
@@ -35,7 +43,7 @@ class Size:
     n_width: float           # um, each inverter
     p_width: float
     fingers: int = 2
-    wire: bool = False       # add the li1 strap loss of the drawn layout
+    wire: bool = False       # add the loss in the diffusion contacts of the drawn layout
 
 
 @dataclass(frozen=True)
@@ -47,7 +55,8 @@ class Point:
     output: float
     conduction_loss: float   # W, forward conduction of every switch
     reverse_loss: float      # W, current against the rectifying direction
-    wire_loss: float
+    wire_loss: float         # W, diffusion contacts
+    gate_loss: float         # W, gate current through the poly
     reverse_charge: float    # reverse over forward charge, all switches
 
     @property
@@ -70,10 +79,31 @@ def channel(switch, width, gate, source, drain):
     return current / (1 + switch.mobility * np.maximum(pinch, 0))
 
 
-def strap_ohms(finger_width, fingers):
-    """Series li1 strap of one switch: drain stripes in parallel plus the source stripes."""
-    strap = LI1_SHEET * (finger_width + STRAP_RUN) / STRAP_WIDTH
-    return strap / (fingers // 2) + strap / (fingers // 2 + 1)
+def contacts(finger_width):
+    """Licons in the stripe along one finger (um)."""
+    return max(int((finger_width - CONTACT_ROOM) / CONTACT_PITCH + 1e-9) + 1, 1)
+
+
+def stripe_ohms(finger_width, fingers, contact):
+    """Series contact resistance of one switch: its drain stripes in parallel, then its source stripes."""
+    stripe = contact / contacts(finger_width)
+    return stripe / (fingers // 2) + stripe / (fingers // 2 + 1)
+
+
+def gate_ohms(finger_width, fingers):
+    """Series gate resistance of one switch: fingers contacted at one end, one bar and its licon."""
+    finger = POLY_SHEET * finger_width / LENGTH / 3
+    return finger / fingers + POLY_SHEET * GATE_BAR + POLY_CONTACT
+
+
+def gate_watts(amplitude, size):
+    """Loss of the gate current of every switch, each gate swinging amplitude about its mean."""
+    total = 0.0
+    for width, capacitance in ((size.n_width, GATE_CAP_N), (size.p_width, GATE_CAP_P)):
+        current = 2 * math.pi * FREQUENCY * capacitance * width * amplitude / math.sqrt(2)
+        total += current ** 2 * gate_ohms(width / size.fingers, size.fingers)
+    # two inverters a stage, two stages
+    return 4 * total
 
 
 def check(size):
@@ -129,10 +159,11 @@ def solve(amplitude, load, size):
     p_power = pfet * (rail - node)
     forward = np.mean(np.where(nfet < 0, n_power, 0) + np.where(pfet < 0, p_power, 0))
     reverse = np.mean(np.where(nfet > 0, n_power, 0) + np.where(pfet > 0, p_power, 0))
-    wire = 0.0
+    wire = gate = 0.0
     if size.wire:
-        wire = (np.mean(nfet ** 2) * strap_ohms(size.n_width / size.fingers, size.fingers)
-                + np.mean(pfet ** 2) * strap_ohms(size.p_width / size.fingers, size.fingers))
+        gate = gate_watts(amplitude, size)
+        wire = (np.mean(nfet ** 2) * stripe_ohms(size.n_width / size.fingers, size.fingers, NDIFF_CONTACT)
+                + np.mean(pfet ** 2) * stripe_ohms(size.p_width / size.fingers, size.fingers, PDIFF_CONTACT))
     charge_forward = np.mean(np.where(nfet < 0, -nfet, 0) + np.where(pfet < 0, -pfet, 0))
     charge_reverse = np.mean(np.where(nfet > 0, nfet, 0) + np.where(pfet > 0, pfet, 0))
 
@@ -140,8 +171,8 @@ def solve(amplitude, load, size):
     current = -2 * np.mean(pfet)
     output = 2 * rail * current
     return Point(amplitude=amplitude, vout=2 * rail, load=load,
-                 absorbed=output + 4 * (forward + reverse + wire), output=output,
-                 conduction_loss=4 * forward, reverse_loss=4 * reverse, wire_loss=4 * wire,
+                 absorbed=output + 4 * (forward + reverse + wire) + gate, output=output,
+                 conduction_loss=4 * forward, reverse_loss=4 * reverse, wire_loss=4 * wire, gate_loss=gate,
                  reverse_charge=charge_reverse / charge_forward)
 
 

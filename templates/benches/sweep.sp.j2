@@ -12,16 +12,17 @@
 set num_threads=1
 
 * targets and limits
-let targets = vector(9)
+let targets = vector(10)
 let targets[0] = -20.3
 let targets[1] = -18
 let targets[2] = -16
 let targets[3] = -14
 let targets[4] = -12
-let targets[5] = -10
-let targets[6] = -8
-let targets[7] = -6.5
-let targets[8] = -4.7
+let targets[5] = -11
+let targets[6] = -10
+let targets[7] = -8
+let targets[8] = -6.5
+let targets[9] = -4.7
 let amp_first = {{ amp }}
 let point_limit = 12
 let point_time_limit = 3e-6
@@ -35,7 +36,7 @@ let tail = (2*{{ spacing }} + 9)*period
 let amp = amp_first
 let x_last = 0
 let p_last = 0
-let slope = 1
+let slope = {{ first_slope }}
 let x_first = 0
 let p_first = 0
 let vout_first = 0
@@ -153,7 +154,7 @@ while points < point_limit
   end
   let x_last = x
   let p_last = pabs
-  if points < 9
+  if points < 10
     let x_next = x + (targets[points] - pabs)/slope
   else
     if pabs_min > low_dbm

@@ -1,6 +1,6 @@
 # amprect
 
-amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`. Each stage (`rect_stage`) is a cross-coupled inverter pair between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`.
+amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`. Each stage (`rect_stage`) is a cross-coupled inverter pair (2 um nfet and 8 um pfet per inverter, L = 0.15 um) between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`.
 
 Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views. The benches in `benches/` are ngspice decks that `signoff` runs on the layout extracted with wire resistance and capacitance, and `amprect.measure` repeats their figures from the waveforms they write. `python3 -m amprect.measure wiring NETLIST NET[:PIN] ...` prints the wire resistance from a net's node, or from its terminals of one kind, to every device terminal on it.
 
@@ -38,7 +38,7 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 | `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study) |
 | `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
 | `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `primitives.rst` |
-| `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points and the stage 2 body study, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv` |
+| `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points and the stage 2 body study, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv`, `layout_sizes.py`, which draws, extracts and runs candidate sizes, `extraction_cost.py`, which times one transient on each extraction, and `switch_fit.py`, which fits the constants of the stage model (`amprect.sizing.stage_model`) to the kit |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
 
 The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
