@@ -73,7 +73,7 @@ BENCHES = {
     "rectifier_sens_free": {
         "template": "benches/free.sp.j2",
         "title": "one free transient from VOUT = 0 into 1 MOhm at the source amplitude amp",
-        "load": "1e6", "amp": 0.81, "run_time": "30e-6", "spacing": 1760,
+        "load": "1e6", "amp": 0.81, "run_time": "60e-6", "spacing": 1760,
     },
     "rectifier_body": {
         "template": "benches/body.sp.j2",

@@ -18,7 +18,7 @@ set num_threads=1
 let noise = 1e-5
 let period = 1/880e6
 let spacing = 1760*period
-let run_time = 30e-6
+let run_time = 60e-6
 let tail = 2*spacing + 9*period
 let tstep = period/64
 let tstart = run_time - tail

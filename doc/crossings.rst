@@ -20,55 +20,55 @@ resistance, through ``signoff sim studies/crossings.toml vout``.
      - Second harmonic
      - PCE
    * - tt (reference)
-     - 1.560 V
-     - 1.902 V
-     - 3.88 mV
-     - -66.5 dBc
-     - 72.4%
+     - 1.550 V
+     - 1.960 V
+     - 5.33 mV
+     - -81.6 dBc
+     - 76.7%
    * - ss, -40 C
-     - 1.596 V
-     - 1.866 V
-     - 3.82 mV
-     - -66.7 dBc
-     - 69.6%
+     - 1.568 V
+     - 1.959 V
+     - 4.60 mV
+     - -78.5 dBc
+     - 77.0%
    * - ff, 85 C
-     - 1.542 V
-     - 1.879 V
-     - 4.58 mV
-     - -66.8 dBc
-     - 70.1%
+     - 1.528 V
+     - 1.890 V
+     - 6.88 mV
+     - -81.0 dBc
+     - 70.8%
    * - ss, res and cap high
-     - 1.560 V
-     - 1.894 V
-     - 3.57 mV
-     - -69.8 dBc
-     - 71.8%
+     - 1.541 V
+     - 1.965 V
+     - 4.79 mV
+     - -83.7 dBc
+     - 76.9%
    * - ss, res and cap low
-     - 1.597 V
-     - 1.883 V
-     - 4.11 mV
-     - -68.8 dBc
-     - 71.7%
+     - 1.595 V
+     - 1.961 V
+     - 5.33 mV
+     - -83.8 dBc
+     - 76.9%
    * - ff, res and cap high
-     - 1.531 V
-     - 1.912 V
-     - 3.82 mV
-     - -64.1 dBc
-     - 72.3%
+     - 1.506 V
+     - 1.945 V
+     - 5.45 mV
+     - -80.5 dBc
+     - 75.6%
    * - ff, res and cap low
-     - 1.566 V
-     - 1.900 V
-     - 4.33 mV
-     - -63.5 dBc
-     - 72.4%
+     - 1.561 V
+     - 1.940 V
+     - 6.04 mV
+     - -80.8 dBc
+     - 75.6%
 
-The block keeps working at every crossing, and the worst VOUT (1.866 V at
-ss and -40 C) is 0.97 V above the specification's 0.9 V, so no crossing is
-added as a row and none is listed. Two crossings (ff at 85 C, and ff with
-resistors and capacitors high) stopped 0.03 and 0.05 dB above -10 dBm, inside
-the search window. Mismatch was not run at the crossings. An earlier run on
-the extraction with capacitance only gave 1.895 to 1.936 V at the same
-crossings.
+The block keeps working at every crossing, and the worst VOUT (1.890 V at
+ff and 85 C) is 0.99 V above the specification's 0.9 V, so no crossing is
+added as a row and none is listed. Every search stopped within 0.04 dB of
+-10 dBm. Mismatch was not run at the crossings. These figures are on the
+chosen sizes (2 um nfet, 8 um pfet, metal1 straps). On the design note's
+sizes with li1 straps the worst crossing was ss at -40 C, at 1.866 V, and
+on the extraction with capacitance only 1.895 to 1.936 V.
 
 Absorbed power for VOUT = 2.0 V
 -------------------------------
@@ -79,7 +79,7 @@ VOUT held while A is searched and a free run that confirms the point, as the
 sens bench does (``signoff sim studies/absmax.toml vmax`` and ``vmax_1meg``,
 on the RC extraction). The 1 MOhm search may take 12 transients and 30 us,
 because near its open-circuit voltage the rectified current moves steeply
-with A, and at ff it took 10 transients.
+with A. These runs are on the chosen sizes.
 
 .. list-table::
    :header-rows: 1
@@ -89,31 +89,32 @@ with A, and at ff it took 10 transients.
      - 1 MOhm
      - PCE at 1 MOhm
    * - tt
-     - -9.56 dBm
-     - -20.70 dBm
-     - 47.1%
+     - -9.80 dBm
+     - -19.99 dBm
+     - 39.9%
    * - ss
-     - -9.55 dBm
-     - -21.54 dBm
-     - 57.0%
+     - -9.83 dBm
+     - -20.97 dBm
+     - 50.0%
    * - ff
-     - -9.52 dBm
-     - -19.66 dBm
-     - 36.9%
+     - -9.71 dBm
+     - -18.75 dBm
+     - 30.0%
    * - cold
-     - -9.56 dBm
-     - -21.97 dBm
-     - 62.9%
+     - -9.90 dBm
+     - -21.70 dBm
+     - 59.2%
    * - hot
-     - -9.43 dBm
-     - -19.17 dBm
-     - 33.1%
+     - -9.53 dBm
+     - -18.06 dBm
+     - 25.6%
 
-At 50 kOhm VOUT passes 2.0 V 0.44 to 0.57 dB above the binding -10 dBm
-point. An earlier run on the C-only extraction, with a search that let VOUT
-settle after every step of A, gave -9.60 to -9.72 dBm, so wire resistance
-moves this point by about 0.15 dB. Into 1 MOhm the block reaches 2.0 V at 10 to 12 dB less
-power, -21.97 dBm at cold, and a tag that idles at a light load therefore
-leaves the monitor's 2.0 V range far below the -9.7 dBm of the 50 kOhm
-rating. The efficiency there is low, and lowest at ff and hot, because the
-off switches leak against an output near its open-circuit voltage.
+At 50 kOhm VOUT passes 2.0 V 0.10 to 0.47 dB above the binding -10 dBm
+point, -9.90 dBm at cold. On the design note's sizes with li1 straps the
+same searches gave -9.56 to -9.43 dBm, so the wider pfet moves the 2.0 V
+point 0.1 to 0.35 dB down. Into 1 MOhm the block reaches 2.0 V at 8 to
+12 dB less power, -21.70 dBm at cold (-21.97 dBm on the design note's
+sizes), and a tag that idles at a light load therefore leaves the monitor's
+2.0 V range far below the 50 kOhm rating. The efficiency there is low, and
+lowest at ff and hot, because the off switches leak against an output near
+its open-circuit voltage.

@@ -102,7 +102,7 @@ Findings
        finds the stage 2 gate-to-body voltage at 1.18 V at -10 dBm and
        1.80 V at -4.7 dBm, against 2.15 V and 3.39 V with stage 2 on the
        substrate. Sign-off prints the vstress row of the sweep as a missed
-       stretch row at 3.09 V (VOUT across CL near -5 dBm).
+       stretch row at 3.03 V (VOUT across CL near -5 dBm).
    * - 5
      - The pfet-shrink fault never fails the VOUT row, and the harmonic row
        catches it only in stage 1.
@@ -119,10 +119,11 @@ Findings
        is resolved.
      - The fault entries pfet_shrink_h2 and pfet_shrink_vout in
        ``signoff/rectifier.toml`` (``tests/faults/pfet_shrink.patch``), run on
-       the extracted netlist at every corner. On the RC extraction the
-       harmonic row catches it at three corners (-26.5 to -29.6 dBc) and
-       reads -30.5 dBc at ss and -34.4 dBc at hot. The VOUT entry is a
-       listed miss in signoff/pending (1.698 to 1.764 V).
+       the extracted netlist at every corner. On the RC extraction of the
+       chosen 8 um pfet the harmonic row catches it at hot only (-29.2 dBc)
+       and reads -33.0 to -39.8 dBc at the other corners, against three
+       corners on the design note's 4 um pfet. The VOUT entry is a listed
+       miss in signoff/pending (1.854 to 1.877 V).
    * - 6
      - The open-capacitor fault is missed by the harmonic row in stage 1.
      - A floating stage 1 Cc top plate gives -34 to -42 dBc with VOUT 1.06
@@ -137,9 +138,9 @@ Findings
      - The fault entries cap_open_lvs and cap_open_stage1_lvs are caught by
        LVS. The entries cap_open_h2 (stage 2) and cap_open_stage1_h2 on the
        harmonic row are listed misses in signoff/pending. On the RC
-       extraction they read -36.5 to -45.0 dBc (no figure at tt, where the
-       vout search does not settle) and -36.2 to -38.9 dBc, so the stage 2
-       placement is no closer to the row than the stage 1 one here.
+       extraction of the chosen sizes they read -36.0 to -45.9 dBc and
+       -37.5 to -44.0 dBc, so the stage 2 placement is no closer to the row
+       than the stage 1 one here.
    * - 7
      - The steady-state test accepts an output still far from its final
        value.
@@ -179,7 +180,10 @@ Findings
        0,1``), with every bench on the RC extraction and every fault entry,
        took 1,990 s (spec 1,470 s, faults 459 s, DRC, LVS and extraction
        11 s, tests 32 s), and 2,088 s and 2,219 s for two later commits
-       while other runs shared the machine's remaining cores.
+       while other runs shared the machine's remaining cores. On the chosen
+       sizes of the sizing study (commit 1b83552) the same run took 2,108 s
+       (spec 1,582 s, faults 460 s, tests 43 s), with studies running on the
+       other six cores.
    * - 9
      - VOUT leaves the monitor's range 0.3 dB above the binding point.
      - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm
@@ -193,7 +197,9 @@ Findings
        row.
      - Not built yet: the monitor's vstress_3v2 row (open in signoff/pending
        under supply_monitor:*). The limiter belongs to the next release
-       (amprect:release2:shunt_limiter).
+       (amprect:release2:shunt_limiter). On the RC extraction of the chosen
+       sizes VOUT reaches 2.0 V at -9.90 dBm into 50 kOhm at cold
+       (``doc/crossings.rst``), so the rating moves to about -9.9 dBm.
    * - 10a
      - The pnp cluster letters were swapped.
      - The 1:8 cluster AAA/ABA/AAA has eight A and one B, the reverse of how
@@ -209,7 +215,7 @@ Findings
      - With Ci and the kit's spacing the capacitors take about 5,100 um2 of
        MiM, well inside the 30,000 um2 limit.
      - The area row of ``signoff run signoff/rectifier.toml`` on the block:
-       8,102.2 um2 with Cc, Ci and CL drawn.
+       8,461.4 um2 with Cc, Ci and CL drawn, at the chosen sizes.
    * - 10c
      - The fundamental-power check does not close.
      - The power from the fundamental differs from the time integral by the
@@ -281,7 +287,8 @@ simulated for them here, and they will be run when the monitor is built.
        limits are given per load, measured at 50 kOhm and 1 MOhm.
      - Not built yet, open in signoff/pending
        (supply_monitor:spec:abs_max_load). Both points are measured on the
-       RC extraction (``doc/crossings.rst``): VOUT reaches 2.0 V at -9.43 to
-       -9.56 dBm absorbed into 50 kOhm and at -21.97 to -19.17 dBm into
-       1 MOhm over the corners, below the -17.4 dBm of the case, because the
-       block runs at 33 to 63% there rather than 22%.
+       RC extraction of the chosen sizes (``doc/crossings.rst``): VOUT
+       reaches 2.0 V at -9.90 to -9.53 dBm absorbed into 50 kOhm and at
+       -21.70 to -18.06 dBm into 1 MOhm over the corners, below the
+       -17.4 dBm of the case, because the block runs at 26 to 59% there
+       rather than 22%.

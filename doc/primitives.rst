@@ -5,7 +5,7 @@ The rectifier stage is a cross-coupled inverter pair fed through two MiM
 coupling capacitors. RFP reaches N1 through Cc on the left, RFN reaches N2
 through Cc on the right, and the pair switches N1 and N2 between the stage's
 low rail (LO) and high rail (HI). The cell ``rect_stage`` draws it at the
-design note's starting sizes, and every shape in it comes from the
+sizes of ``doc/rectifier_sizing.rst``, and every shape in it comes from the
 generators in ``amprect.primitives``.
 
 Stage cell
@@ -38,11 +38,11 @@ Stage cell
    * - nfet_01v8
      - 2 fingers of 1 um per inverter (2 um), L = 0.15 um, one dummy gate at each end
    * - pfet_01v8
-     - 2 fingers of 2 um per inverter (4 um), L = 0.15 um, one dummy gate at each end
+     - 2 fingers of 4 um per inverter (8 um), L = 0.15 um, one dummy gate at each end
    * - Cc
      - 4 units of cap_mim_m3_1, 4.815 um square, 0.2 pF at the kit's typical area and perimeter terms
    * - area
-     - 440.77 um2 (``rect_stage``), 550.22 um2 (``rect_stage_dnw``)
+     - 504.35 um2 (``rect_stage``), 620.00 um2 (``rect_stage_dnw``)
 
 The areas are the ``area_um2`` figures of ``signoff run
 signoff/rectifier.toml``, where DRC (KLayout and Magic), LVS and extraction
@@ -74,7 +74,7 @@ that ``amprect.magic`` turns into Tcl, and has a SPICE template in
      - Draws
      - Patterns it accepts
    * - ``mos_row``
-     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate
+     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. Every contact stripe is covered by li1 and a metal1 strap, which runs to the drain's pad or down to the source rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate
      - one row of A to D; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
    * - ``mos_fingers``
      - a ``mos_row`` in its closed ring (p+ for nfets, n+ in the n-well for pfets), with the deep n-well option for nfets

@@ -129,12 +129,11 @@ restarted from .ic still failed the settle test at three of the fifteen
 corner runs. Neither trial deck is kept.
 
 As a second computation of p1v_dbm, ``python3 studies/sens_free.py`` runs the
-sens bench at tt, then one free transient of 30 us at the amplitude it found,
+sens bench at tt, then one free transient of 60 us at the amplitude it found,
 from VOUT = VMID = 0 (``benches/rectifier_sens_free.sp``, written with that
 amplitude into ``build/studies/`` and run through ``studies/sens_free.toml``).
 The free run must settle within 1% of 1.0 V and absorb within 0.1 dB of the
-bench's figure, or the script exits 1. Its run in the session that added the
-bench, on the RC extraction, gave:
+bench's figure, or the script exits 1. On the chosen sizes it gave:
 
 .. list-table::
    :header-rows: 1
@@ -143,19 +142,19 @@ bench, on the RC extraction, gave:
      - sens bench
      - free run from 0 V
    * - A
-     - 0.81165 V
-     - 0.81165 V
+     - 0.82404 V
+     - 0.82404 V
    * - absorbed power
-     - -28.133 dBm
-     - -28.136 dBm
+     - -27.717 dBm
+     - -27.713 dBm
    * - VOUT
-     - 1.0001 V (within 0.5%)
-     - 1.00005 V, extrapolated final 1.00006 V
-   * - settle tests (energy, VOUT, VMID)
-     - passed
-     - 7e-6%, 7e-4%, 1.2e-3%
+     - 1.0 V (held, then within 0.5% free)
+     - 0.99994 V
 
-The free run took 11.8 minutes of one core, so it stays outside CI.
+The 30 us run that served the design note's sizes (-28.133 against
+-28.136 dBm) did not settle on the chosen sizes, whose wider gates load the
+nodes, so the free run is now 60 us, about 25 minutes of one core, and it
+stays outside CI.
 ``tests/test_sens_free.py`` holds the comparison to its limits with cases
 just inside and just past 0.1 dB and 1% in both directions, and fails on a
 missing or garbled figure.
@@ -211,12 +210,12 @@ out took the settle energy figure from 0.006% to 0.0001%.
 Results
 -------
 
-The figures below are from ``bash .ci/run`` on a clean clone pinned to two
-cores (``taskset -c 0,1``), in the session that moved the sign-off to the
-extraction with wire resistance (``parasitics = "rc"``). The run's
-``spec/values.csv`` holds every figure, at the five corners and over 40
-mismatch samples at tt. ``doc/rectifier_sizing.rst`` compares them with the
-extraction with capacitance only.
+The figures below are from ``signoff run signoff/rectifier.toml`` on 8 cores
+on the commit that chose the sizes of ``doc/rectifier_sizing.rst`` (2 um
+nfet and 8 um pfet, metal1 straps), on the extraction with wire resistance.
+The run's ``spec/values.csv`` holds every figure, at the five corners and
+over 40 mismatch samples at tt. ``doc/rectifier_sizing.rst`` compares them
+with the design note's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -228,49 +227,49 @@ extraction with capacitance only.
      - Margin
    * - vout_m10dbm
      - at least 0.9 V
-     - 1.884 V
-     - cold (1.884 to 1.907 V over the corners)
-     - 0.984 V
+     - 1.918 V
+     - hot (1.918 to 1.971 V over the corners)
+     - 1.018 V
    * - ripple_m10dbm
      - at most 20 mV
-     - 4.30 mV
+     - 6.32 mV
      - hot
-     - 15.7 mV
+     - 13.7 mV
    * - h2_corners
      - at most -30 dBc
-     - -63.9 dBc
-     - ff
-     - 33.9 dB
+     - -75.3 dBc
+     - cold
+     - 45.3 dB
    * - h2_mc
      - at most -30 dBc
-     - -40.0 dBc
-     - tt, sample 39 of 40
-     - 10.0 dB
+     - -42.7 dBc
+     - tt, sample 4 of 40
+     - 12.7 dB
    * - vout_mc
      - mean - 3 sigma at least 0.9 V
-     - 1.896 V
+     - 1.959 V
      - tt, 40 samples
-     - 0.996 V
+     - 1.059 V
    * - pce_peak
      - at least 25%
-     - 71.9%
-     - tt, near -10.5 dBm
-     - 46.9 points
+     - 76.9%
+     - tt, near -10.2 dBm
+     - 51.9 points
    * - area
      - at most 30,000 um2
-     - 8,102 um2
+     - 8,461 um2
      - layout
-     - 21,898 um2
+     - 21,539 um2
    * - vstress (stretch)
      - at most 1.98 V
-     - 3.09 V
+     - 3.03 V
      - tt, at -4.7 dBm (VOUT across CL)
      - missed, as expected until the shunt limiter exists
    * - p1v_1meg (stretch)
      - at most -23.4 dBm
-     - -27.40 dBm
-     - cold (-28.34 to -27.40 dBm over the corners)
-     - 4.0 dB
+     - -26.93 dBm
+     - cold (-27.85 to -26.93 dBm over the corners)
+     - 3.5 dB
 
 The project's own stretch rows give the power at which the tag can read and
 write into 50 kOhm:
@@ -283,40 +282,39 @@ write into 50 kOhm:
      - 1.0 V into 50 kOhm (p_read)
      - 1.6 V into 50 kOhm (p_write)
    * - tt
-     - -28.13 dBm
-     - -14.21 dBm
-     - -11.33 dBm
+     - -27.72 dBm
+     - -14.37 dBm
+     - -11.62 dBm
    * - ss
-     - -27.91 dBm
-     - -14.01 dBm
-     - -11.23 dBm
+     - -27.52 dBm
+     - -14.19 dBm
+     - -11.52 dBm
    * - ff
-     - -28.34 dBm
-     - -14.41 dBm
-     - -11.43 dBm
+     - -27.85 dBm
+     - -14.56 dBm
+     - -11.70 dBm
    * - cold
-     - -27.40 dBm
-     - -13.82 dBm
-     - -11.10 dBm
+     - -26.93 dBm
+     - -14.00 dBm
+     - -11.40 dBm
    * - hot
-     - -28.30 dBm
-     - -14.47 dBm
-     - -11.39 dBm
+     - -27.63 dBm
+     - -14.56 dBm
+     - -11.57 dBm
 
-The sweep's peak is the greatest PCE over its nine points, and its points
-nearest the peak lie at -10.5 and -8.3 dBm. The vout bench reads 72.4% at
--10.0 dBm, so the true peak lies a little above the sweep's figure.
+The sweep's peak is the greatest PCE over its ten points, whose targets
+now include -11 dBm next to -10 dBm. Its points nearest the peak lie at
+-11.4 and -10.2 dBm, and the vout bench reads 76.7% at -10.0 dBm.
 
-Without mismatch the two halves differ only by the wiring, which matches to
-0.4 Ohm, so the corner harmonic figures sit near -65 dBc. The mismatch
-samples set the harmonic margin. The ripple is 70 to 80% of the
-I / (2 f CL) estimate (5.4 mV at 38 uA and 4 pF), because Ci and the
-coupling capacitors also feed the output between conduction peaks.
+Without mismatch the two halves differ only by the wiring, so the corner
+harmonic figures sit between -75 and -84 dBc, and the mismatch samples set
+the harmonic margin. The ripple is 96% of the I / (2 f CL) estimate at tt
+(5.33 against 5.57 mV at 39 uA and 4 pF).
 
 The vout search starts from the amplitude that it found at tt, so it needed
-one transient (1.0 us) at 42 of the 45 corners and samples and two (1.4 us)
-at the other three, against the 3 us limit. The level benches needed 4 to 7
-transients and 4.5 to 7.9 us, except write at hot, which ran its free part
+one transient (1.0 us) at 43 of the 45 corners and samples and two (1.4 us)
+at ss and ff, against the 3 us limit. The level benches needed 4 to 7
+transients and 4.5 to 9.2 us, except write at cold, which ran its free part
 again and took 13.9 us of the 20 us limit.
 
 The input impedance rows are stretch rows measured at tt in the same run:
@@ -329,40 +327,39 @@ The input impedance rows are stretch rows measured at tt in the same run:
      - Cin (parallel)
      - VOUT
    * - -20 dBm
-     - 38.7 kOhm
-     - 21.3 fF
-     - 0.323 V
+     - 39.4 kOhm
+     - 27.6 fF
+     - 0.322 V
    * - -15 dBm
-     - 17.7 kOhm
-     - 22.0 fF
-     - 0.865 V
+     - 17.5 kOhm
+     - 28.2 fF
+     - 0.888 V
    * - -10 dBm
-     - 11.1 kOhm
-     - 24.0 fF
-     - 1.896 V
+     - 10.9 kOhm
+     - 31.1 fF
+     - 1.960 V
    * - -5 dBm
-     - 8.6 kOhm
-     - 29.4 fF
-     - 3.007 V
+     - 8.27 kOhm
+     - 40.1 fF
+     - 2.958 V
 
-As a hand check at -10 dBm, 11.14 kOhm in parallel with 24.0 fF is
-3.49 kOhm - j5.17 kOhm at 880 MHz. Behind the 376.3 Ohm source at
-A = 1.556 V that leaves 1.504 V across the input, and 1/2 V^2 / Rin then
-gives 101.5 uW against the 99.3 uW absorbed. The post script finds the same
-split (post_fund_share_pct = 102.0), because the block returns about 2% of
+As a hand check at -10 dBm, 10.87 kOhm in parallel with 31.1 fF is
+2.41 kOhm - j4.52 kOhm at 880 MHz. Behind the 376.3 Ohm source at
+A = 1.550 V that leaves 1.496 V across the input, and 1/2 V^2 / Rin then
+gives 102.8 uW against the 100.2 uW absorbed. The post script finds the same
+split (post_fund_share_pct = 102.3), because the block returns about 2% of
 the power at the harmonics, which the parallel form of the fundamental
-leaves out. The zin search starts from cubics in the absorbed power fitted
-through the four points of this extraction, because the first guesses fitted
-to the capacitance-only extraction left the -20 dBm point unsettled after
-8 transients.
+leaves out. The zin search starts from cubics in the absorbed power through
+the -15, -10 and -5 dBm points of this extraction and the sweep's point
+near -20 dBm, and may take 6 us, because the -20 dBm point settles slowly.
 
 Planted faults
 --------------
 
 Each fault is a patch under ``tests/faults/`` that sign-off applies to a
 copy of the project before it rebuilds the layout and netlists. The figures
-are from ``signoff run signoff/rectifier.toml -v`` on 8 cores on the final
-tree of the RC session, on the RC extraction of each faulted copy.
+are from the same ``signoff run signoff/rectifier.toml`` as the results
+above, on the RC extraction of each faulted copy.
 
 .. list-table::
    :header-rows: 1
@@ -386,38 +383,35 @@ tree of the RC session, on the RC extraction of each faulted copy.
    * - pfet_shrink_h2
      - RFP half pfets of both stages at one eighth of W
      - h2_corners
-     - caught at 3 of 5 corners (-26.5 dBc at cold, -29.0 at ff, -29.6 at
-       tt), ss reads -30.5 dBc and hot -34.4 dBc
+     - caught at hot (-29.2 dBc); cold reads -33.0 dBc and the other three
+       corners -37.0 to -39.8 dBc
    * - pfet_shrink_vout
      - the same
      - vout_m10dbm
-     - listed miss: VOUT 1.698 to 1.764 V
+     - listed miss: VOUT 1.854 to 1.877 V
    * - cap_open_h2
      - as cap_open_lvs
      - h2_corners
-     - listed miss: -36.5 to -45.0 dBc and VOUT 1.115 to 1.203 V at four
-       corners; at tt the search reaches -9.99 dBm but VOUT does not settle
-       within the 3 us limit, so that corner gives no figure
+     - listed miss: -36.0 to -45.9 dBc, VOUT 1.08 to 1.18 V
    * - cap_open_stage1_h2
      - as cap_open_stage1_lvs
      - h2_corners
-     - listed miss: -36.2 to -38.9 dBc, VOUT 1.124 to 1.211 V
+     - listed miss: -37.5 to -44.0 dBc, VOUT 1.09 to 1.19 V
 
-One eighth of the 2 um pfet finger is under the kit's least width, so the
-pfet_shrink patch narrows both fingers of the RFP inverter to 0.5 um and
-ties the gate of the second one to HI. One 0.5 um finger then conducts,
-against 4 um in the RFN half. The two rows of each pair keep their columns
-in line because the generator widens the column where the diffusion width
-changes in both rows.
+The pfet_shrink patch narrows both pfet fingers of the RFP inverter to a
+quarter of their 4 um and ties the gate of the second one to HI, so one
+1 um finger conducts, an eighth of the 8 um in the RFN half. The two rows of each pair keep their columns in line
+because the generator widens the column where the diffusion width changes
+in both rows.
 
-On the extraction with capacitance only, pfet_shrink_h2 was caught at four
-corners (-23.4 to -27.4 dBc) and cap_open_h2 gave a figure at every corner
-(-33.8 to -44.0 dBc), so wire resistance takes about 2 dB off the harmonic
-of the shrunk pfet. At tt with the open stage 2 Cc, the last two runs at the
-same A, of 0.4 and 0.8 us, ended with VOUT averages that do not converge
-geometrically, and the cause was not traced.
+On the design note's sizes with li1 straps the harmonic row caught the
+shrunk pfet at three corners (-26.5 to -29.6 dBc). With the 8 um pfet the
+same eighth is caught at one corner only, 0.8 dB past the row at hot, and
+the cause of the smaller harmonic was not traced. This is a weak catch, and
+it is not made stronger by weakening the design. The open Cc at tt now settles and gives
+a figure at every corner.
 
 The misses stay in ``signoff/pending`` with their figures. The block keeps
 its margin, and it is not made weaker so that a fault would be caught. An
-open coupling capacitor costs about 0.7 V of VOUT, while the second harmonic
+open coupling capacitor costs about 0.8 V of VOUT, while the second harmonic
 of the antenna current stays inside the row at every corner.

@@ -157,8 +157,8 @@ The model is held to the benches at one point by
 (``studies/sizing_sweep.csv``, row base) within 3% in VOUT, 3 points in PCE
 and 1 dB in each power. It reads 1.942 V against 1.938 V, 75.4% against
 75.1%, -14.64, -11.61 and -28.69 dBm against -14.30, -11.47 and
--28.42 dBm, and a peak of 75.6% against the sweep's 74.6%, which
-has no point at its peak. On the RC extraction at tt the drawn model reads
+-28.42 dBm, and a peak of 75.6% against the sweep's 75.0%. On the RC
+extraction at tt the drawn model reads
 73.5% for the start sizes against 73.5% from the vout bench, and 75.9% and
 -28.21 dBm for the chosen sizes against 76.7% and -27.72 dBm (``studies/layout_sizes.csv``).
 
@@ -197,7 +197,9 @@ it at tt without mismatch (``signoff sim studies/sizing.toml ...
 --schematic``), and writes ``studies/sizing_sweep.csv``. Widths are per
 inverter, in two fingers unless the table says otherwise. The schematic
 carries no wire resistance, so this is the netlist step of the study, and
-its figures sit next to the stage model's plane.
+its figures sit next to the stage model's plane. The table is one run of
+every variant, 5 at a time on 6 cores, with the benches as committed with
+the chosen sizes.
 
 .. list-table::
    :header-rows: 1
@@ -216,16 +218,16 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.938 V
      - 75.1%
-     - 74.6%
+     - 75.0%
      - -14.30 dBm
      - -11.47 dBm
      - -28.42 dBm
    * - n1
      - 1, 4, 0.15
      - 0.2 pF
-     - 1.919 V
-     - 73.6%
-     - 72.7%
+     - 1.931 V
+     - 73.7%
+     - 73.3%
      - -14.12 dBm
      - -11.33 dBm
      - -28.31 dBm
@@ -234,16 +236,16 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.911 V
      - 73.1%
-     - no figure
+     - 73.1%
      - -14.34 dBm
      - -11.41 dBm
      - -28.41 dBm
    * - p2
      - 2, 2, 0.15
      - 0.2 pF
-     - 1.841 V
+     - 1.838 V
      - 67.3%
-     - 67.4%
+     - 67.2%
      - -14.00 dBm
      - -11.02 dBm
      - -28.35 dBm
@@ -259,9 +261,9 @@ its figures sit next to the stage model's plane.
    * - n1p2
      - 1, 2, 0.15
      - 0.2 pF
-     - 1.846 V
-     - 68.0%
-     - 69.1%
+     - 1.845 V
+     - 67.9%
+     - 69.0%
      - -13.91 dBm
      - -11.02 dBm
      - -28.28 dBm
@@ -270,43 +272,43 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.973 V
      - 77.9%
-     - 78.9%
+     - 78.3%
      - -14.61 dBm
      - -11.77 dBm
      - -28.55 dBm
    * - p16
      - 2, 16, 0.15
      - 0.2 pF
-     - 2.003 V
+     - 2.001 V
      - 79.4%
-     - 80.7%
+     - no figure
      - -14.58 dBm
      - -11.86 dBm
      - -28.49 dBm
    * - n4p16
      - 4, 16, 0.15
      - 0.2 pF
-     - 1.991 V
-     - 79.3%
-     - 81.8%
+     - 1.997 V
+     - 79.1%
+     - 82.3%
      - -14.80 dBm
      - -12.00 dBm
      - -28.67 dBm
    * - n3p16
      - 3, 16, 0.15
      - 0.2 pF
-     - 1.996 V
-     - 79.7%
-     - 81.8%
+     - 2.004 V
+     - 79.5%
+     - 81.9%
      - -14.73 dBm
      - -11.97 dBm
      - -28.62 dBm
    * - n4p24
      - 4, 24, 0.15
      - 0.2 pF
-     - 1.981 V
-     - 79.1%
-     - 81.9%
+     - 1.986 V
+     - 78.9%
+     - 83.4%
      - -14.87 dBm
      - -12.08 dBm
      - -28.69 dBm
@@ -322,9 +324,9 @@ its figures sit next to the stage model's plane.
    * - n6p16
      - 6, 16, 0.15
      - 0.2 pF
-     - 1.982 V
+     - 1.981 V
      - 78.2%
-     - 81.1%
+     - 82.1%
      - -14.84 dBm
      - -12.00 dBm
      - no figure
@@ -333,7 +335,7 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.974 V
      - 78.0%
-     - 82.0%
+     - 83.5%
      - -14.94 dBm
      - -12.10 dBm
      - -28.75 dBm
@@ -342,7 +344,7 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.963 V
      - 77.1%
-     - 82.0%
+     - 83.1%
      - -14.97 dBm
      - -12.09 dBm
      - -28.76 dBm
@@ -351,14 +353,14 @@ its figures sit next to the stage model's plane.
      - 0.2 pF
      - 1.975 V
      - 78.0%
-     - 81.7%
+     - no figure
      - -14.95 dBm
      - -12.10 dBm
      - -28.72 dBm
    * - l25
      - 2, 4, 0.25
      - 0.2 pF
-     - 1.843 V
+     - 1.842 V
      - 68.0%
      - 70.7%
      - -13.67 dBm
@@ -367,8 +369,8 @@ its figures sit next to the stage model's plane.
    * - l50
      - 2, 4, 0.50
      - 0.2 pF
-     - 1.696 V
-     - 57.2%
+     - 1.698 V
+     - 57.3%
      - 65.4%
      - -13.01 dBm
      - -10.33 dBm
@@ -378,7 +380,7 @@ its figures sit next to the stage model's plane.
      - 0.1 pF
      - 1.940 V
      - 75.3%
-     - 74.8%
+     - 75.2%
      - -14.30 dBm
      - -11.47 dBm
      - -28.42 dBm
@@ -387,7 +389,7 @@ its figures sit next to the stage model's plane.
      - 0.4 pF
      - 1.938 V
      - 75.1%
-     - 74.5%
+     - 75.0%
      - -14.30 dBm
      - -11.47 dBm
      - -28.42 dBm
@@ -399,10 +401,16 @@ at every power, even into 1 MOhm, so at these sizes the on-resistance
 outweighs the off-state leakage. Cc changes the source amplitude that a
 point needs (1.048 V against 1.076 V at the read level for 0.4 and 0.2 pF)
 but not the power the block absorbs for it. Wider switches keep raising the
-peak PCE, to about 82 to 84% for pfets of 24 to 32 um, and the read level, to
+peak PCE, to about 83 to 84% for pfets of 24 to 32 um, and the read level, to
 -14.97 dBm for n8p24, but the 1 MOhm power stays between -28.3 and
 -28.8 dBm over every width at L = 0.15 um. The stage model reads the same
 way (``studies/sizing_plane.csv``).
+
+Three cells of the table are empty, and ``sizing_sweep.py`` exits 1 for
+them. The sweep of p16 and of n6p24f12 stopped at a point near -19 dBm
+that did not settle within 3 us, and the free run of the sens bench on
+n6p16 did not settle after 6 transients, as in the earlier run of that
+variant. These are listed misses of the study, not of the block.
 
 Layout candidates and the cost of extraction
 --------------------------------------------

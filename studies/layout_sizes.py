@@ -1,6 +1,5 @@
 """Candidate sizes drawn, extracted with wire resistance and run at tt: python3 studies/layout_sizes.py [-j N] [NAME ...]"""
 
-import argparse
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from amprect.blocks.rectifier import rectifier  # noqa: E402
 from amprect.build import build  # noqa: E402
-from amprect.simlog import SimLogError, bench_figures  # noqa: E402
+from amprect.simlog import SimLogError, bench_figures, study_arguments  # noqa: E402
 from amprect.sizing.rectifier import variant  # noqa: E402
 
 # widths per inverter (um) and fingers, at L = 0.15 um and Cc = 0.2 pF
@@ -61,15 +60,8 @@ def run(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 studies/layout_sizes.py")
-    parser.add_argument("-j", type=int, default=3, help="candidates run at once")
-    parser.add_argument("names", nargs="*", help=f"candidates, of {', '.join(CANDIDATES)}")
-    args = parser.parse_args(argv)
-    names = args.names or list(CANDIDATES)
-    unknown = [name for name in names if name not in CANDIDATES]
-    if unknown:
-        parser.error(f"unknown candidate {', '.join(unknown)}")
-    with ThreadPoolExecutor(max_workers=args.j) as pool:
+    names, jobs = study_arguments("python3 studies/layout_sizes.py", CANDIDATES, argv, 3, "candidate")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         lines = list(pool.map(run, names))
     header = ("candidate,n_um,p_um,fingers,resistors,devices,vout_m10dbm_v,pce_m10dbm_pct,"
               "p_read_dbm,p1v_1meg_dbm")

@@ -1,6 +1,5 @@
 """Sizing sweep of the rectifier on its schematic netlist at tt: python3 studies/sizing_sweep.py [-j N] [NAME ...]"""
 
-import argparse
 import csv
 import subprocess
 import sys
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from amprect import netlist  # noqa: E402
 from amprect.blocks.rectifier import rectifier  # noqa: E402
-from amprect.simlog import SimLogError, bench_figures  # noqa: E402
+from amprect.simlog import SimLogError, bench_figures, study_arguments  # noqa: E402
 from amprect.sizing.rectifier import variant  # noqa: E402
 
 # one size at a time around the design note's start, then the plane of widths that the stage model
@@ -92,16 +91,9 @@ def run(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 studies/sizing_sweep.py")
-    parser.add_argument("-j", type=int, default=4, help="variants run at once")
-    parser.add_argument("names", nargs="*", help=f"variants, of {', '.join(VARIANTS)}")
-    args = parser.parse_args(argv)
-    names = args.names or list(VARIANTS)
-    unknown = [name for name in names if name not in VARIANTS]
-    if unknown:
-        parser.error(f"unknown variant {', '.join(unknown)}")
+    names, jobs = study_arguments("python3 studies/sizing_sweep.py", VARIANTS, argv, 4)
     try:
-        with ThreadPoolExecutor(max_workers=args.j) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             rows = list(pool.map(run, names))
     except StudyError as error:
         print(f"sizing_sweep: {error}", file=sys.stderr)

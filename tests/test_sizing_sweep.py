@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from amprect.simlog import study_arguments
 from amprect.sizing.rectifier import CC, FINGERS, LENGTH, N_WIDTH, P_WIDTH, size, variant
 
 PATH = Path(__file__).resolve().parents[1] / "studies" / "sizing_sweep.py"
@@ -84,3 +85,13 @@ def test_table_keeps_rows_not_run(tmp_path, monkeypatch):
     lines = table.read_text().splitlines()
     assert [line.split(",")[0] for line in lines[1:]] == ["base", "n1"]
     assert lines[1].endswith(",-28.4") and lines[2].endswith(",")
+
+
+def test_study_arguments_take_all_by_default():
+    assert study_arguments("study", {"a": 1, "b": 2}, [], 3) == (["a", "b"], 3)
+    assert study_arguments("study", {"a": 1, "b": 2}, ["-j", "2", "b"], 3) == (["b"], 2)
+
+
+def test_study_arguments_refuse_an_unknown_name():
+    with pytest.raises(SystemExit):
+        study_arguments("study", {"a": 1}, ["nokit"], 3)
