@@ -4,7 +4,7 @@ BUILD ?= build
 SIGNOFF ?= signoff
 CONFIGS = signoff/rectifier.toml
 
-.PHONY: all install layout benches signoff test clean
+.PHONY: all install layout benches check-geometry signoff test clean
 
 all: install layout signoff
 
@@ -16,7 +16,13 @@ layout: install
 	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 
-signoff: layout
+# primitives with devices and the blocks; the rows xc_n and xc_p are parts of xc and carry no ring of their own
+GEOMETRY = xc xc_dnw cc cstore rect_stage rect_stage_dnw rectifier
+
+check-geometry:
+	$(PYTHON) -m amprect.verify --report $(BUILD)/report --listed signoff/geometry.listed $(GEOMETRY:%=$(BUILD)/gds/%.gds)
+
+signoff: layout check-geometry
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 benches: install

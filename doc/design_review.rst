@@ -48,11 +48,19 @@ Findings
        must lie inside a closed p+ ring and every pfet gate inside a closed
        n+ ring, every tap shape on a ring layer must belong to a closed ring,
        and a cell with MOS devices but no ring fails.
-     - The guard ring primitive is built. Not built yet: the ring invariant
-       and its tests for a ring deleted whole, a one-grid gap and a ring
-       around one device of a pair (open in signoff/pending as
-       amprect:invariant:guard_ring), and the guard ring deleted fault
-       (amprect:fault:guard_ring_deleted).
+     - ``amprect.verify`` traces the GDS that Magic wrote, and ``make
+       check-geometry`` holds the ring rule on every built cell, the
+       flattened rectifier included, and fails CI on a miss.
+       ``tests/test_verify.py`` edits a Magic-built ABBA cell and must see
+       the rule fail on a ring deleted whole
+       (test_ring_deleted_whole_fails), a one-grid gap
+       (test_ring_with_a_one_grid_gap_fails) and a ring round the left half
+       of the pair only (test_ring_round_one_device_of_the_pair_fails), and
+       on a cell with gates and no ring (test_cell_with_mos_and_no_ring_fails).
+       The fault entry guard_ring_deleted in ``signoff/rectifier.toml``
+       (``tests/faults/guard_ring_deleted.patch``) leaves out the stage 1
+       nfet ring and runs ``make check-geometry``, which reports the stage 1
+       nfet gates outside any closed p+ ring.
    * - 2
      - The monitor cannot reach the read level at -40 C with pfet_01v8.
      - At -40 C the pnp emitter sits at 0.80 V and a pfet_01v8 mirror at

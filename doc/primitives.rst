@@ -100,3 +100,58 @@ configuration limited to DRC and LVS, and passed both. That configuration is
 not committed, because sign-off takes a configuration only with a locked
 limits file of its name, and the primitives' one (with the mirror-ratio row)
 comes with the current mirror.
+
+Geometry report and invariants
+------------------------------
+
+``make check-geometry`` reads each built GDS back with KLayout
+(``python -m amprect.verify``), flattened, so it checks what Magic wrote and
+not what the generators meant. A MOS unit is one gate (poly over diffusion),
+a pfet when it lies in n-well, and its gate, left and right nets are read by
+probing the traced nets (labels name them). A MiM unit is one capm polygon,
+with its top plate (capm to metal4 through via3) and bottom plate (metal3).
+Units of one kind within 2 um of each other form a group. The units of a
+group that share their nets make a device, and a unit whose terminals all
+reach one net is a dummy. The routed length of a net is the sum, over its
+merged li1 and metal1 to metal4 polygons, of the longer side of each
+bounding box. The report of each cell goes to ``build/report/CELL.json``,
+and the rectifier's is committed as ``views/report/rectifier.json``, which
+sign-off holds equal to the one just built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invariant
+     - Rule
+     - Message
+   * - centroid
+     - every device of a group has the centroid of every other, within 5 nm in x and in y
+     - ``centroid: ... nm apart``
+   * - dummies
+     - every row of a group has as many dummies on the left as on the right
+     - ``dummies: ... on the left and ... on the right``
+   * - ring
+     - every nfet gate in the hole of a closed p+ ring, every pfet gate in a closed n+ ring, every tap in a closed ring, and no MOS cell without a ring, on the flattened cell
+     - ``ring: ...``
+   * - route
+     - the nets that play one part in the two devices of a group (their gates, and the drains they do not share) have routed lengths within 5 nm
+     - ``route: ...``
+
+The built cells xc, xc_dnw, cc, cstore, rect_stage, rect_stage_dnw and
+rectifier hold the dummies, ring and route invariants. The cross-coupled
+pair is drawn AB, so the centroids of its two inverters lie 860 nm apart in
+every cell that holds it. These twelve lines are in ``signoff/geometry.listed``
+and ``signoff/pending`` (amprect:invariant:common_centroid). An ABBA pair
+would need four fingers an inverter, and the RC extraction of four fingers
+took 2 to 2.7 times as long a transient (``doc/rectifier_sizing.rst``),
+more than CI's two cores can carry. A listed line that stops happening is
+printed, so the list can only shrink.
+
+``tests/test_verify.py`` builds ABBA and AABB nfet rows and an ABBA pfet row
+in their rings with Magic. ABBA holds the centroid, dummy and ring rules and
+AABB fails the centroid rule by 1,720 nm. The centroids of the ABBA row are
+also worked out from the generator's own gate rectangles, and one routed
+length from a GDS drawn in the test. Note that the ABBA row of ``mos_row``
+fails the route rule (GA 9,960 nm against GB 1,240 nm), because it joins the
+two A units at the row's ends with a metal2 track and the B units sit side
+by side. The matched pair generator must route both devices alike.

@@ -1,0 +1,1 @@
+"""Geometry report and layout invariants, read back from the GDS that Magic wrote."""

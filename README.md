@@ -10,9 +10,10 @@ Every netlist comes from a Jinja2 template in `templates/`, and every layout fro
 |---|---|
 | `make` | installs the package if needed, builds every netlist, Tcl script, .mag and GDS under `build/`, then runs sign-off |
 | `make test` | runs the unit tests (pytest) |
+| `make check-geometry` | reads each built GDS back (`python -m amprect.verify`), writes its geometry report to `build/report/` and fails on a miss of the four layout invariants that `signoff/geometry.listed` does not list |
 | `make benches` | writes the ngspice decks in `benches/` again from their templates |
 
-`bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `signoff run signoff/rectifier.toml` and prints the open items.
+`bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `make check-geometry` and `signoff run signoff/rectifier.toml` and prints the open items.
 
 ## Tools
 
@@ -33,10 +34,11 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 
 | folder | contents |
 |---|---|
-| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/` |
+| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/`, `verify/` (geometry report and layout invariants, in KLayout Python) |
 | `templates/` | one SPICE template per primitive and block |
 | `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study) |
-| `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, and `pending` |
+| `signoff/` | `rectifier.toml`, the locked limits files copied from the lock, `pending`, and `geometry.listed` (the geometry misses that `pending` carries) |
+| `views/` | `report/rectifier.json`, the rectifier's geometry report as `make check-geometry` writes it; sign-off checks that it equals the one just built |
 | `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record, layout and first figures), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `primitives.rst` |
 | `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points and the stage 2 body study, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv`, `layout_sizes.py`, which draws, extracts and runs candidate sizes, `extraction_cost.py`, which times one transient on each extraction, and `switch_fit.py`, which fits the constants of the stage model (`amprect.sizing.stage_model`) to the kit |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
