@@ -144,8 +144,9 @@ every cell that holds it. These twelve lines are in ``signoff/geometry.listed``
 and ``signoff/pending`` (amprect:invariant:common_centroid). An ABBA pair
 would need four fingers an inverter, and the RC extraction of four fingers
 took 2 to 2.7 times as long a transient (``doc/rectifier_sizing.rst``),
-more than CI's two cores can carry. A listed line that stops happening is
-printed, so the list can only shrink.
+more than CI's two cores can carry. A listed line that stops happening fails
+the check, so the list can only shrink. A cell with no device, or a net of
+a pair with no routed shape, is a miss.
 
 ``tests/test_verify.py`` builds ABBA and AABB nfet rows and an ABBA pfet row
 in their rings with Magic. ABBA holds the centroid, dummy and ring rules and

@@ -205,7 +205,11 @@ def test_route_lengths_of_a_pair(lengths, fails):
 def test_route_missing_from_one_net_fails():
     layout = pair()
     layout.routes = {"N1": 1000}
-    assert invariants.routes(layout) == ["route: N1 is 1000 nm and N2 is 0 nm"]
+    assert invariants.routes(layout) == ["route: N2 has no routed shape"]
+
+
+def test_cell_without_devices_fails():
+    assert invariants.check(Layout("empty", [], {})) == ["cell: no MOS or MiM unit found"]
 
 
 def test_cell_with_mos_and_no_ring_fails():
@@ -261,6 +265,8 @@ def test_command_passes_a_listed_miss_only(built, tmp_path, capsys):
     assert (tmp_path / "report" / "vf_aabb.json").is_file()
     listed.write_text("\n".join(misses[:1]) + "\n")
     assert main(["--listed", str(listed), str(folder / "vf_aabb.gds")]) == (0 if len(misses) == 1 else 1)
+    listed.write_text("\n".join(misses + ["vf_aabb: route: XX has no routed shape"]) + "\n")
+    assert main(["--listed", str(listed), str(folder / "vf_aabb.gds")]) == 1
 
 
 def test_module_runs_from_the_command_line(tmp_path):

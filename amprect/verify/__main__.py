@@ -50,9 +50,10 @@ def main(argv=None):
                 print(f"miss  {line}")
                 failed += 1
         print(f"checked {layout.name}: {len(layout.units)} units")
-    # a listed miss that no longer happens is reported, so that the list only shrinks
+    # a listed miss that no longer happens fails, so that the list only shrinks
     for line in sorted(known - seen):
         print(f"listed but not found  {line}")
+        failed += 1
     print("geometry: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

@@ -54,7 +54,11 @@ def routes(layout):
             if pair in seen:
                 continue
             seen.add(pair)
-            lengths = [layout.routes.get(net, 0) for net in pair]
+            missing = [net for net in pair if net not in layout.routes]
+            if missing:
+                misses.extend(f"route: {net} has no routed shape" for net in missing)
+                continue
+            lengths = [layout.routes[net] for net in pair]
             if abs(lengths[0] - lengths[1]) > GRID:
                 misses.append(f"route: {pair[0]} is {lengths[0]} nm and {pair[1]} is {lengths[1]} nm")
     return misses
@@ -64,5 +68,7 @@ CHECKS = {"centroid": centroid, "dummies": dummies, "ring": rings, "route": rout
 
 
 def check(layout):
-    """Misses of every invariant, each a line that names its invariant."""
+    """Misses of every invariant, each a line that names its invariant; a cell with no device is one."""
+    if not layout.units:
+        return ["cell: no MOS or MiM unit found"]
     return [miss for run in CHECKS.values() for miss in run(layout)]

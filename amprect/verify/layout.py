@@ -7,7 +7,6 @@ import klayout.db as db
 
 # kit GDS numbers
 NWELL = (64, 20)
-DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -59,7 +58,7 @@ class Layout:
     name: str
     units: list
     routes: dict             # net name: routed length in nm
-    rings: dict = field(default_factory=dict)   # "p" and "n": list of (hole box, closed)
+    rings: dict = field(default_factory=dict)   # "p" and "n": bounding box of each closed ring's hole
     open_taps: dict = field(default_factory=dict)  # "p" and "n": tap polygons in no closed ring
     gates_outside: list = field(default_factory=list)  # units whose gate lies in no ring of its kind
 
@@ -95,8 +94,7 @@ def read(path):
 def trace(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     dbu = layout.dbu
-    scale = round(dbu * 1000, 9)
-    if scale != 0.001 and abs(scale - 1) > 1e-9:
+    if abs(dbu - 0.001) > 1e-12:
         raise VerifyError(f"{top.name}: database unit {dbu} um is not 1 nm")
     layers = {}
 
