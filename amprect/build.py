@@ -40,7 +40,9 @@ def samples():
         "sample_fingers_dnw": mos_fingers("sample_fingers_dnw", "nfet_01v8", 1000, 150, 2, "AB", 1, "dnwell"),
         "sample_pfingers": mos_fingers("sample_pfingers", "pfet_01v8", 2000, 150, 4, "AB", 1),
         "sample_stepped": mos_fingers("sample_stepped", "pfet_01v8", {"A": 1000, "B": 2000}, 150, 2, "ABBA", 1),
-        "sample_xc": cross_coupled("sample_xc", 1000, 2000, 150, 2, "AB", 1),
+        "sample_xc": cross_coupled("sample_xc", 1000, 2000, 150, 2, "ABBA", 1),
+        "sample_xc4_dnw": cross_coupled("sample_xc4", 700, 1500, 180, 4, "BAAB", 2, "dnwell"),
+        "sample_single": mos_fingers("sample_single", "nfet_01v8", 1000, 150, 1, "ABBA", 1),
         "sample_mim": mim_array("sample_mim", 4810, 4810, 4, "AA/AA"),
         "sample_ring": guard_ring("sample_ring", 3000, 2000, pattern="P"),
     }

@@ -21,7 +21,7 @@ def mos_devices(info, bulk):
     devices = []
     for unit in info["units"]:
         for gate in range(unit.first_gate, unit.first_gate + unit.gates):
-            left, right = info["column_nets"][gate], info["column_nets"][gate + 1]
+            left, right = (info["column_nets"][column] for column in info["gate_columns"][gate])
             if unit.letter:
                 drain, source = (left, right) if left != "S" else (right, left)
                 terminals = {"d": drain, "g": "G" + unit.letter, "s": source}

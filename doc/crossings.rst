@@ -66,7 +66,9 @@ The block keeps working at every crossing, and the worst VOUT (1.890 V at
 ff and 85 C) is 0.99 V above the specification's 0.9 V, so no crossing is
 added as a row and none is listed. Every search stopped within 0.04 dB of
 -10 dBm. Mismatch was not run at the crossings. These figures are on the
-chosen sizes (2 um nfet, 8 um pfet, metal1 straps). On the design note's
+chosen sizes (2 um nfet, 8 um pfet, metal1 straps) with the pair drawn AB,
+and were not run again on the ABBA pair, whose five corners moved VOUT by
+6 mV or less (``doc/rectifier_sizing.rst``, Common-centroid pair). On the design note's
 sizes with li1 straps the worst crossing was ss at -40 C, at 1.866 V, and
 on the extraction with capacitance only 1.895 to 1.936 V.
 
@@ -79,7 +81,8 @@ VOUT held while A is searched and a free run that confirms the point, as the
 sens bench does (``signoff sim studies/absmax.toml vmax`` and ``vmax_1meg``,
 on the RC extraction). The 1 MOhm search may take 12 transients and 30 us,
 because near its open-circuit voltage the rectified current moves steeply
-with A. These runs are on the chosen sizes.
+with A. These runs are on the chosen sizes with the pair drawn AB, and
+were not run again on the ABBA pair.
 
 .. list-table::
    :header-rows: 1

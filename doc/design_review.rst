@@ -128,10 +128,11 @@ Findings
      - The fault entries pfet_shrink_h2 and pfet_shrink_vout in
        ``signoff/rectifier.toml`` (``tests/faults/pfet_shrink.patch``), run on
        the extracted netlist at every corner. On the RC extraction of the
-       chosen 8 um pfet the harmonic row catches it at hot only (-29.2 dBc)
-       and reads -33.0 to -39.8 dBc at the other corners, against three
-       corners on the design note's 4 um pfet. The VOUT entry is a listed
-       miss in signoff/pending (1.854 to 1.877 V).
+       chosen 8 um pfet with the pair drawn AB, the harmonic row caught it
+       at hot only (-29.2 dBc). With the pair drawn ABBA it reads -43.1 to
+       -31.2 dBc and VOUT 1.851 to 1.885 V, so neither entry catches it
+       and both are listed misses in signoff/pending. The fault is now
+       caught by no check of the project.
    * - 6
      - The open-capacitor fault is missed by the harmonic row in stage 1.
      - A floating stage 1 Cc top plate gives -34 to -42 dBc with VOUT 1.06
@@ -146,9 +147,8 @@ Findings
      - The fault entries cap_open_lvs and cap_open_stage1_lvs are caught by
        LVS. The entries cap_open_h2 (stage 2) and cap_open_stage1_h2 on the
        harmonic row are listed misses in signoff/pending. On the RC
-       extraction of the chosen sizes they read -36.0 to -45.9 dBc and
-       -37.5 to -44.0 dBc, so the stage 2 placement is no closer to the row
-       than the stage 1 one here.
+       extraction of the chosen sizes with the pair drawn ABBA they read
+       -40.9 to -36.4 dBc and -47.6 to -39.1 dBc.
    * - 7
      - The steady-state test accepts an output still far from its final
        value.
@@ -223,7 +223,8 @@ Findings
      - With Ci and the kit's spacing the capacitors take about 5,100 um2 of
        MiM, well inside the 30,000 um2 limit.
      - The area row of ``signoff run signoff/rectifier.toml`` on the block:
-       8,461.4 um2 with Cc, Ci and CL drawn, at the chosen sizes.
+       9,129.5 um2 with Cc, Ci and CL drawn, at the chosen sizes and
+       with the pair drawn ABBA.
    * - 10c
      - The fundamental-power check does not close.
      - The power from the fundamental differs from the time integral by the

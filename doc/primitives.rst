@@ -74,14 +74,14 @@ that ``amprect.magic`` turns into Tcl, and has a SPICE template in
      - Draws
      - Patterns it accepts
    * - ``mos_row``
-     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. Every contact stripe is covered by li1 and a metal1 strap, which runs to the drain's pad or down to the source rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate
-     - one row of A to D; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
+     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. Every contact stripe is covered by li1 and a metal1 strap, which runs to the drain's pad or down to the source rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate. A unit of one finger has its source toward the row end or toward a one-finger unit of its own letter, and the diffusion is cut (0.27 um) where two different drains would meet
+     - one row of A to D; fingers a unit is 1 or even; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
    * - ``mos_fingers``
      - a ``mos_row`` in its closed ring (p+ for nfets, n+ in the n-well for pfets), with the deep n-well option for nfets
      - as ``mos_row``
    * - ``cross_coupled``
-     - an nfet row and a pfet row facing each other, each in its ring, with N1 and N2 routed between them
-     - AB or BA, at least one dummy
+     - an nfet row and a pfet row facing each other, each in its ring, with N1 and N2 routed between them. Fingers are per device, half in each of its two places. The pfet row takes the pattern with A and B swapped, and each row stacks its metal2 tracks from the inner drains to the outer gates, so N1 and N2 meet the same wiring. Each net rises from the outermost pad of its side to its channel track
+     - ABBA or BAAB, an even finger count, at least one dummy
    * - ``mim_array``
      - cap_mim_m3_1 units on one metal3 bottom plate, top plates joined on metal4
      - one capacitor per array (letter A), no dummy units
@@ -94,12 +94,19 @@ written: an empty pattern, an unknown letter, rows of unequal length, a
 negative dummy count, W or L under the kit minimum, an odd finger count, an
 unknown device or kit, or a missing ``PDK_ROOT``.
 
-The samples that ``python -m amprect.build --samples`` builds (one of each
-generator) were run once through ``signoff run`` with a scratch
-configuration limited to DRC and LVS, and passed both. That configuration is
-not committed, because sign-off takes a configuration only with a locked
-limits file of its name, and the primitives' one (with the mirror-ratio row)
-comes with the current mirror.
+The samples that ``python -m amprect.build --samples`` builds were run
+through ``signoff run --only drc,lvs`` with a scratch configuration that
+includes the rectifier's limits file and lists every sample with the ports
+of its subcircuit. The cross-coupled pairs (sample_xc, sample_xc4_dnw), the
+rows in rings (sample_fingers, sample_fingers_dnw, sample_pfingers,
+sample_stepped, sample_single) and sample_mim passed both. The bare rows
+sample_nrow and sample_prow have no tap, well tap or port label of their
+own, so they fail DRC (LU.2, licon.7, diff/tap.11, nwell.4, poly.5) and
+LVS (no port labels), and sample_ring fails LVS because its schematic holds
+no device. Rows and rings are drawn to be placed inside a ring cell, not
+alone. The configuration is not committed, because sign-off takes a
+configuration only with a locked limits file of its name, and the
+primitives' one (with the mirror-ratio row) comes with the current mirror.
 
 Geometry report and invariants
 ------------------------------
@@ -138,15 +145,17 @@ sign-off holds equal to the one just built.
      - ``route: ...``
 
 The built cells xc, xc_dnw, cc, cstore, rect_stage, rect_stage_dnw and
-rectifier hold the dummies, ring and route invariants. The cross-coupled
-pair is drawn AB, so the centroids of its two inverters lie 860 nm apart in
-every cell that holds it. These twelve lines are in ``signoff/geometry.listed``
-and ``signoff/pending`` (amprect:invariant:common_centroid). An ABBA pair
-would need four fingers an inverter, and the RC extraction of four fingers
-took 2 to 2.7 times as long a transient (``doc/rectifier_sizing.rst``),
-more than CI's two cores can carry. A listed line that stops happening fails
-the check, so the list can only shrink. A cell with no device, or a net of
-a pair with no routed shape, is a miss.
+rectifier hold all four invariants. The cross-coupled pair is drawn ABBA
+with one finger in each place, so the two inverters' centroids coincide
+without more fingers than the AB pair had. Its nfet row is cut into three
+islands (S A DA, DB B S B DB, DA A S), so each device has two drain
+stripes of one gate each and the internal nodes see equal junctions.
+In the rectifier's report (``views/report/rectifier.json``) N1 and N2
+route to 77,395 nm in stage 1 and 79,545 nm in stage 2, equal for both
+nets. ``signoff/geometry.listed`` lists no
+miss. A listed line that stops happening fails the check, so the list can
+only shrink. A cell with no device, or a net of a pair with no routed
+shape, is a miss.
 
 ``tests/test_verify.py`` builds ABBA and AABB nfet rows and an ABBA pfet row
 in their rings with Magic. ABBA holds the centroid, dummy and ring rules and
@@ -155,4 +164,7 @@ also worked out from the generator's own gate rectangles, and one routed
 length from a GDS drawn in the test. Note that the ABBA row of ``mos_row``
 fails the route rule (GA 9,960 nm against GB 1,240 nm), because it joins the
 two A units at the row's ends with a metal2 track and the B units sit side
-by side. The matched pair generator must route both devices alike.
+by side. The matched pair generator must route both devices alike. The
+same test file builds two cross-coupled pairs (ABBA in two fingers, and
+BAAB in four fingers with two dummies on a deep n-well) and holds every
+invariant on them, with N1 and N2 of equal length.

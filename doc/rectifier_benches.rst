@@ -210,9 +210,10 @@ out took the settle energy figure from 0.006% to 0.0001%.
 Results
 -------
 
-The figures below are from ``signoff run signoff/rectifier.toml`` on 8 cores
-on the commit that chose the sizes of ``doc/rectifier_sizing.rst`` (2 um
-nfet and 8 um pfet, metal1 straps), on the extraction with wire resistance.
+The figures below are from ``signoff run signoff/rectifier.toml`` on 6 cores
+on the commit that drew the pair ABBA, at the sizes of
+``doc/rectifier_sizing.rst`` (2 um nfet and 8 um pfet, metal1 straps), on
+the extraction with wire resistance.
 The run's ``spec/values.csv`` holds every figure, at the five corners and
 over 40 mismatch samples at tt. ``doc/rectifier_sizing.rst`` compares them
 with the design note's sizes.
@@ -227,39 +228,39 @@ with the design note's sizes.
      - Margin
    * - vout_m10dbm
      - at least 0.9 V
-     - 1.918 V
-     - hot (1.918 to 1.971 V over the corners)
-     - 1.018 V
+     - 1.912 V
+     - hot (1.912 to 1.976 V over the corners)
+     - 1.012 V
    * - ripple_m10dbm
      - at most 20 mV
-     - 6.32 mV
+     - 6.27 mV
      - hot
      - 13.7 mV
    * - h2_corners
      - at most -30 dBc
-     - -75.3 dBc
-     - cold
-     - 45.3 dB
+     - -66.6 dBc
+     - hot
+     - 36.6 dB
    * - h2_mc
      - at most -30 dBc
-     - -42.7 dBc
-     - tt, sample 4 of 40
-     - 12.7 dB
+     - -45.2 dBc
+     - tt, sample 11 of 40
+     - 15.2 dB
    * - vout_mc
      - mean - 3 sigma at least 0.9 V
-     - 1.959 V
+     - 1.955 V
      - tt, 40 samples
-     - 1.059 V
+     - 1.055 V
    * - pce_peak
      - at least 25%
-     - 76.9%
-     - tt, near -10.2 dBm
-     - 51.9 points
+     - 77.0%
+     - tt
+     - 52.0 points
    * - area
      - at most 30,000 um2
-     - 8,461 um2
+     - 9,130 um2
      - layout
-     - 21,539 um2
+     - 20,870 um2
    * - vstress (stretch)
      - at most 1.98 V
      - 3.03 V
@@ -267,9 +268,9 @@ with the design note's sizes.
      - missed, as expected until the shunt limiter exists
    * - p1v_1meg (stretch)
      - at most -23.4 dBm
-     - -26.93 dBm
-     - cold (-27.85 to -26.93 dBm over the corners)
-     - 3.5 dB
+     - -26.98 dBm
+     - cold (-27.90 to -26.98 dBm over the corners)
+     - 3.6 dB
 
 The project's own stretch rows give the power at which the tag can read and
 write into 50 kOhm:
@@ -282,34 +283,39 @@ write into 50 kOhm:
      - 1.0 V into 50 kOhm (p_read)
      - 1.6 V into 50 kOhm (p_write)
    * - tt
-     - -27.72 dBm
-     - -14.37 dBm
-     - -11.62 dBm
+     - -27.76 dBm
+     - -14.38 dBm
+     - -11.63 dBm
    * - ss
-     - -27.52 dBm
-     - -14.19 dBm
-     - -11.52 dBm
+     - -27.56 dBm
+     - -14.20 dBm
+     - -11.53 dBm
    * - ff
-     - -27.85 dBm
-     - -14.56 dBm
-     - -11.70 dBm
+     - -27.90 dBm
+     - -14.57 dBm
+     - -11.71 dBm
    * - cold
-     - -26.93 dBm
-     - -14.00 dBm
-     - -11.40 dBm
+     - -26.98 dBm
+     - -14.01 dBm
+     - -11.41 dBm
    * - hot
-     - -27.63 dBm
+     - -27.68 dBm
      - -14.56 dBm
-     - -11.57 dBm
+     - -11.58 dBm
 
 The sweep's peak is the greatest PCE over its ten points, whose targets
-now include -11 dBm next to -10 dBm. Its points nearest the peak lie at
--11.4 and -10.2 dBm, and the vout bench reads 76.7% at -10.0 dBm.
+now include -11 dBm next to -10 dBm.
 
 Without mismatch the two halves differ only by the wiring, so the corner
-harmonic figures sit between -75 and -84 dBc, and the mismatch samples set
-the harmonic margin. The ripple is 96% of the I / (2 f CL) estimate at tt
-(5.33 against 5.57 mV at 39 uA and 4 pF).
+harmonic figures sit between -66.6 and -70.3 dBc, and the mismatch samples
+set the harmonic margin. On the earlier AB pair, whose N1 and N2 wiring
+were mirror images, they sat between -75 and -84 dBc.
+
+The paragraphs and the input impedance table below are from the run on the
+AB pair. The ABBA run's rin and cin at -10 dBm are 11.8 kOhm and 38.8 fF
+(``doc/rectifier_sizing.rst``, Common-centroid pair). On the AB pair the
+ripple was 96% of the I / (2 f CL) estimate at tt (5.33 against 5.57 mV at
+39 uA and 4 pF), and the vout bench read 76.7% at -10.0 dBm.
 
 The vout search starts from the amplitude that it found at tt, so it needed
 one transient (1.0 us) at 43 of the 45 corners and samples and two (1.4 us)
@@ -380,36 +386,38 @@ above, on the RC extraction of each faulted copy.
      - the same in stage 1
      - lvs
      - caught
+   * - guard_ring_deleted
+     - p+ ring of the stage 1 nfets left out
+     - make check-geometry
+     - caught (stage 1 nfet gates in no closed p+ ring)
    * - pfet_shrink_h2
      - RFP half pfets of both stages at one eighth of W
      - h2_corners
-     - caught at hot (-29.2 dBc); cold reads -33.0 dBc and the other three
-       corners -37.0 to -39.8 dBc
+     - listed miss: -43.1 to -31.2 dBc (worst at hot)
    * - pfet_shrink_vout
      - the same
      - vout_m10dbm
-     - listed miss: VOUT 1.854 to 1.877 V
+     - listed miss: VOUT 1.851 to 1.885 V
    * - cap_open_h2
      - as cap_open_lvs
      - h2_corners
-     - listed miss: -36.0 to -45.9 dBc, VOUT 1.08 to 1.18 V
+     - listed miss: -40.9 to -36.4 dBc, VOUT 1.13 to 1.23 V
    * - cap_open_stage1_h2
      - as cap_open_stage1_lvs
      - h2_corners
-     - listed miss: -37.5 to -44.0 dBc, VOUT 1.09 to 1.19 V
+     - listed miss: -47.6 to -39.1 dBc, VOUT 1.14 to 1.24 V
 
-The pfet_shrink patch narrows both pfet fingers of the RFP inverter to a
-quarter of their 4 um and ties the gate of the second one to HI, so one
-1 um finger conducts, an eighth of the 8 um in the RFN half. The two rows of each pair keep their columns in line
-because the generator widens the column where the diffusion width changes
-in both rows.
+The pfet_shrink patch draws both fingers of the RFP inverter's pfet (the A
+places of the BAAB pfet row) 0.5 um wide instead of 4 um, an eighth of the
+RFN half. The diffusion is cut between the places of A and B, so the rows
+keep their columns without widening.
 
 On the design note's sizes with li1 straps the harmonic row caught the
-shrunk pfet at three corners (-26.5 to -29.6 dBc). With the 8 um pfet the
-same eighth is caught at one corner only, 0.8 dB past the row at hot, and
-the cause of the smaller harmonic was not traced. This is a weak catch, and
-it is not made stronger by weakening the design. The open Cc at tt now settles and gives
-a figure at every corner.
+shrunk pfet at three corners (-26.5 to -29.6 dBc), and with the 8 um pfet
+on the AB pair at hot only (-29.2 dBc). On the ABBA pair it misses by
+1.2 dB at hot, so no entry of the project catches this fault now. The
+cause of the smaller harmonic was not traced. It is not made stronger by
+weakening the design.
 
 The misses stay in ``signoff/pending`` with their figures. The block keeps
 its margin, and it is not made weaker so that a fault would be caught. An

@@ -186,7 +186,7 @@ junctions). The schematic sweep confirms this: 0.1, 0.2 and 0.4 pF absorb
 the same power for the same VOUT. Cc stays at the design note's 0.2 pF,
 four units of 4.8 um. Ci and CL stay at 4 pF, four times what the 20 mV
 ripple row needs at 1.8 V into 50 kOhm. The sixteen Cc units and the 40
-store units hold about 4,200 um2 of MiM, half of the block's 8,461 um2.
+store units hold about 4,200 um2 of MiM, under half of the block's 9,130 um2.
 
 Sizing sweep on the schematic
 -----------------------------
@@ -637,6 +637,82 @@ loses 0.47 dB at its worst corner, the gate loss that the layout study
 showed. At tt the level benches give -27.72 dBm (1 MOhm), -14.37 dBm (read)
 and -11.62 dBm (write), and the sweep peaks at 76.9% near -10.2 dBm.
 
+Common-centroid pair
+--------------------
+
+Everything above was run on the pair drawn AB, with both fingers of an
+inverter side by side. That pair puts the centroids of its two inverters
+860 nm apart, which the geometry invariants do not allow. It is now drawn
+ABBA with one finger in each place, and the pfet row BAAB
+(``doc/primitives.rst``). The gate count stays at four and two dummies a
+row, so the extraction grows only by two contact columns a row. Each
+inverter now has two drain stripes of one gate each, on the edges of three
+diffusion islands, so the internal nodes carry more junction than the
+shared drain of AB. The sizes are unchanged.
+
+The whole sign-off was run again on the ABBA layout (``signoff run
+signoff/rectifier.toml`` on 6 cores, RC extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - AB pair
+     - ABBA pair
+   * - vout_m10dbm (worst corner)
+     - at least 0.9 V
+     - 1.918 V (hot)
+     - 1.912 V (hot)
+   * - ripple_m10dbm (worst corner)
+     - at most 20 mV
+     - 6.32 mV (hot)
+     - 6.27 mV (hot)
+   * - h2_corners (worst corner)
+     - at most -30 dBc
+     - -75.3 dBc (cold)
+     - -66.6 dBc (hot)
+   * - h2_mc (worst of 40)
+     - at most -30 dBc
+     - -42.7 dBc (sample 4)
+     - -45.2 dBc (sample 11)
+   * - vout_mc (mean - 3 sigma)
+     - at least 0.9 V
+     - 1.959 V
+     - 1.955 V
+   * - pce_peak (tt)
+     - at least 25%
+     - 76.9%
+     - 77.0%
+   * - area
+     - at most 30,000 um2
+     - 8,461 um2
+     - 9,130 um2
+   * - p1v_1meg (stretch, worst corner)
+     - at most -23.4 dBm
+     - -26.93 dBm (cold)
+     - -26.98 dBm (cold)
+   * - p_read (project's, worst corner)
+     - none
+     - -14.00 dBm (cold)
+     - -14.01 dBm (cold)
+   * - p_write (project's, worst corner)
+     - none
+     - -11.40 dBm (cold)
+     - -11.41 dBm (cold)
+   * - rin and cin at -10 dBm (stretch, tt)
+     - none
+     - 10.9 kOhm, 31.1 fF
+     - 11.8 kOhm, 38.8 fF
+
+VOUT moves by 6 mV or less and the peak PCE by 0.1 points. Three
+figures move more. The input capacitance grows by 7.7 fF, the extra drain
+junctions and the longer N1 and N2 wiring. The second harmonic without
+mismatch rises to -66.6 dBc, because the two internal nodes no longer see
+mirror images of each other's wiring, only equal lengths, and it stays
+36 dB inside its row. The area grows by 668 um2, mostly from the three
+metal2 track levels that each row now needs.
+
 Targets
 -------
 
@@ -696,9 +772,9 @@ sit 3 um below stage 1. VMID and VOUT run down the centre line on metal3, at
      - metal1
      - stage 1 HI, stage 2 LO and its isolated p-well, and Ci
 
-The bounding box is 8,461.4 um2 (the ``rectifier.area_um2`` figure of
-``signoff run signoff/rectifier.toml``), against the specification's
-30,000 um2.
+The bounding box is 9,129.5 um2 (the ``rectifier.area_um2`` figure of
+``signoff run signoff/rectifier.toml`` on the ABBA pair), against the
+specification's 30,000 um2.
 
 First look on the extraction
 ----------------------------

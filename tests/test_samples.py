@@ -9,7 +9,9 @@ SAMPLES = samples()
 HAND_COUNT = {
     "sample_nrow": 10,     # ABBA, 2 fingers, 1 dummy each end
     "sample_prow": 8,      # AB, 2 fingers, 2 dummies each end
-    "sample_xc": 12,       # AB, 2 fingers, 1 dummy each end, in both rows
+    "sample_xc": 12,       # ABBA, 2 fingers a device, 1 dummy each end, in both rows
+    "sample_xc4_dnw": 24,  # BAAB, 4 fingers a device, 2 dummies each end, in both rows
+    "sample_single": 6,    # ABBA, 1 finger a unit, 1 dummy each end
     "sample_mim": 4,       # AA/AA
     "sample_ring": 0,
 }

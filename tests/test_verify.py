@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from amprect.build import build
+from amprect.primitives.cross_coupled import cross_coupled
 from amprect.primitives.fingers import mos_fingers
 from amprect.verify import invariants
 from amprect.verify.__main__ import main
@@ -22,7 +23,11 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("verify")
     cells = [mos_fingers("vf_abba", "nfet_01v8", 1000, 150, 2, "ABBA", 1),
              mos_fingers("vf_aabb", "nfet_01v8", 1000, 150, 2, "AABB", 1),
-             mos_fingers("vf_pab", "pfet_01v8", 2000, 150, 2, "ABBA", 1)]
+             mos_fingers("vf_pab", "pfet_01v8", 2000, 150, 2, "ABBA", 1),
+             cross_coupled("vf_xc2", 1000, 4000, 150, 2, "ABBA", 1),
+             cross_coupled("vf_xc2", 1000, 4000, 150, 2, "ABBA", 1, "dnwell"),
+             cross_coupled("vf_xc4", 700, 1500, 180, 4, "BAAB", 2),
+             cross_coupled("vf_xc4", 700, 1500, 180, 4, "BAAB", 2, "dnwell")]
     build(cells, folder)
     return folder / "gds", {cell.name: cell for cell in cells}
 
@@ -54,6 +59,15 @@ def test_common_centroid_row_holds(built, cell):
     folder, _ = built
     layout = read(folder / f"{cell}.gds")
     assert invariants.centroid(layout) + invariants.dummies(layout) + invariants.rings(layout) == []
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("cell", ["vf_xc2", "vf_xc2_dnw", "vf_xc4", "vf_xc4_dnw"])
+def test_cross_coupled_pair_holds_every_invariant(built, cell):
+    folder, _ = built
+    layout = read(folder / f"{cell}.gds")
+    assert invariants.check(layout) == []
+    assert layout.routes["N1"] == layout.routes["N2"]
 
 
 @pytest.mark.magic

@@ -49,7 +49,7 @@ def test_netlist_carries_each_width():
 
 
 def test_pair_rows_stay_in_line():
-    pair = cross_coupled("pair", 1000, {"A": 1000, "B": 2000}, 150, 2, "AB", 1)
+    pair = cross_coupled("pair", 1000, {"A": 1000, "B": 2000}, 150, 2, "ABBA", 1)
     n_columns = pair.info["n"].info["columns"]
     p_columns = pair.info["p"].info["columns"]
     assert n_columns == p_columns

@@ -11,9 +11,9 @@ GAP = 2000             # bottom plate to the pair's outermost shape
 
 
 def rect_stage(body="substrate", size=None, name="rect_stage"):
-    """Left half RFP, right half RFN, mirror images about the pair's centre."""
+    """Coupling capacitor of RFP on the left and of RFN on the right, mirror images about the pair's centre."""
     size = size or rectifier_size().stage
-    pair = cross_coupled("xc", size.n_width, size.p_width, size.length, size.fingers, "AB", size.dummies, body)
+    pair = cross_coupled("xc", size.n_width, size.p_width, size.length, size.fingers, "ABBA", size.dummies, body)
     reach = tech.CAPM_11 + PAD
     cap = mim_array("cc", size.cap_unit, size.cap_unit, size.cap_units, size.cap_pattern, reach=reach)
     cell = Cell(name + ("_dnw" if body == "dnwell" else ""))

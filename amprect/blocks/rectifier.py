@@ -62,7 +62,7 @@ def rectifier(size=None, name="rectifier", stage2_body="dnwell"):
     lo2 = y2 + pair2.pins["LO"][0][1]
     y_vmid = (top1 + y2 + second.bbox()[1]) // 2
     if stage2_body == "dnwell":
-        strap(cell, "metal1", center - 2 * TIE, hi_ring1, center + 2 * TIE, body2)
+        strap(cell, "metal1", center - TIE, hi_ring1, center + TIE, body2)
         strap(cell, "metal1", center - TIE, body2, center + TIE, lo2)
         via_stack(cell, center - RISER, y_vmid, "metal1", "metal3")
         vmid_label = box("metal1", center + TIE, y_vmid, 400, 400)

@@ -12,27 +12,38 @@ CHANNEL = 2200         # between the nfet ring and the pfet ring
 EXIT = 600             # track ends past the outermost shape
 
 
-def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies=1, body="substrate"):
+def cross_coupled(name, n_width, p_width, length, fingers, pattern="ABBA", dummies=1, body="substrate"):
     """Inverter A drives N1 from gate N2 and inverter B drives N2 from gate N1.
 
+    fingers are per device, half of them in each of its two places in the row. The pfet
+    row takes the pattern with A and B swapped, so that N1 and N2 meet the same wiring.
     N1 leaves on metal 2 at the left edge and N2 at the right edge, on tracks of equal
     length. body is "substrate" or "dnwell" (nfets in an isolated p-well).
     """
     layout = parse(pattern, "AB", dummies)
-    if layout.rows not in (("AB",), ("BA",)):
-        raise PatternError(f"the cross-coupled pair is drawn as AB or BA, not {pattern!r}")
+    if layout.rows not in (("ABBA",), ("BAAB",)):
+        raise PatternError(f"the cross-coupled pair is drawn as ABBA or BAAB, not {pattern!r}")
     if body not in ("substrate", "dnwell"):
         raise tech.TechError(f"body option {body!r}; use substrate or dnwell")
     if dummies < 1:
         raise PatternError("the cross-coupled pair needs at least one dummy at each end for its gate contacts")
+    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise tech.TechError(f"the cross-coupled pair splits its fingers over two places; {fingers} is not even")
+    share = fingers // 2
+    outer_letter, inner_letter = pattern[0], pattern[1]
+    n_pattern = pattern
+    p_pattern = pattern.translate(str.maketrans("AB", "BA"))
 
     suffix = "_dnw" if body == "dnwell" else ""
     # both rows keep their columns in line, so each widens where either changes width
     wide = set()
-    for width in (n_width, p_width):
-        wide |= step_columns(row_units(pattern, width, fingers, dummies)[1])
-    nrow = mos_row(f"{name}_n{suffix}", "nfet_01v8", n_width, length, fingers, pattern, dummies, wide)
-    prow = mos_row(f"{name}_p", "pfet_01v8", p_width, length, fingers, pattern, dummies, wide)
+    for row_pattern, width in ((n_pattern, n_width), (p_pattern, p_width)):
+        wide |= step_columns(row_units(row_pattern, width, share, dummies)[1])
+    # tracks from the middle drains out to the outer gates, the same order in both rows
+    nrow = mos_row(f"{name}_n{suffix}", "nfet_01v8", n_width, length, share, n_pattern, dummies, wide,
+                   track_order=["D" + inner_letter, "D" + outer_letter, "G" + outer_letter])
+    prow = mos_row(f"{name}_p", "pfet_01v8", p_width, length, share, p_pattern, dummies, wide,
+                   track_order=["D" + outer_letter, "D" + inner_letter, "G" + inner_letter])
     cell = Cell(name + suffix)
 
     # rows and rings
@@ -78,25 +89,35 @@ def cross_coupled(name, n_width, p_width, length, fingers, pattern="AB", dummies
     ring_metal = p_top - pring.info["width"] // 2
     hi_plate = cell.add(Rect("metal1", 0, (rail_y0 + rail_y1) // 2, prow.info["diffusion"][2], ring_metal))
 
-    # N1 and N2 verticals from the nfet pads to the pfet pads
+    # channel tracks on metal 2, mirror images about the centre
     n_pins, p_pins = nrow.pins, prow.pins
     first = layout.rows[0][0]
-    n1 = [n_pins["DA"][0][0], n_pins["GB"][0][0]]
-    n2 = [n_pins["DB"][0][0], n_pins["GA"][0][0]]
+    columns = nrow.info["columns"]
+    center = (columns[0] + columns[-1]) // 2
+    half = max(center - (well_x0), well_x1 - center) + EXIT
+    # the net of the nfet row's centre pad takes the lower track, so the two centre risers end apart
+    low = channel_y0 + CHANNEL // 2 - TRACK_GAP // 2 - TRACK
+    high = channel_y0 + CHANNEL // 2 + TRACK_GAP // 2
+    y_n1, y_n2 = (low, high) if outer_letter == "A" else (high, low)
+
+    # one riser a net and row, from its outermost pad on the side where the net leaves
+    nets = {"N1": ("DA", "GB"), "N2": ("DB", "GA")}
+    risers = {"N1": [], "N2": []}
     pad_y0 = n_pins["DA"][0][1]
     p_pad_y = p_origin - p_pins["DA"][0][1]
-    for x in n1 + n2:
-        cell.add(Rect("metal1", x - 130, pad_y0, x + 130, p_pad_y))
-
-    # tracks on metal 2, mirror images about the centre
-    center = sum(n1 + n2) // 4
-    half = max(center - (well_x0), well_x1 - center) + EXIT
-    y_n1 = channel_y0 + CHANNEL // 2 - TRACK_GAP // 2 - TRACK
-    y_n2 = channel_y0 + CHANNEL // 2 + TRACK_GAP // 2
-    n1_far, n2_far = max(n1), min(n2)
-    cell.add(Rect("metal2", center - half, y_n1, n1_far + 160, y_n1 + TRACK))
-    cell.add(Rect("metal2", n2_far - 160, y_n2, center + half, y_n2 + TRACK))
-    for x, y in [(x, y_n1) for x in n1] + [(x, y_n2) for x in n2]:
+    for net, keys in nets.items():
+        track = y_n1 if net == "N1" else y_n2
+        pick = min if net == "N1" else max
+        for key in keys:
+            x = pick(place[0] for place in n_pins[key])
+            cell.add(Rect("metal1", x - 130, pad_y0, x + 130, track + TRACK))
+            risers[net].append(x)
+            x = pick(place[0] for place in p_pins[key])
+            cell.add(Rect("metal1", x - 130, track, x + 130, p_pad_y))
+            risers[net].append(x)
+    cell.add(Rect("metal2", center - half, y_n1, max(risers["N1"]) + 160, y_n1 + TRACK))
+    cell.add(Rect("metal2", min(risers["N2"]) - 160, y_n2, center + half, y_n2 + TRACK))
+    for x, y in [(x, y_n1) for x in risers["N1"]] + [(x, y_n2) for x in risers["N2"]]:
         cell.add(Rect("via1", x - 130, y + TRACK // 2 - 130, x + 130, y + TRACK // 2 + 130))
         cell.add(Rect("metal2", x - 130, y, x + 130, y + TRACK))
 

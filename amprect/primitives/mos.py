@@ -41,8 +41,9 @@ def check_size(device, widths, length, fingers):
         raise tech.TechError(f"{device} gate length {length} nm is under the kit minimum of {spec['lmin']} nm")
     if length % tech.GRID:
         raise tech.TechError(f"{device} L must lie on the {tech.GRID} nm grid")
-    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise tech.TechError(f"fingers must be an even count of 2 or more so that both ends are source, not {fingers}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1 or (fingers > 1 and fingers % 2):
+        raise tech.TechError(f"fingers a unit must be 1 or an even count, so that every unit has a source end, "
+                             f"not {fingers}")
     return spec
 
 
@@ -91,13 +92,56 @@ def row_units(pattern, width, fingers, dummies):
     return row, units(row, fingers, dummies, finger_widths(row, width))
 
 
-def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
+def unit_sides(row_units):
+    """Source or drain net on the left and right of every gate.
+
+    A unit of an even gate count is S D S ... S. A unit of one gate has its source toward
+    the row end or toward a single gate of its own letter, and its drain toward the other side.
+    """
+    sides = []
+    for index, unit in enumerate(row_units):
+        if not unit.letter:
+            sides.append(("S", "S"))
+            continue
+        drain = "D" + unit.letter
+        if unit.gates > 1:
+            sides += [("S", drain) if k % 2 == 0 else (drain, "S") for k in range(unit.gates)]
+            continue
+        neighbours = [row_units[index - 1] if index > 0 else None,
+                      row_units[index + 1] if index + 1 < len(row_units) else None]
+        ends = [other is None or not other.letter for other in neighbours]
+        same = [other is not None and other.letter == unit.letter and other.gates == 1 for other in neighbours]
+        if all(ends):
+            raise PatternError(f"unit {unit.letter} of one gate needs a neighbouring unit for its drain side")
+        if any(ends):
+            source_left = ends[0]
+        elif same[0] != same[1]:
+            source_left = same[0]
+        else:
+            raise PatternError(f"unit {unit.letter} of one gate at gate {unit.first_gate} has no side for its "
+                               "source; use two fingers a unit")
+        sides.append(("S", drain) if source_left else (drain, "S"))
+    return sides
+
+
+def diffusion_breaks(row_units, sides):
+    """Boundaries between gates (index of the gate on the right) where the diffusion is cut."""
+    breaks = {gate for gate in range(1, len(sides)) if sides[gate - 1][1] != sides[gate][0]}
+    for gate in breaks:
+        if _is_dummy_gate(row_units, gate - 1) or _is_dummy_gate(row_units, gate):
+            raise PatternError(f"a dummy gate at boundary {gate} would face a drain")
+    return breaks
+
+
+def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), track_order=None):
     """Draw one row; returns the cell with its pins (x, y of each pad) and netlist info.
 
     width is one finger width for every letter or a width per letter. The source rail
     runs under the row, the gate bars and pads above it. Columns where the diffusion
     changes width are widened, and so are those in widen, which lets a partner row keep
-    its columns in line. A caller that needs the row upside down places it with mirror_y.
+    its columns in line. Units of one gate sit on islands cut where two drains meet.
+    track_order lists the nets joined on metal 2 from the lowest track up (default: by name).
+    A caller that needs the row upside down places it with mirror_y.
     """
     row, plan = row_units(pattern, width, fingers, dummies)
     spec = check_size(device, {unit.width for unit in plan}, length, fingers)
@@ -106,41 +150,43 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
     diffc = "ndiffc" if spec["polarity"] == "n" else "pdiffc"
     cell = Cell(name)
 
-    # columns and gates
+    # columns and gates; a boundary is the column left of a gate, or two where the diffusion is cut
     contact = tech.LICON_1
     pitch = length + contact + 2 * tech.LICON_11
+    cut = contact + 2 * tech.LICON_5C + tech.DIFFTAP_3
     gate_count = sum(unit.gates for unit in plan)
     gate_width = [unit.width for unit in plan for _ in range(unit.gates)]
-    wide = step_columns(plan) | set(widen)
-    column_x = [tech.LICON_5C + contact // 2]
-    for index in range(1, gate_count + 1):
-        extra = STEP // 2 * ((index - 1 in wide) + (index in wide))
-        column_x.append(column_x[-1] + pitch + extra)
-    gate_x0 = [column_x[index] + contact // 2 + tech.LICON_11 + STEP // 2 * (index in wide)
-               for index in range(gate_count)]
+    sides = unit_sides(plan)
+    breaks = diffusion_breaks(plan, sides)
+    wide = (step_columns(plan) | set(widen)) - breaks
+    column_x, column_net = [tech.LICON_5C + contact // 2], ["S"]
+    left_column, right_column, gate_x0 = [], [], []
+    for gate in range(gate_count):
+        if gate in breaks:
+            column_x.append(column_x[-1] + cut)
+            column_net.append(sides[gate][0])
+        left_column.append(len(column_x) - 1)
+        gate_x0.append(column_x[-1] + contact // 2 + tech.LICON_11 + STEP // 2 * (gate in wide))
+        column_x.append(column_x[-1] + pitch + STEP // 2 * ((gate in wide) + (gate + 1 in wide)))
+        column_net.append(sides[gate][1])
+        right_column.append(len(column_x) - 1)
     diff_x1 = column_x[-1] + contact // 2 + tech.LICON_5C
     width = max(gate_width)
+    end = contact // 2 + tech.LICON_5C
 
     # diffusion, one piece a gate, as wide as its unit
-    for index in range(gate_count):
-        x0 = 0 if index == 0 else column_x[index]
-        x1 = diff_x1 if index == gate_count - 1 else column_x[index + 1]
-        cell.add(Rect(diff, x0, 0, x1, gate_width[index]))
+    for gate in range(gate_count):
+        x0 = column_x[left_column[gate]] - (end if gate == 0 or gate in breaks else 0)
+        x1 = column_x[right_column[gate]] + (end if gate == gate_count - 1 or gate + 1 in breaks else 0)
+        cell.add(Rect(diff, x0, 0, x1, gate_width[gate]))
 
     # diffusion contacts, one stripe per column
     stripe_y0 = tech.LICON_5C
     stripe_top = []
-    for index, x in enumerate(column_x):
-        beside = gate_width[max(index - 1, 0):index + 1]
+    for column, x in enumerate(column_x):
+        beside = [gate_width[gate] for gate in range(gate_count) if column in (left_column[gate], right_column[gate])]
         stripe_top.append(min(beside) - tech.LICON_5C)
         cell.add(Rect(diffc, x - contact // 2, stripe_y0, x + contact // 2, stripe_top[-1]))
-
-    # nets of each column: a unit of f gates is S D S ... S
-    column_net = ["S"] * (gate_count + 1)
-    for unit in plan:
-        if unit.letter:
-            for k in range(1, unit.gates + 1, 2):
-                column_net[unit.first_gate + k] = "D" + unit.letter
 
     bar_y0 = width + BAR_GAP
     bar_y1 = bar_y0 + BAR_HEIGHT
@@ -161,15 +207,17 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
     for run in groups(plan):
         first = run[0].first_gate
         last = run[-1].first_gate + run[-1].gates - 1
-        inner = [c for c in range(first + 1, last + 1) if column_net[c] == "S"]
-        left_free = first == 0 or _is_dummy_gate(plan, first - 1)
-        right_free = last + 1 == gate_count or _is_dummy_gate(plan, last + 1)
+        inner = [right_column[gate] for gate in range(first, last)
+                 if right_column[gate] == left_column[gate + 1] and column_net[right_column[gate]] == "S"]
+        left_free = (first == 0 or _is_dummy_gate(plan, first - 1)) and column_net[left_column[first]] == "S"
+        right_free = ((last + 1 == gate_count or _is_dummy_gate(plan, last + 1))
+                      and column_net[right_column[last]] == "S")
         if inner:
             column = min(inner, key=lambda c: (abs(column_x[c] - center), c))
-        elif left_free and (column_x[first] < center or not right_free):
-            column = first
+        elif left_free and (column_x[left_column[first]] < center or not right_free):
+            column = left_column[first]
         elif right_free:
-            column = last + 1
+            column = right_column[last]
         else:
             raise PatternError(
                 f"pattern {pattern!r}: unit {run[0].letter} at gate {first} has no free source column for its gate "
@@ -224,7 +272,8 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
     for side in (_dummy_span(plan, left=True), _dummy_span(plan, left=False)):
         if side is None:
             continue
-        gate_first, gate_last, column = side
+        gate_first, gate_last = side
+        column = left_column[0] if gate_first == 0 else right_column[-1]
         x = column_x[column]
         bar_x0 = min(gate_x0[gate_first], x - contact // 2 - tech.LICON_8A)
         bar_x1 = max(gate_x0[gate_last] + length, x + contact // 2 + tech.LICON_8A)
@@ -234,14 +283,21 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
         cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
 
     # nets with more than one pad joined on metal 2, one track each
+    joined = sorted(key for key, places in pins.items() if len(places) > 1)
+    if track_order is not None:
+        if sorted(track_order) != joined:
+            raise PatternError(f"track order {track_order} does not list the joined nets {joined}")
+        joined = list(track_order)
     top = pad_y1
-    for level, key in enumerate(sorted(key for key, places in pins.items() if len(places) > 1)):
+    tracks = {}
+    for level, key in enumerate(joined):
         y0 = pad_y1 + TRACK_GAP + level * (TRACK + TRACK_GAP)
         xs = [x for x, _, _ in pins[key]]
         cell.add(Rect("metal2", min(xs) - 160, y0, max(xs) + 160, y0 + TRACK))
         for x in xs:
             cell.add(Rect("metal1", x - 130, pad_y0, x + 130, y0 + TRACK))
             cell.add(Rect("via1", x - 130, y0 + TRACK // 2 - 130, x + 130, y0 + TRACK // 2 + 130))
+        tracks[key] = y0
         top = y0 + TRACK
 
     cell.pins = {key: places for key, places in pins.items()}
@@ -251,6 +307,7 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=()):
         "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
         "units": plan, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
         "rail": (rail_y0, rail_y1), "top": top, "bottom": rail_y0, "column_nets": column_net,
+        "gate_columns": list(zip(left_column, right_column)), "breaks": breaks, "tracks": tracks,
         "kind": "mos_row",
     }
     return cell
@@ -270,5 +327,5 @@ def _dummy_span(row_units, left):
     gate_count = sum(unit.gates for unit in row_units)
     count = len(dummies) // 2
     if left:
-        return (0, count - 1, 0)
-    return (gate_count - count, gate_count - 1, gate_count)
+        return (0, count - 1)
+    return (gate_count - count, gate_count - 1)
