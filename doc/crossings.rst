@@ -20,57 +20,57 @@ resistance, through ``signoff sim studies/crossings.toml vout``.
      - Second harmonic
      - PCE
    * - tt (reference)
-     - 1.550 V
+     - 1.610 V
      - 1.960 V
-     - 5.33 mV
-     - -81.6 dBc
-     - 76.7%
+     - 5.35 mV
+     - -69.9 dBc
+     - 76.8%
    * - ss, -40 C
-     - 1.568 V
+     - 1.631 V
      - 1.959 V
-     - 4.60 mV
-     - -78.5 dBc
+     - 4.70 mV
+     - -71.2 dBc
      - 77.0%
    * - ff, 85 C
-     - 1.528 V
-     - 1.890 V
-     - 6.88 mV
-     - -81.0 dBc
-     - 70.8%
+     - 1.576 V
+     - 1.878 V
+     - 6.80 mV
+     - -65.5 dBc
+     - 71.2%
    * - ss, res and cap high
-     - 1.541 V
-     - 1.965 V
-     - 4.79 mV
-     - -83.7 dBc
-     - 76.9%
-   * - ss, res and cap low
      - 1.595 V
-     - 1.961 V
-     - 5.33 mV
-     - -83.8 dBc
-     - 76.9%
+     - 1.963 V
+     - 4.79 mV
+     - -69.4 dBc
+     - 77.1%
+   * - ss, res and cap low
+     - 1.668 V
+     - 1.962 V
+     - 5.34 mV
+     - -71.4 dBc
+     - 77.0%
    * - ff, res and cap high
-     - 1.506 V
+     - 1.557 V
      - 1.945 V
-     - 5.45 mV
-     - -80.5 dBc
-     - 75.6%
+     - 5.48 mV
+     - -67.3 dBc
+     - 75.8%
    * - ff, res and cap low
-     - 1.561 V
-     - 1.940 V
-     - 6.04 mV
-     - -80.8 dBc
-     - 75.6%
+     - 1.633 V
+     - 1.946 V
+     - 6.12 mV
+     - -69.6 dBc
+     - 75.7%
 
-The block keeps working at every crossing, and the worst VOUT (1.890 V at
-ff and 85 C) is 0.99 V above the specification's 0.9 V, so no crossing is
+The block keeps working at every crossing, and the worst VOUT (1.878 V at
+ff and 85 C) is 0.98 V above the specification's 0.9 V, so no crossing is
 added as a row and none is listed. Every search stopped within 0.04 dB of
 -10 dBm. Mismatch was not run at the crossings. These figures are on the
-chosen sizes (2 um nfet, 8 um pfet, metal1 straps) with the pair drawn AB,
-and were not run again on the ABBA pair, whose five corners moved VOUT by
-6 mV or less (``doc/rectifier_sizing.rst``, Common-centroid pair). On the design note's
-sizes with li1 straps the worst crossing was ss at -40 C, at 1.866 V, and
-on the extraction with capacitance only 1.895 to 1.936 V.
+chosen sizes (2 um nfet, 8 um pfet, metal1 straps) with the pair drawn
+ABBA. On the AB pair the worst crossing was also ff at 85 C, at 1.890 V.
+On the design note's sizes with li1 straps the worst crossing was ss at
+-40 C, at 1.866 V, and on the extraction with capacitance only 1.895 to
+1.936 V.
 
 Absorbed power for VOUT = 2.0 V
 -------------------------------

@@ -1,0 +1,169 @@
+"""Sizes of the supply monitor and their hand analysis; python -m amprect.sizing.supply_monitor"""
+
+import math
+from dataclasses import dataclass
+
+# kit figures
+BOLTZMANN_Q = 8.617e-5       # V/K
+SHEET = 2000.0               # res_xhigh_po, Ohm a square
+RES_WIDTH = 0.35             # um, the narrowest modelled width
+RES_END = 588.0              # Ohm at each end of a 0.35 um segment (rcon of the kit model)
+PNP_IS = 1.5075e-18          # A, pnp_05v5 0.68 um emitter at 30 C
+PNP_N = 1.028
+VEB_SLOPE = -1.75e-3         # V/K near 50 nA, a textbook estimate for a vertical pnp, not yet fitted to the kit
+
+# design point
+PNP_RATIO = 8
+I_PTAT = 50e-9               # A in each pnp at 27 C
+VREF = 0.60
+READ_LEVEL = 1.0
+WRITE_LEVEL = 1.6
+DIVIDER_OHMS = 4.0e6
+HYSTERESIS = 0.025           # V on VDD, each flag
+
+
+@dataclass(frozen=True)
+class Mos:
+    w: float                 # um
+    l: float
+
+
+@dataclass(frozen=True)
+class String:
+    segments: int
+    length: float            # um, each segment
+
+    @property
+    def ohms(self):
+        return self.segments * (SHEET * self.length / RES_WIDTH + 2 * RES_END)
+
+
+def thermal_voltage(celsius=27.0):
+    return BOLTZMANN_Q * (celsius + 273.15)
+
+
+def veb(current, celsius=27.0):
+    return PNP_N * thermal_voltage(celsius) * math.log(current / PNP_IS)
+
+
+def string(ohms, length):
+    """Segments of one length that come nearest to ohms."""
+    one = String(1, length).ohms
+    return String(max(1, round(ohms / one)), length)
+
+
+def core():
+    """R1 sets the PTAT current, R2 the CTAT share that cancels its slope, R3 scales their sum to VREF."""
+    ptat_volts = thermal_voltage() * PNP_N * math.log(PNP_RATIO)
+    r1 = ptat_volts / I_PTAT
+    ratio = -VEB_SLOPE / (BOLTZMANN_Q * PNP_N * math.log(PNP_RATIO))
+    r2 = ratio * r1
+    total = I_PTAT + veb(I_PTAT) / r2
+    r3 = VREF / total
+    return {"ptat_volts": ptat_volts, "r1": r1, "r2": r2, "r3": r3, "branch": total, "veb": veb(I_PTAT)}
+
+
+def added_segment(low, high, level):
+    """Segment added under a tap of low Ohm (high Ohm above it) that lowers the fall threshold by HYSTERESIS.
+
+    The rise threshold is VREF (low + high) / low, and with h added it falls to VREF (low + high + h) / (low + h).
+    """
+    return HYSTERESIS * low ** 2 / (VREF * high - HYSTERESIS * low)
+
+
+def divider():
+    """Top, middle and bottom of the divider and the two hysteresis segments, from the levels and VREF.
+
+    READ_OK rises with both segments shorted, and WRITE_OK with the read segment in, because READ_OK is
+    already high there.
+    """
+    total = DIVIDER_OHMS
+    below_read = VREF / READ_LEVEL * total
+    top = total - below_read
+    hyst_read = added_segment(below_read, top, READ_LEVEL)
+    below_write = VREF / WRITE_LEVEL * (total + hyst_read)
+    bottom = below_write - hyst_read
+    middle = below_read - bottom
+    hyst_write = added_segment(below_write, total + hyst_read - below_write, WRITE_LEVEL)
+    return {"top": top, "middle": middle, "bottom": bottom, "hyst_read": hyst_read, "hyst_write": hyst_write}
+
+
+def segments(ohms, count):
+    """count equal segments, each snapped to the 5 nm grid, that add up to ohms."""
+    length = (ohms / count - 2 * RES_END) * RES_WIDTH / SHEET
+    return String(count, round(length * 200) / 200)
+
+
+@dataclass(frozen=True)
+class MonitorSize:
+    core_source: Mos
+    gate_cap: Mos
+    amp_input: Mos
+    amp_load: Mos
+    bias_sink: Mos
+    comparator_input: Mos
+    comparator_load: Mos
+    comparator_gain: Mos
+    logic_p: Mos
+    logic_n: Mos
+    kick_up: Mos
+    kick_down: Mos
+    kick: Mos
+    kick_cap: Mos
+    ready_p: Mos
+    ready_n: Mos
+    switch: Mos
+    hold: Mos
+    ptat: String
+    ctat: String
+    ref: String
+    top: String
+    middle: String
+    bottom: String
+    hyst_read: String
+    hyst_write: String
+    pnp_ratio: int = PNP_RATIO
+
+
+def size():
+    resistors = core()
+    taps = divider()
+    return MonitorSize(
+        core_source=Mos(2.0, 4.0), gate_cap=Mos(4.0, 4.0),
+        amp_input=Mos(2.0, 2.0), amp_load=Mos(1.0, 4.0), bias_sink=Mos(1.0, 4.0),
+        comparator_input=Mos(4.0, 1.0), comparator_load=Mos(2.0, 4.0), comparator_gain=Mos(2.0, 0.5),
+        logic_p=Mos(0.84, 0.35), logic_n=Mos(0.42, 0.5),
+        kick_up=Mos(0.42, 20.0), kick_down=Mos(0.42, 8.0), kick=Mos(1.0, 1.0), kick_cap=Mos(4.0, 4.0), ready_p=Mos(0.42, 2.0), ready_n=Mos(1.0, 0.5),
+        switch=Mos(1.0, 0.5), hold=Mos(4.0, 0.15),
+        ptat=segments(resistors["r1"], 2), ctat=segments(resistors["r2"], 8), ref=segments(resistors["r3"], 4),
+        top=segments(taps["top"], 2), middle=segments(taps["middle"], 1), bottom=segments(taps["bottom"], 2),
+        hyst_read=segments(taps["hyst_read"], 1), hyst_write=segments(taps["hyst_write"], 1),
+    )
+
+
+def netlist(name="supply_monitor"):
+    from ..netlist import environment
+    return environment().get_template("supply_monitor.spice.j2").render(name=name, s=size())
+
+
+def main(argv=None):
+    import argparse
+    from pathlib import Path
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", help="write the monitor's subcircuit here")
+    args = parser.parse_args(argv)
+    resistors, taps = core(), divider()
+    print(f"PTAT voltage      {resistors['ptat_volts'] * 1e3:.1f} mV")
+    print(f"VEB at {I_PTAT * 1e9:.0f} nA      {resistors['veb']:.3f} V")
+    print(f"R1, R2, R3        {resistors['r1'] / 1e6:.3f}, {resistors['r2'] / 1e6:.2f}, {resistors['r3'] / 1e6:.2f} MOhm")
+    print(f"branch current    {resistors['branch'] * 1e9:.0f} nA")
+    for key, ohms in taps.items():
+        print(f"divider {key:<10}{ohms / 1e3:.0f} kOhm")
+    if args.netlist:
+        Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.netlist).write_text(netlist())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
