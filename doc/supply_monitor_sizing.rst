@@ -62,7 +62,9 @@ First look on the schematic
 
 ``studies/supply_monitor_ramp.sp`` ramps VDD from 0 to 2.0 V and back at
 1 V/ms. It was run with ngspice outside CI on the kit's tt, ss and ff
-libraries at the temperatures below, without mismatch. The thresholds are
+libraries at the temperatures below, without mismatch, on copies of the
+deck with the library corner and ``.temp`` edited (before its models moved
+to ``models.spice``). The thresholds are
 the VDD at which a flag crosses 0.4 V after VDD has passed 0.5 V, and the
 quiescent current is read at VDD = 1.8 V on the way up.
 

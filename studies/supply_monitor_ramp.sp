@@ -1,7 +1,7 @@
 * supply_monitor_ramp: first look at the monitor on the schematic, slow ramp 0 to 2.0 V and back at tt, 27 C
-* python -m amprect.sizing.supply_monitor --netlist build/study_monitor/supply_monitor.spice, then
-* cd build/study_monitor && ngspice -b ../../studies/supply_monitor_ramp.sp
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+* python -m amprect.sizing.supply_monitor --netlist build/study_monitor/supply_monitor.spice, which also
+* writes models.spice from $PDK_ROOT, then cd build/study_monitor && ngspice -b ../../studies/supply_monitor_ramp.sp
+.include models.spice
 .include supply_monitor.spice
 .param ramp=2e-3
 Vdd vdd 0 pwl(0 0 {ramp} 2.0 {2*ramp} 0)

@@ -289,7 +289,6 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
             raise PatternError(f"track order {track_order} does not list the joined nets {joined}")
         joined = list(track_order)
     top = pad_y1
-    tracks = {}
     for level, key in enumerate(joined):
         y0 = pad_y1 + TRACK_GAP + level * (TRACK + TRACK_GAP)
         xs = [x for x, _, _ in pins[key]]
@@ -297,7 +296,6 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
         for x in xs:
             cell.add(Rect("metal1", x - 130, pad_y0, x + 130, y0 + TRACK))
             cell.add(Rect("via1", x - 130, y0 + TRACK // 2 - 130, x + 130, y0 + TRACK // 2 + 130))
-        tracks[key] = y0
         top = y0 + TRACK
 
     cell.pins = {key: places for key, places in pins.items()}
@@ -307,7 +305,7 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
         "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
         "units": plan, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
         "rail": (rail_y0, rail_y1), "top": top, "bottom": rail_y0, "column_nets": column_net,
-        "gate_columns": list(zip(left_column, right_column)), "breaks": breaks, "tracks": tracks,
+        "gate_columns": list(zip(left_column, right_column)), "breaks": breaks,
         "kind": "mos_row",
     }
     return cell

@@ -150,7 +150,8 @@ def main(argv=None):
     import argparse
     from pathlib import Path
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", help="write the monitor's subcircuit here")
+    parser.add_argument("--netlist", help="write the monitor's subcircuit here, and the kit's models beside it")
+    parser.add_argument("--corner", default="tt", help="process corner of the models (tt, ss, ff)")
     args = parser.parse_args(argv)
     resistors, taps = core(), divider()
     print(f"PTAT voltage      {resistors['ptat_volts'] * 1e3:.1f} mV")
@@ -160,8 +161,12 @@ def main(argv=None):
     for key, ohms in taps.items():
         print(f"divider {key:<10}{ohms / 1e3:.0f} kOhm")
     if args.netlist:
-        Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
+        import os
+        folder = Path(args.netlist).parent
+        folder.mkdir(parents=True, exist_ok=True)
         Path(args.netlist).write_text(netlist())
+        library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+        (folder / "models.spice").write_text(f".lib {library} {args.corner}\n")
     return 0
 
 
