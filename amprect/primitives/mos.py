@@ -28,6 +28,28 @@ class Unit:
     width: int           # finger width, nm
 
 
+@dataclass(frozen=True)
+class Columns:
+    x: list              # centre of each contact column
+    net: list            # "S" or the drain net of each column
+    left: list           # column left of each gate
+    right: list          # column right of each gate
+    gate_x0: list        # left edge of each gate
+    breaks: set          # gates with the diffusion cut on their left
+    diff_x1: int         # right end of the diffusion
+
+
+@dataclass(frozen=True)
+class Levels:
+    stripe_y0: int       # bottom of the contact stripes
+    bar_y0: int
+    bar_y1: int
+    pad_y0: int
+    pad_y1: int
+    rail_y0: int
+    rail_y1: int
+
+
 def check_size(device, widths, length, fingers):
     spec = tech.device(device)
     if "polarity" not in spec:
@@ -150,18 +172,41 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
     diffc = "ndiffc" if spec["polarity"] == "n" else "pdiffc"
     cell = Cell(name)
 
-    # columns and gates; a boundary is the column left of a gate, or two where the diffusion is cut
+    columns = _columns(plan, length, widen)
+    width = max(unit.width for unit in plan)
+    levels = _levels(width)
+
+    stripe_top = _draw_diffusion(cell, plan, columns, levels, length, diff, diffc)
+    pins = _draw_gate_bars(cell, plan, columns, levels, length, pattern)
+    _draw_straps(cell, columns, levels, stripe_top, pins)
+    _draw_dummy_bars(cell, plan, columns, length)
+    top = _draw_tracks(cell, pins, levels, track_order)
+
+    cell.pins = {key: places for key, places in pins.items()}
+    cell.pins["S"] = [(columns.diff_x1 // 2, levels.rail_y0, levels.rail_y1)]
+    cell.info = {
+        "device": device, "model": spec["model"], "polarity": spec["polarity"],
+        "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
+        "units": plan, "columns": columns.x, "diffusion": (0, 0, columns.diff_x1, width),
+        "rail": (levels.rail_y0, levels.rail_y1), "top": top, "bottom": levels.rail_y0,
+        "column_nets": columns.net, "gate_columns": list(zip(columns.left, columns.right)), "breaks": columns.breaks,
+        "kind": "mos_row",
+    }
+    return cell
+
+
+def _columns(plan, length, widen):
+    """Contact columns and gate edges. Gates share one column, or two where the diffusion is cut."""
     contact = tech.LICON_1
     pitch = length + contact + 2 * tech.LICON_11
     cut = contact + 2 * tech.LICON_5C + tech.DIFFTAP_3
-    gate_count = sum(unit.gates for unit in plan)
-    gate_width = [unit.width for unit in plan for _ in range(unit.gates)]
     sides = unit_sides(plan)
     breaks = diffusion_breaks(plan, sides)
     wide = (step_columns(plan) | set(widen)) - breaks
+
     column_x, column_net = [tech.LICON_5C + contact // 2], ["S"]
     left_column, right_column, gate_x0 = [], [], []
-    for gate in range(gate_count):
+    for gate in range(len(sides)):
         if gate in breaks:
             column_x.append(column_x[-1] + cut)
             column_net.append(sides[gate][0])
@@ -170,43 +215,64 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
         column_x.append(column_x[-1] + pitch + STEP // 2 * ((gate in wide) + (gate + 1 in wide)))
         column_net.append(sides[gate][1])
         right_column.append(len(column_x) - 1)
+
     diff_x1 = column_x[-1] + contact // 2 + tech.LICON_5C
-    width = max(gate_width)
+    return Columns(column_x, column_net, left_column, right_column, gate_x0, breaks, diff_x1)
+
+
+def _levels(width):
+    bar_y0 = width + BAR_GAP
+    bar_y1 = bar_y0 + BAR_HEIGHT
+    pad_y0 = bar_y1 + PAD_GAP
+    rail_y1 = -(BAR_GAP + BAR_HEIGHT) - tech.LI_3
+    return Levels(stripe_y0=tech.LICON_5C, bar_y0=bar_y0, bar_y1=bar_y1, pad_y0=pad_y0, pad_y1=pad_y0 + PAD_HEIGHT,
+                  rail_y0=rail_y1 - RAIL_HEIGHT, rail_y1=rail_y1)
+
+
+def _draw_diffusion(cell, plan, columns, levels, length, diff, diffc):
+    """Diffusion, contact stripes and gates; returns the top of each stripe."""
+    contact = tech.LICON_1
+    column_x, left_column, right_column = columns.x, columns.left, columns.right
+    gate_width = [unit.width for unit in plan for _ in range(unit.gates)]
+    gate_count = len(gate_width)
     end = contact // 2 + tech.LICON_5C
 
     # diffusion, one piece a gate, as wide as its unit
     for gate in range(gate_count):
-        x0 = column_x[left_column[gate]] - (end if gate == 0 or gate in breaks else 0)
-        x1 = column_x[right_column[gate]] + (end if gate == gate_count - 1 or gate + 1 in breaks else 0)
+        x0 = column_x[left_column[gate]] - (end if gate == 0 or gate in columns.breaks else 0)
+        x1 = column_x[right_column[gate]] + (end if gate == gate_count - 1 or gate + 1 in columns.breaks else 0)
         cell.add(Rect(diff, x0, 0, x1, gate_width[gate]))
 
     # diffusion contacts, one stripe per column
-    stripe_y0 = tech.LICON_5C
     stripe_top = []
     for column, x in enumerate(column_x):
         beside = [gate_width[gate] for gate in range(gate_count) if column in (left_column[gate], right_column[gate])]
         stripe_top.append(min(beside) - tech.LICON_5C)
-        cell.add(Rect(diffc, x - contact // 2, stripe_y0, x + contact // 2, stripe_top[-1]))
-
-    bar_y0 = width + BAR_GAP
-    bar_y1 = bar_y0 + BAR_HEIGHT
-    pad_y0 = bar_y1 + PAD_GAP
-    pad_y1 = pad_y0 + PAD_HEIGHT
+        cell.add(Rect(diffc, x - contact // 2, levels.stripe_y0, x + contact // 2, stripe_top[-1]))
 
     # unit gates up to their bar, dummy gates short
     for unit in plan:
         for gate in range(unit.first_gate, unit.first_gate + unit.gates):
-            x0 = gate_x0[gate]
-            top = bar_y0 if unit.letter else unit.width + ENDCAP
+            x0 = columns.gate_x0[gate]
+            top = levels.bar_y0 if unit.letter else unit.width + ENDCAP
             bottom = -ENDCAP if unit.letter else -(BAR_GAP + BAR_HEIGHT)
             cell.add(Rect("poly", x0, bottom, x0 + length, top))
+    return stripe_top
 
-    # one bar per run, its contact on a source column that no other bar needs
-    pins = {}
+
+def _draw_gate_bars(cell, plan, columns, levels, length, pattern):
+    """One bar per run, its contact on a source column that no other bar needs; returns the gate pads."""
+    contact = tech.LICON_1
+    column_x, column_net = columns.x, columns.net
+    left_column, right_column, gate_x0 = columns.left, columns.right, columns.gate_x0
+    gate_count = len(gate_x0)
     center = (column_x[0] + column_x[-1]) / 2
+    pins = {}
     for run in groups(plan):
         first = run[0].first_gate
         last = run[-1].first_gate + run[-1].gates - 1
+
+        # contact column
         inner = [right_column[gate] for gate in range(first, last)
                  if right_column[gate] == left_column[gate + 1] and column_net[right_column[gate]] == "S"]
         left_free = (first == 0 or _is_dummy_gate(plan, first - 1)) and column_net[left_column[first]] == "S"
@@ -222,20 +288,30 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
             raise PatternError(
                 f"pattern {pattern!r}: unit {run[0].letter} at gate {first} has no free source column for its gate "
                 "contact; use more fingers or more dummies")
+
+        # bar, contact and strap to the pad row
         x = column_x[column]
         bar_x0 = min(gate_x0[first], x - contact // 2 - tech.LICON_8A)
         bar_x1 = max(gate_x0[last] + length, x + contact // 2 + tech.LICON_8A)
-        cell.add(Rect("poly", bar_x0, bar_y0, bar_x1, bar_y1))
-        contact_y0 = bar_y0 + tech.LICON_8
+        cell.add(Rect("poly", bar_x0, levels.bar_y0, bar_x1, levels.bar_y1))
+        contact_y0 = levels.bar_y0 + tech.LICON_8
         cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
-        cell.add(Rect("locali", x - contact // 2, contact_y0 - tech.LI_5, x + contact // 2, pad_y1))
+        cell.add(Rect("locali", x - contact // 2, contact_y0 - tech.LI_5, x + contact // 2, levels.pad_y1))
         key = "G" + run[0].letter
-        pins.setdefault(key, []).append((x, pad_y0, pad_y1))
+        pins.setdefault(key, []).append((x, levels.pad_y0, levels.pad_y1))
+    return pins
+
+
+def _draw_straps(cell, columns, levels, stripe_top, pins):
+    """Drain straps to their pads, source straps to the rail, and the rail; adds the drain pads to pins."""
+    contact = tech.LICON_1
+    stripe_y0, pad_y0, pad_y1 = levels.stripe_y0, levels.pad_y0, levels.pad_y1
+    rail_y0, rail_y1 = levels.rail_y0, levels.rail_y1
 
     # drain straps up to the pad row
-    for column, net in enumerate(column_net):
+    for column, net in enumerate(columns.net):
         if net != "S":
-            x = column_x[column]
+            x = columns.x[column]
             cell.add(Rect("locali", x - contact // 2, stripe_y0 - tech.LI_5, x + contact // 2, pad_y1))
             pins.setdefault(net, []).append((x, pad_y0, pad_y1))
 
@@ -245,70 +321,65 @@ def mos_row(name, device, width, length, fingers, pattern, dummies=1, widen=(), 
             cell.add(Rect("viali", x - contact // 2, y0 + 100, x + contact // 2, y1 - 100))
             cell.add(Rect("metal1", x - contact // 2 - tech.MET1_4, y0, x + contact // 2 + tech.MET1_4, y1))
 
-    # source straps and rail
-    rail_y1 = -(BAR_GAP + BAR_HEIGHT) - tech.LI_3
-    rail_y0 = rail_y1 - RAIL_HEIGHT
-    for column, net in enumerate(column_net):
+    # source straps
+    for column, net in enumerate(columns.net):
         if net == "S":
-            x = column_x[column]
+            x = columns.x[column]
             cell.add(Rect("locali", x - contact // 2, rail_y0, x + contact // 2, stripe_top[column] + tech.LI_5))
 
     # metal 1 over every contact stripe, on to its pad or the rail; the 0.17 um li1 strap alone
     # was 12.8 Ohm a square along the whole finger
     strap = contact // 2 + tech.MET1_4
-    for column, net in enumerate(column_net):
-        x = column_x[column]
+    for column, net in enumerate(columns.net):
+        x = columns.x[column]
         cell.add(Rect("viali", x - contact // 2, stripe_y0, x + contact // 2, stripe_top[column]))
         if net == "S":
             y0, y1 = rail_y0 + 55, stripe_top[column] + tech.MET1_5
         else:
             y0, y1 = stripe_y0 - tech.MET1_5, pad_y1
         cell.add(Rect("metal1", x - strap, y0, x + strap, y1))
-    cell.add(Rect("locali", 0, rail_y0, diff_x1, rail_y1))
-    cell.add(Rect("viali", contact, rail_y0 + 115, diff_x1 - contact, rail_y1 - 115))
-    cell.add(Rect("metal1", 0, rail_y0 + 55, diff_x1, rail_y1 - 55))
 
-    # dummy gates tied to the rail through a bar under each end
+    # rail
+    cell.add(Rect("locali", 0, rail_y0, columns.diff_x1, rail_y1))
+    cell.add(Rect("viali", contact, rail_y0 + 115, columns.diff_x1 - contact, rail_y1 - 115))
+    cell.add(Rect("metal1", 0, rail_y0 + 55, columns.diff_x1, rail_y1 - 55))
+
+
+def _draw_dummy_bars(cell, plan, columns, length):
+    """Dummy gates tied to the rail through a bar under each end."""
+    contact = tech.LICON_1
     for side in (_dummy_span(plan, left=True), _dummy_span(plan, left=False)):
         if side is None:
             continue
         gate_first, gate_last = side
-        column = left_column[0] if gate_first == 0 else right_column[-1]
-        x = column_x[column]
-        bar_x0 = min(gate_x0[gate_first], x - contact // 2 - tech.LICON_8A)
-        bar_x1 = max(gate_x0[gate_last] + length, x + contact // 2 + tech.LICON_8A)
+        column = columns.left[0] if gate_first == 0 else columns.right[-1]
+        x = columns.x[column]
+        bar_x0 = min(columns.gate_x0[gate_first], x - contact // 2 - tech.LICON_8A)
+        bar_x1 = max(columns.gate_x0[gate_last] + length, x + contact // 2 + tech.LICON_8A)
         y1 = -BAR_GAP
         cell.add(Rect("poly", bar_x0, y1 - BAR_HEIGHT, bar_x1, y1))
         contact_y0 = y1 - BAR_HEIGHT + tech.LICON_8
         cell.add(Rect("polycont", x - contact // 2, contact_y0, x + contact // 2, contact_y0 + contact))
 
-    # nets with more than one pad joined on metal 2, one track each
+
+def _draw_tracks(cell, pins, levels, track_order):
+    """Nets with more than one pad joined on metal 2, one track each; returns the top of the row."""
     joined = sorted(key for key, places in pins.items() if len(places) > 1)
     if track_order is not None:
         if sorted(track_order) != joined:
             raise PatternError(f"track order {track_order} does not list the joined nets {joined}")
         joined = list(track_order)
-    top = pad_y1
+
+    top = levels.pad_y1
     for level, key in enumerate(joined):
-        y0 = pad_y1 + TRACK_GAP + level * (TRACK + TRACK_GAP)
+        y0 = levels.pad_y1 + TRACK_GAP + level * (TRACK + TRACK_GAP)
         xs = [x for x, _, _ in pins[key]]
         cell.add(Rect("metal2", min(xs) - 160, y0, max(xs) + 160, y0 + TRACK))
         for x in xs:
-            cell.add(Rect("metal1", x - 130, pad_y0, x + 130, y0 + TRACK))
+            cell.add(Rect("metal1", x - 130, levels.pad_y0, x + 130, y0 + TRACK))
             cell.add(Rect("via1", x - 130, y0 + TRACK // 2 - 130, x + 130, y0 + TRACK // 2 + 130))
         top = y0 + TRACK
-
-    cell.pins = {key: places for key, places in pins.items()}
-    cell.pins["S"] = [(diff_x1 // 2, rail_y0, rail_y1)]
-    cell.info = {
-        "device": device, "model": spec["model"], "polarity": spec["polarity"],
-        "w": width, "l": length, "fingers": fingers, "pattern": row, "dummies": dummies,
-        "units": plan, "columns": column_x, "diffusion": (0, 0, diff_x1, width),
-        "rail": (rail_y0, rail_y1), "top": top, "bottom": rail_y0, "column_nets": column_net,
-        "gate_columns": list(zip(left_column, right_column)), "breaks": breaks,
-        "kind": "mos_row",
-    }
-    return cell
+    return top
 
 
 def _is_dummy_gate(row_units, gate):
