@@ -21,6 +21,7 @@ let run_time = 0.6e-6
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/64
 let spacing = 32*period
 let tail = 2*spacing + 9*period
 let amp = amp_value
@@ -36,7 +37,7 @@ while runs < run_limit
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart $&ceiling
   let runs = runs + 1
   linearize
 

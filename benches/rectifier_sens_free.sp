@@ -17,12 +17,13 @@ set num_threads=1
 
 let noise = 1e-5
 let period = 1/880e6
+let ceiling = period/64
 let spacing = 1760*period
 let run_time = 60e-6
 let tail = 2*spacing + 9*period
 let tstep = period/64
 let tstart = run_time - tail
-tran $&tstep $&run_time $&tstart
+tran $&tstep $&run_time $&tstart $&ceiling
 linearize
 
 * absorbed power and energies per period, on the uniform grid of 64 samples a period; the

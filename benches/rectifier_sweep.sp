@@ -1,7 +1,7 @@
 * rectifier_sweep: PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm
 * Written by amprect.benches from templates/benches/sweep.sp.j2; edit the template, not this file.
 
-.param amp=0.9 vout_ic=0.3 vmid_ic=0.15 freq=880e6
+.param amp=0.94 vout_ic=0.3 vmid_ic=0.15 freq=880e6
 .param rfp_ic=0
 .param rfn_ic=0
 .param s1_n1_ic=0.087
@@ -32,7 +32,7 @@ let targets[6] = -10
 let targets[7] = -8
 let targets[8] = -6.5
 let targets[9] = -4.7
-let amp_first = 0.9
+let amp_first = 0.94
 let point_limit = 12
 let point_time_limit = 3e-6
 let run_time = 0.6e-6
@@ -41,6 +41,7 @@ let high_dbm = -5
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/32
 let tail = (2*32 + 9)*period
 let amp = amp_first
 let x_last = 0
@@ -71,6 +72,8 @@ let stress = 0
 let pabs_min = 100
 let pabs_max = -100
 let failed = 0
+let runs = 0
+let simulated_total = 0
 
 while points < point_limit
   * settle this point from the last state
@@ -92,8 +95,10 @@ while points < point_limit
     reset
     let tstep = period/64
     let tstart = run_time - tail
-    tran $&tstep $&run_time $&tstart
+    tran $&tstep $&run_time $&tstart $&ceiling
     let simulated = simulated + run_time
+    let runs = runs + 1
+    let simulated_total = simulated_total + run_time
     linearize
 
     * absorbed power and energies per period, on the uniform grid of 64 samples a period; the
@@ -271,6 +276,9 @@ end
 
 if failed = 1 or pabs_min > low_dbm or pabs_max < high_dbm
   echo "rectifier_sweep: $&points points cover $&pabs_min to $&pabs_max dBm, short of $&low_dbm to $&high_dbm dBm"
+  let microseconds = simulated_total*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -279,5 +287,8 @@ echo "vstress_v = $&stress"
 echo "pabs_min_dbm = $&pabs_min"
 echo "pabs_max_dbm = $&pabs_max"
 echo "points = $&points"
+let microseconds = simulated_total*1e6
+echo "transients = $&runs"
+echo "simulated_us = $&microseconds"
 .endc
 .end

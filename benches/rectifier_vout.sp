@@ -1,7 +1,7 @@
 * rectifier_vout: VOUT, ripple and second harmonic at -10 dBm absorbed into 50 kOhm
 * Written by amprect.benches from templates/benches/search.sp.j2; edit the template, not this file.
 
-.param amp=1.55 vout_ic=1.96 vmid_ic=0.98 freq=880e6
+.param amp=1.6093 vout_ic=1.9575 vmid_ic=0.9797 freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
@@ -21,16 +21,17 @@ let step_limit = 3
 let first_slope = 1.5
 let run_limit = 6
 let time_limit = 3e-6
-let first_run = 1e-6
+let first_run = 0.5e-6
 let later_run = 0.4e-6
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/48
 let spacing = 32*period
 let tail = 2*spacing + 9*period
-let amp = 1.55
-let vout_next = 1.96
-let vmid_next = 0.98
+let amp = 1.6093
+let vout_next = 1.9575
+let vmid_next = 0.9797
 let runs = 0
 let simulated = 0
 let found = 0
@@ -59,7 +60,7 @@ while runs < run_limit
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart $&ceiling
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
@@ -143,6 +144,9 @@ end
 
 if found = 0
   echo "rectifier_vout: no settled point within the window of the target after $&runs transients"
+  let microseconds = simulated*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -150,7 +154,6 @@ end
 let first = last - 511
 let out_avg = mean(v(vout)[first, last])
 let pce = 100*out_avg^2/50e3/power_avg
-let microseconds = simulated*1e6
 let idiff = (i(vn) - i(vp))/2
 let phase = 2*pi*880e6*time
 let fund_c = mean(idiff[first, last]*cos(phase[first, last]))
@@ -172,6 +175,7 @@ echo "amp_v = $&amp"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"
 echo "settle_vmid_pct = $&residual_mid"
+let microseconds = simulated*1e6
 echo "transients = $&runs"
 echo "simulated_us = $&microseconds"
 

@@ -1,7 +1,7 @@
 * rectifier_write: absorbed power at which VOUT settles at the 1.6 V write level into 50 kOhm
 * Written by amprect.benches from templates/benches/level.sp.j2; edit the template, not this file.
 
-.param amp=1.4 vout_ic=1.6 vmid_ic=0.8 release=1 freq=880e6
+.param amp=1.386 vout_ic=1.6 vmid_ic=0.8 release=1 freq=880e6
 .param rfp_ic=0
 .param rfn_ic=0
 .param s1_n1_ic=0.464
@@ -41,9 +41,10 @@ let noise = 1e-5
 let current_noise = 2e-4
 
 let period = 1/880e6
+let ceiling = period/32
 let spacing = 176*period
 let tail = 2*spacing + 9*period
-let amp = 1.4
+let amp = 1.386
 let release = 1
 let vout_next = target_v
 let vmid_next = 0.8
@@ -99,7 +100,7 @@ while runs < run_limit - 1
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart $&ceiling
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
@@ -253,6 +254,9 @@ end
 
 if held = 0
   echo "rectifier_write: the hold current did not settle within 0.1% of the load current after $&runs transients"
+  let microseconds = simulated*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -284,7 +288,7 @@ while runs < run_limit
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart $&ceiling
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
@@ -342,6 +346,9 @@ while runs < run_limit
 end
 if settled = 0
   echo "rectifier_write: the free run at the held point did not settle after $&runs transients"
+  let microseconds = simulated*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -351,10 +358,12 @@ let out_avg = mean(v(vout)[first, last])
 let out_final = finals[0]
 let error = 100*(out_final - target_v)/target_v
 let pce = 100*out_avg^2/50e3/power_avg
-let microseconds = simulated*1e6
 echo "free run: amp $&amp V, $&p_dbm dBm, vout $&out_avg V, final $&out_final V"
 if abs(out_final - target_v) > vout_window*target_v
   echo "rectifier_write: the free run settles $&error % from the target"
+  let microseconds = simulated*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -368,6 +377,7 @@ echo "hold_pct = $&share"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"
 echo "settle_vmid_pct = $&residual_mid"
+let microseconds = simulated*1e6
 echo "transients = $&runs"
 echo "simulated_us = $&microseconds"
 

@@ -1,7 +1,7 @@
 * rectifier_zin: input resistance and capacitance, parallel form, at the absorbed power pin_dbm into 50 kOhm
 * Written by amprect.benches from templates/benches/search.sp.j2; edit the template, not this file.
 
-.param amp={pwr(10, 0.1904 + (pin_dbm + 10)*(0.03723 + (pin_dbm + 10)*(0.001062 - 3.17e-05*(pin_dbm + 10))))} vout_ic={pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))} vmid_ic={0.5*pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))} freq=880e6
+.param amp={pwr(10, 0.20685 + (pin_dbm + 10)*(0.036865 + (pin_dbm + 10)*(0.0010521 - 3.160e-05*(pin_dbm + 10))))} vout_ic={pwr(10, 0.29222 + (pin_dbm + 10)*(0.054399 - (pin_dbm + 10)*(0.0032941 + 8.894e-05*(pin_dbm + 10))))} vmid_ic={0.5*pwr(10, 0.29222 + (pin_dbm + 10)*(0.054399 - (pin_dbm + 10)*(0.0032941 + 8.894e-05*(pin_dbm + 10))))} freq=880e6
 Vp sp 0 sin(0 {amp/2} {freq})
 Vn sn 0 sin(0 {-amp/2} {freq})
 Rp sp rfp 188.15
@@ -11,9 +11,9 @@ Rload vout 0 50e3
 .ic v(vout)={vout_ic} v(xdut.vmid)={vmid_ic}
 .option method=gear rshunt=1e12
 .csparam target_dbm = {pin_dbm}
-.csparam amp_start = {pwr(10, 0.1904 + (pin_dbm + 10)*(0.03723 + (pin_dbm + 10)*(0.001062 - 3.17e-05*(pin_dbm + 10))))}
-.csparam vout_start = {pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}
-.csparam vmid_start = {0.5*pwr(10, 0.2923 + (pin_dbm + 10)*(0.05450 - (pin_dbm + 10)*(0.003308 + 8.926e-05*(pin_dbm + 10))))}
+.csparam amp_start = {pwr(10, 0.20685 + (pin_dbm + 10)*(0.036865 + (pin_dbm + 10)*(0.0010521 - 3.160e-05*(pin_dbm + 10))))}
+.csparam vout_start = {pwr(10, 0.29222 + (pin_dbm + 10)*(0.054399 - (pin_dbm + 10)*(0.0032941 + 8.894e-05*(pin_dbm + 10))))}
+.csparam vmid_start = {0.5*pwr(10, 0.29222 + (pin_dbm + 10)*(0.054399 - (pin_dbm + 10)*(0.0032941 + 8.894e-05*(pin_dbm + 10))))}
 
 .control
 set num_threads=1
@@ -29,6 +29,7 @@ let later_run = 0.4e-6
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/64
 let spacing = 32*period
 let tail = 2*spacing + 9*period
 let amp = amp_start
@@ -62,7 +63,7 @@ while runs < run_limit
   reset
   let tstep = period/64
   let tstart = run_time - tail
-  tran $&tstep $&run_time $&tstart
+  tran $&tstep $&run_time $&tstart $&ceiling
   let runs = runs + 1
   let simulated = simulated + run_time
   linearize
@@ -146,6 +147,9 @@ end
 
 if found = 0
   echo "rectifier_zin: no settled point within the window of the target after $&runs transients"
+  let microseconds = simulated*1e6
+  echo "transients = $&runs"
+  echo "simulated_us = $&microseconds"
   quit 1
 end
 
@@ -153,7 +157,6 @@ end
 let first = last - 511
 let out_avg = mean(v(vout)[first, last])
 let pce = 100*out_avg^2/50e3/power_avg
-let microseconds = simulated*1e6
 * input admittance of the differential port from the fundamental, parallel form
 let idiff = (i(vn) - i(vp))/2
 let vdiff = v(rfp) - v(rfn)
@@ -175,6 +178,7 @@ echo "amp_v = $&amp"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"
 echo "settle_vmid_pct = $&residual_mid"
+let microseconds = simulated*1e6
 echo "transients = $&runs"
 echo "simulated_us = $&microseconds"
 

@@ -82,3 +82,21 @@ def test_sweep_reaches_below_from_its_first_point():
     low = render("rectifier_sweep").split("if pabs_min > low_dbm", 1)[1].split("else", 1)[0]
     for name in ("vout_next = vout_first", "vmid_next = vmid_first", "s1_n1_ic = s1_n1_ic_first"):
         assert name in low
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_every_transient_keeps_to_the_ceiling(name):
+    text = render(name)
+    ceiling = BENCHES[name]["ceiling"]
+    assert f"let ceiling = period/{ceiling}" in text
+    assert text.count("tran $&tstep $&run_time $&tstart $&ceiling") == text.count("tran ")
+    assert "let tstep = period/64" in text
+
+
+@pytest.mark.parametrize("name", ["rectifier_vout", "rectifier_zin", "rectifier_sens", "rectifier_read",
+                                  "rectifier_write", "rectifier_sweep"])
+def test_signed_benches_print_their_cost_on_every_exit(name):
+    text = render(name).split(".control", 1)[1]
+    exits = text.count("quit 1") + 1
+    assert text.count('echo "transients = $&') == exits
+    assert text.count('echo "simulated_us = $&microseconds"') == exits

@@ -29,7 +29,7 @@ Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 1e-9} 0)
 {{ indent }}reset
 {{ indent }}let tstep = period/64
 {{ indent }}let tstart = run_time - tail
-{{ indent }}tran $&tstep $&run_time $&tstart
+{{ indent }}tran $&tstep $&run_time $&tstart $&ceiling
 {%- endmacro %}
 
 {% macro settle(indent, periods, skip=1) -%}
@@ -77,6 +77,12 @@ Vhold_on hold_on 0 pwl(0 1 {release} 1 {release + 1e-9} 0)
 {{ indent }}if settle_energy < 1 and residual_out < 0.1 and residual_mid < 0.1
 {{ indent }}  let settled = 1
 {{ indent }}end
+{%- endmacro %}
+
+{% macro spent(indent, runs="runs", time="simulated") -%}
+{{ indent }}let microseconds = {{ time }}*1e6
+{{ indent }}echo "transients = $&{{ runs }}"
+{{ indent }}echo "simulated_us = $&microseconds"
 {%- endmacro %}
 
 {% macro tail(file, columns) -%}

@@ -14,6 +14,7 @@ let run_time = {{ run_time }}
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/{{ ceiling }}
 let spacing = {{ spacing }}*period
 let tail = 2*spacing + 9*period
 let amp = amp_value

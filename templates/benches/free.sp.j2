@@ -10,12 +10,13 @@ set num_threads=1
 
 let noise = 1e-5
 let period = 1/880e6
+let ceiling = period/{{ ceiling }}
 let spacing = {{ spacing }}*period
 let run_time = {{ run_time }}
 let tail = 2*spacing + 9*period
 let tstep = period/64
 let tstart = run_time - tail
-tran $&tstep $&run_time $&tstart
+tran $&tstep $&run_time $&tstart $&ceiling
 linearize
 
 {{ blocks.settle("", spacing) }}

@@ -29,6 +29,7 @@ let noise = 1e-5
 let current_noise = 2e-4
 
 let period = 1/880e6
+let ceiling = period/{{ ceiling }}
 let spacing = {{ spacing }}*period
 let tail = 2*spacing + 9*period
 let amp = {{ amp }}
@@ -179,6 +180,7 @@ end
 
 if held = 0
   echo "{{ name }}: the hold current did not settle within 0.1% of the load current after $&runs transients"
+{{ blocks.spent("  ") }}
   quit 1
 end
 
@@ -212,6 +214,7 @@ while runs < run_limit
 end
 if settled = 0
   echo "{{ name }}: the free run at the held point did not settle after $&runs transients"
+{{ blocks.spent("  ") }}
   quit 1
 end
 
@@ -221,10 +224,10 @@ let out_avg = mean(v(vout)[first, last])
 let out_final = finals[0]
 let error = 100*(out_final - target_v)/target_v
 let pce = 100*out_avg^2/{{ load }}/power_avg
-let microseconds = simulated*1e6
 echo "free run: amp $&amp V, $&p_dbm dBm, vout $&out_avg V, final $&out_final V"
 if abs(out_final - target_v) > vout_window*target_v
   echo "{{ name }}: the free run settles $&error % from the target"
+{{ blocks.spent("  ") }}
   quit 1
 end
 
@@ -238,8 +241,7 @@ echo "hold_pct = $&share"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"
 echo "settle_vmid_pct = $&residual_mid"
-echo "transients = $&runs"
-echo "simulated_us = $&microseconds"
+{{ blocks.spent("") }}
 
 * last stretch for the post script
 {{ blocks.tail(file, []) }}

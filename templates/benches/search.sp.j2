@@ -27,6 +27,7 @@ let later_run = {{ later_run }}
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/{{ ceiling }}
 let spacing = {{ spacing }}*period
 let tail = 2*spacing + 9*period
 {%- if target_param %}
@@ -101,6 +102,7 @@ end
 
 if found = 0
   echo "{{ name }}: no settled point within the window of the target after $&runs transients"
+{{ blocks.spent("  ") }}
   quit 1
 end
 
@@ -108,7 +110,6 @@ end
 let first = last - 511
 let out_avg = mean(v(vout)[first, last])
 let pce = 100*out_avg^2/{{ load }}/power_avg
-let microseconds = simulated*1e6
 {%- if "harmonics" in figures %}
 let idiff = (i(vn) - i(vp))/2
 let phase = 2*pi*880e6*time
@@ -151,8 +152,7 @@ echo "amp_v = $&amp"
 echo "settle_energy_pct = $&settle_energy"
 echo "settle_vout_pct = $&residual_out"
 echo "settle_vmid_pct = $&residual_mid"
-echo "transients = $&runs"
-echo "simulated_us = $&microseconds"
+{{ blocks.spent("") }}
 
 * last stretch for the post script
 {{ blocks.tail(file, []) }}

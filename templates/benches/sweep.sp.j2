@@ -32,6 +32,7 @@ let high_dbm = -5
 let noise = 1e-5
 
 let period = 1/880e6
+let ceiling = period/{{ ceiling }}
 let tail = (2*{{ spacing }} + 9)*period
 let amp = amp_first
 let x_last = 0
@@ -54,6 +55,8 @@ let stress = 0
 let pabs_min = 100
 let pabs_max = -100
 let failed = 0
+let runs = 0
+let simulated_total = 0
 
 while points < point_limit
   * settle this point from the last state
@@ -65,6 +68,8 @@ while points < point_limit
     end
 {{ blocks.transient("    ", inner | map(attribute=0) | list) }}
     let simulated = simulated + run_time
+    let runs = runs + 1
+    let simulated_total = simulated_total + run_time
     linearize
 
 {{ blocks.settle("    ", spacing) }}
@@ -178,6 +183,7 @@ end
 
 if failed = 1 or pabs_min > low_dbm or pabs_max < high_dbm
   echo "rectifier_sweep: $&points points cover $&pabs_min to $&pabs_max dBm, short of $&low_dbm to $&high_dbm dBm"
+{{ blocks.spent("  ", time="simulated_total") }}
   quit 1
 end
 
@@ -186,5 +192,6 @@ echo "vstress_v = $&stress"
 echo "pabs_min_dbm = $&pabs_min"
 echo "pabs_max_dbm = $&pabs_max"
 echo "points = $&points"
+{{ blocks.spent("", time="simulated_total") }}
 .endc
 .end
