@@ -51,8 +51,12 @@ while runs < run_limit
       let run_time = later_run
     end
   end
+  * a run that would pass the time limit takes what is left of it, if that is a whole later run
   if simulated + run_time > time_limit + 1e-12
-    break
+    let run_time = time_limit - simulated
+    if run_time < later_run - 1e-12
+      break
+    end
   end
   alterparam amp = $&amp
   alterparam vout_ic = $&vout_next

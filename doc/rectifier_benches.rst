@@ -13,8 +13,9 @@ The source is two sines of amplitude A/2 in antiphase, each through
 188.15 Ohm, with the midpoint at VSS. A is the open-circuit amplitude. The
 absorbed power is never the source setting. It is the mean of
 v(RFP) i(RFP) + v(RFN) i(RFN) with the currents into the block, taken over
-the last 8 settled periods on a uniform grid of 64 samples a period (the
-time step ceiling is T/64). As a second computation the deck prints the
+the last 8 settled periods on a uniform grid of 64 samples a period. The
+time step ceiling is set per bench (see Time step below). As a second
+computation the deck prints the
 source power less the loss in the two 188.15 Ohm resistors
 (``pabs_check_dbm``), which must give the same number.
 
@@ -48,12 +49,13 @@ Benches
      - Limits
      - Figures
    * - ``benches/rectifier_vout.sp``
-     - Searches A for -10 dBm absorbed, secant on the dB scale from 1.56 V
-       (the tt point on the RC extraction, first slope 1.5, steps held to
-       3 dB), stepping from any transient whose power has settled and
-       stopping at a fully settled one within 0.05 dB
-     - 6 transients, 3 us (1 us first, 0.4 us after, and twice the last
-       run where A is repeated)
+     - Searches A for -10 dBm absorbed, secant on the dB scale from
+       1.6093 V with VOUT and VMID started at 1.9575 V and 0.9797 V (the
+       settled tt point on the RC extraction of the ABBA pair, first slope
+       1.5, steps held to 3 dB), stepping from any transient whose power
+       has settled and stopping at a fully settled one within 0.05 dB
+     - 6 transients, 3 us (0.5 us first, 0.4 us after, and twice the last
+       run where A is repeated), step ceiling T/48
      - vout_v, ripple_mv, h2_dbc, pabs_dbm, pabs_check_dbm, pce_pct, amp_v,
        settle_energy_pct, settle_vout_pct, settle_vmid_pct, transients,
        simulated_us
@@ -62,29 +64,109 @@ Benches
        (-20, -15, -10 and -5 dBm), from first guesses of A and VOUT fitted
        to the tt sweep, then the differential input admittance from the
        fundamental of (v(RFP) - v(RFN)) and (i(RFP) - i(RFN)) / 2
-     - 8 transients, 4 us
+     - 8 transients, 6 us, step ceiling T/64
      - rin_ohm, cin_ff (parallel form), pabs_dbm, vout_v
    * - ``benches/rectifier_sweep.sp``
      - Aims A at nine powers from -20.3 to -4.7 dBm, each from the last two
        points, and adds points until -20 and -5 dBm are both covered
-     - 12 points, 3 us a point (0.6 us transients)
-     - pce_peak_pct, vstress_v, pabs_min_dbm, pabs_max_dbm, points
+     - 12 points, 3 us a point (0.6 us transients), step ceiling T/32
+     - pce_peak_pct, vstress_v, pabs_min_dbm, pabs_max_dbm, points,
+       transients, simulated_us
    * - ``benches/rectifier_sens.sp``
      - Searches A for VOUT = 1.0 V into 1 MOhm with VOUT held, then confirms
        the point in a free run (see below)
-     - 8 transients, 20 us
+     - 8 transients, 20 us, step ceiling T/64
      - p1v_dbm, vout_v, vout_final_v, vout_error_pct, pce_pct, amp_v,
        hold_pct, settle figures, transients, simulated_us
    * - ``benches/rectifier_read.sp``, ``benches/rectifier_write.sp``
      - The same search for 1.0 V (read level) and 1.6 V (write level) into
-       50 kOhm
-     - 8 transients, 20 us
+       50 kOhm, at tt only in CI
+     - 8 transients, 20 us, step ceiling T/32
      - p_read_dbm, p_write_dbm, and the figures of the sens bench
 
 The decks are written by ``python -m amprect.benches`` (``make benches``)
 from the templates in ``templates/benches/``, which share the source, the
 transient step and the settle tests. CI writes them again into
 ``build/benches/`` and sign-off holds the committed copies equal to those.
+Every bench prints ``transients`` and ``simulated_us`` on every exit, a
+failed search included, so that ``studies/cost.py`` can price each run.
+
+Time step
+---------
+
+Each deck sets its own step ceiling with ``tran tstep tstop tstart tmax``,
+while the output grid that the figures and the post script read stays at
+T/64. A coarser ceiling costs less in proportion, but ngspice's gear method
+damps every capacitor a little (a parallel conductance of about
+(omega h)^3 / 8 of its susceptance), and that reads as absorbed power. Where
+the input is mostly reactive, at low power or into 1 MOhm, the error becomes
+a visible share of what the block really absorbs.
+
+``python3 studies/step_accuracy.py BENCH ...`` renders each bench at its
+ceiling and again at T/256, runs both through ``signoff sim
+studies/step_accuracy.toml`` at tt and hot on the RC extraction, and holds
+the differences to these bounds: absorbed power 0.02 dB (0.05 dB for the
+power of a level bench), VOUT 0.1%, ripple 10% and second harmonic 2 dB.
+The table is from that script on commit a668fbf. The vout and level benches
+search A for their target, so the power they print agrees within the search
+window, and the step error shows up in VOUT and A instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Ceiling
+     - Figure
+     - tt
+     - hot
+   * - vout
+     - T/48
+     - absorbed power, VOUT, ripple, second harmonic
+     - +0.002 dB, +0.005%, -1.8%, +1.0 dB
+     - +0.003 dB, +0.005%, -2.0%, +0.2 dB
+   * - read
+     - T/32
+     - p_read_dbm, VOUT
+     - +0.006 dB, -0.013%
+     - +0.004 dB, -0.009%
+   * - write
+     - T/32
+     - p_write_dbm, VOUT
+     - +0.005 dB, +0.056%
+     - +0.001 dB, -0.006%
+   * - zin at -20 dBm
+     - T/64
+     - VOUT, rin, cin
+     - -0.05%, -0.21%, +0.29%
+     - -0.07%, -0.18%, +0.30%
+   * - sens
+     - T/64
+     - p1v_dbm
+     - +0.108 dB, outside
+     - +0.127 dB, outside
+   * - sweep
+     - T/32
+     - pce_peak_pct, vstress_v (no bound set)
+     - -0.09%, -0.26%
+     - -0.05%, -0.17%
+
+The sens bench misses its bound at the ceiling it has always had. The
+figure reads high, so the block looks about 0.1 dB less sensitive than it
+is, which is on the safe side of its stretch row and 3.5 dB inside it. In
+trial decks made from the sign-off run folders of commit 2a546ce with only
+the ceiling changed, sens at hot read +0.090 dB at T/128 and +0.046 dB at
+T/192, and T/512 read 0.018 dB below T/256, so T/256 is a fair reference.
+T/192 was inside the bound at hot (tt was not run), but it costs three
+times as much, which CI cannot carry, so the row stays open in
+``signoff/pending`` (amprect:bench:sens). The trapezoidal method has no such damping, but in the
+same trial decks it moved VOUT of the vout bench by 0.24% at T/32 and read
+sens 0.057 dB high at hot, so every bench keeps gear.
+
+T/32 was tried first for the vout bench, with the same script on the same
+decks, and moved its second harmonic at tt by 2.08 dB, so it takes T/48. In
+the trial decks T/32 put VOUT of the zin bench 1.0% low at -20 dBm, so zin
+keeps T/64. The sweep's figures are taken near -10 dBm, where
+T/32 holds.
 
 Level benches
 -------------

@@ -68,6 +68,14 @@ def compare(names, trial, reference):
     return rows
 
 
+def line(row, ceiling):
+    name, trial, reference, change, bound, within = row
+    unit = "dB" if BOUNDS[name][0] == "db" else "%"
+    verdict = "no bound" if bound is None else f"bound {bound:g} {unit}, {'within' if within else 'OUTSIDE'}"
+    return (f"{name:<13} T/{ceiling} {trial:<11.6g} T/{REFERENCE_CEILING} {reference:<11.6g} "
+            f"{change:+.4f} {unit} ({verdict})")
+
+
 def write_decks(bench, ceilings):
     DECKS.mkdir(parents=True, exist_ok=True)
     for suffix, ceiling in ceilings.items():
@@ -116,12 +124,9 @@ def main(argv=None):
         for study, corner in jobs:
             bench = STUDIES[study][0]
             rows = compare(STUDIES[study][1], results[study, corner, "trial"], results[study, corner, "reference"])
-            for name, trial, reference, change, bound, within in rows:
-                unit = "dB" if BOUNDS[name][0] == "db" else "%"
-                print(f"{study:<8} {corner:<5} {name:<13} T/{BENCHES[bench]['ceiling']} {trial:<11.6g} "
-                      f"T/{REFERENCE_CEILING} {reference:<11.6g} {change:+.4f} {unit} (bound {bound:g})  "
-                      f"{'within' if within else 'OUTSIDE'}")
-                failed += not within
+            for row in rows:
+                print(f"{study:<8} {corner:<5} {line(row, BENCHES[bench]['ceiling'])}")
+                failed += not row[-1]
     except StudyError as error:
         print(f"step_accuracy: {error}", file=sys.stderr)
         return 1

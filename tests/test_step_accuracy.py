@@ -57,3 +57,10 @@ def test_figure_that_is_no_number_fails(value):
 def test_reference_of_zero_fails():
     with pytest.raises(study.StudyError, match="reference figure of 0"):
         study.compare(["vout_v"], REFERENCE, {**REFERENCE, "vout_v": 0.0})
+
+
+@pytest.mark.parametrize("name, value, verdict", [("h2_dbc", -67.9, "within"), ("h2_dbc", -63.9, "OUTSIDE"),
+                                                  ("pce_peak_pct", 50.0, "no bound")])
+def test_printed_line(name, value, verdict):
+    row = study.compare([name], {**REFERENCE, name: value}, REFERENCE)[0]
+    assert verdict in study.line(row, 48)
