@@ -8,6 +8,7 @@ import pytest
 from amprect.measure import (SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, absorbed_power, closure, energy_settled,
                              extrapolate, harmonic_power, last_periods, output_settled, read, second_harmonic_dbc,
                              stress, sweep_figures, vout_figures)
+from amprect.measure.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 880e6
@@ -76,11 +77,13 @@ def figures_printed(text):
 
 # limits
 
+@pytest.mark.parametrize("earlier", [ROWS, 64], ids=["every period before", "the period before only"])
 @pytest.mark.parametrize("change, settled", [(0.99, True), (1.01, False)])
-def test_energy_limit(change, settled):
+def test_energy_limit(change, settled, earlier):
     # The last period starts where the sine crosses zero, so the step in amplitude moves no shared sample.
     data = steady()
-    scale = np.where(np.arange(ROWS) >= ROWS - 1 - 64, 1.0, 1 - change / 100)
+    index = np.arange(ROWS)
+    scale = np.where((index < ROWS - 1 - 64) & (index >= ROWS - 1 - 64 - earlier), 1 - change / 100, 1.0)
     data["rfp_v"] = data["rfp_v"] * scale
     data["rfn_v"] = data["rfn_v"] * scale
     if settled:
@@ -104,9 +107,10 @@ def test_extrapolation_limit(residual, settled):
             output_settled(data, "vout_v", FREQUENCY, SPACING)
 
 
-@pytest.mark.parametrize("gap, closes", [(0.49, True), (0.51, False)])
+@pytest.mark.parametrize("gap, closes", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
 def test_closure_limit(gap, closes):
-    # Power at 1.5 f is absorbed but lies between the harmonics of the 8-period window.
+    # Power at 1.5 f is absorbed but lies between the harmonics of the 8-period window. A negative gap draws
+    # power out at 1.5 f, so the harmonics add up to more than the absorbed power.
     data = steady()
     between = 0.25e-3 * gap / (100 - gap)
     data["rfp_v"] = data["rfp_v"] + 0.2 * np.cos(1.5 * OMEGA * data["time"])
@@ -114,7 +118,7 @@ def test_closure_limit(gap, closes):
     window = last_periods(data, FREQUENCY, PERIODS)
     absorbed, harmonics = absorbed_power(window), harmonic_power(window, PERIODS)
     if closes:
-        assert closure(absorbed, harmonics) == pytest.approx(gap, rel=1e-6)
+        assert closure(absorbed, harmonics) == pytest.approx(abs(gap), rel=1e-6)
     else:
         with pytest.raises(MeasureError, match="harmonics do not close the gap"):
             closure(absorbed, harmonics)
@@ -224,6 +228,40 @@ def test_sweep_files_either_order(tmp_path):
     assert "largest device voltage" in forward.stderr
 
 
+def test_stress_spike_on_vout_alone():
+    # Every other node keeps its steady level, so the spike is largest across the storage capacitor.
+    window = last_periods(steady(), FREQUENCY, 1)
+    window["vout_v"][20] = 2.5
+    assert stress(window) == (2.5, ("vout_v", None), window["time"][20])
+
+
+# time step
+
+@pytest.mark.parametrize("error, whole", [(0.0009, True), (0.0011, False), (-0.0011, False)],
+                         ids=["0.09% long", "0.11% long", "0.11% short"])
+def test_step_against_the_period(error, whole):
+    data = steady(time=4e-6 - STEP * (1 + error) * np.arange(ROWS)[::-1])
+    if whole:
+        assert len(last_periods(data, FREQUENCY, 1)["time"]) == 65
+    else:
+        with pytest.raises(MeasureError, match="must be a whole fraction"):
+            last_periods(data, FREQUENCY, 1)
+
+
+@pytest.mark.parametrize("error, uniform", [(0.04, True), (0.06, False), (-0.06, False)])
+def test_one_row_off_the_grid(tmp_path, error, uniform):
+    lines = good_lines(tmp_path)
+    row = lines[2000].split()
+    row[0] = f"{float(row[0]) + error * STEP:.8e}"
+    path = tmp_path / "vout.txt"
+    put(path, lines[:2000] + [" ".join(row)] + lines[2001:])
+    if uniform:
+        assert len(read(path, VOUT_COLUMNS)["time"]) == ROWS
+    else:
+        with pytest.raises(MeasureError, match="line 2001 lies 0.06 steps off the grid"):
+            read(path, VOUT_COLUMNS)
+
+
 # broken files
 
 def good_lines(tmp_path):
@@ -277,6 +315,28 @@ def test_broken_file(tmp_path, spoil, words):
     assert result.returncode != 0
     assert figures_printed(result.stdout + result.stderr) == []
     assert words in result.stderr
+
+
+def vout_overflows(data):
+    data["vout_v"] = np.full_like(data["vout_v"], 1e200)
+
+
+def rfp_overflows(data):
+    data["rfp_v"] = np.full_like(data["rfp_v"], 1e306)
+    data["rfp_a"] = np.zeros_like(data["rfp_a"])
+
+
+# Values this large are finite, so the file is read, but PCE overflows to infinity and the closure gap to NaN.
+@pytest.mark.parametrize("spoil, figure", [(vout_overflows, "post_pce_pct"), (rfp_overflows, "post_closure_pct")],
+                         ids=["infinite", "nan"])
+def test_figure_not_finite_fails(tmp_path, capsys, spoil, figure):
+    data = vout_only(steady())
+    spoil(data)
+    with np.errstate(over="ignore", invalid="ignore"):
+        assert main(["vout", str(write(tmp_path / "vout.txt", data))]) == 1
+    out, err = capsys.readouterr()
+    assert f"{figure} came out as no number" in err
+    assert figures_printed(out) == []
 
 
 def test_command_line_vout(tmp_path):
@@ -386,6 +446,21 @@ def test_second_harmonic(convention):
         plus, minus = -plus, -minus
     data["rfp_a"], data["rfn_a"] = plus, minus
     assert second_harmonic_dbc(last_periods(data, FREQUENCY, PERIODS), PERIODS) == pytest.approx(-30.0, abs=0.1)
+
+
+def test_nyquist_harmonic_counted_once():
+    # A component that changes sign at every sample lies at the Nyquist harmonic. It carries 0.51% of the
+    # absorbed power, so counting it twice would leave the sum just past the closure limit.
+    data = steady()
+    alternating = (-1.0) ** np.arange(ROWS)
+    volts = 0.1
+    amps = 0.25e-3 * 0.51 / 99.49 / volts
+    data["rfp_v"] = data["rfp_v"] + volts * alternating
+    data["rfp_a"] = data["rfp_a"] + amps * alternating
+    window = last_periods(data, FREQUENCY, PERIODS)
+    harmonics = harmonic_power(window, PERIODS)
+    assert harmonics[-1] == pytest.approx(volts * amps, rel=1e-9)
+    assert closure(absorbed_power(window), harmonics) < 1e-6
 
 
 def test_fundamental_power_with_phase():

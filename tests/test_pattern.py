@@ -9,6 +9,7 @@ BAD = {
     "unequal_rows": ("ABBA/BA", 0, "unequal length"),
     "negative_dummies": ("ABBA", -1, "negative"),
     "fractional_dummies": ("ABBA", 1.5, "whole number"),
+    "boolean_dummies": ("ABBA", True, "whole number"),
 }
 
 

@@ -10,8 +10,9 @@ from amprect.primitives.cross_coupled import cross_coupled
 from amprect.primitives.fingers import mos_fingers
 from amprect.verify import invariants
 from amprect.verify.__main__ import main
-from amprect.verify.layout import LABELS, MET1, MET2, PSDM, TAP, VIA, Layout, Unit, VerifyError, read
-from amprect.verify.report import report
+from amprect.verify.layout import (LABELS, MET1, MET2, MET3, MET4, NSDM, PSDM, TAP, VIA, VIA3, Layout, Unit,
+                                   VerifyError, read)
+from amprect.verify.report import groups, report
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -153,6 +154,58 @@ def test_ring_round_one_device_of_the_pair_fails(built, tmp_path):
     assert any("lies in no closed p+ ring" in miss for miss in invariants.rings(layout))
 
 
+@pytest.mark.magic
+@pytest.mark.parametrize("edge, inside", [(0, True), (5, False)], ids=["at_the_gate_edge", "one_grid_into_the_gate"])
+def test_ring_hole_edge_through_the_gates(built, tmp_path, edge, inside):
+    # the bottom edge of the hole raised to the gates' bottom edge, then one grid into all ten gates
+    folder, _ = built
+    drawn = read(folder / "vf_abba.gds")
+    x0, _, x1, y1 = drawn.rings["p"][0]
+    bottom = min(unit.box[1] for unit in drawn.units) + edge
+
+    def raise_bottom(layout, top):
+        outer = taps(layout, top).bbox()
+        replace_taps(layout, top, db.Region(outer) - db.Region(db.Box(x0, bottom, x1, y1)))
+        top.shapes(layout.layer(*PSDM)).insert(outer)
+
+    layout = read(edited(folder / "vf_abba.gds", tmp_path / "vf_abba.gds", raise_bottom))
+    outside = [miss for miss in invariants.rings(layout) if "lies in no closed p+ ring" in miss]
+    assert layout.rings["p"] and len(outside) == (0 if inside else 10)
+
+
+@pytest.mark.magic
+def test_tap_with_two_holes_fails(built, tmp_path):
+    # a bar across the hole, above the gates and their contacts, leaves one tap shape with two holes
+    # We count a closed ring as a tap with exactly one hole, so a tap with two holes is a miss.
+    folder, _ = built
+    x0, _, x1, _ = read(folder / "vf_abba.gds").rings["p"][0]
+
+    def bar(layout, top):
+        across = db.Box(x0, 3000, x1, 3300)
+        replace_taps(layout, top, taps(layout, top) + db.Region(across))
+        top.shapes(layout.layer(*PSDM)).insert(across)
+
+    layout = read(edited(folder / "vf_abba.gds", tmp_path / "vf_abba.gds", bar))
+    misses = invariants.rings(layout)
+    assert layout.rings["p"] == []
+    assert any("belongs to no closed ring" in miss for miss in misses)
+    assert sum("lies in no closed p+ ring" in miss for miss in misses) == 10
+
+
+@pytest.mark.magic
+def test_n_plus_ring_on_the_substrate_fails(built, tmp_path):
+    # the same tap ring under n+ select in place of p+, outside any n-well
+    folder, _ = built
+
+    def n_select(layout, top):
+        top.shapes(layout.layer(*PSDM)).clear()
+        top.shapes(layout.layer(*NSDM)).insert(taps(layout, top).bbox())
+
+    misses = invariants.rings(read(edited(folder / "vf_abba.gds", tmp_path / "vf_abba.gds", n_select)))
+    assert "ring: the cell has MOS gates and no closed ring" in misses
+    assert sum("lies in no closed p+ ring" in miss for miss in misses) == 10
+
+
 # the invariants on units and routes made up here
 
 def mos(x, gate, source, drain, y=0, kind="nfet"):
@@ -163,6 +216,13 @@ def pair():
     # dummy A A B B dummy
     units = [mos(0, "G", "G", "G"), mos(430, "N2", "S", "N1"), mos(860, "N2", "N1", "S"),
              mos(1290, "N1", "S", "N2"), mos(1720, "N1", "N2", "S"), mos(2150, "G", "G", "G")]
+    return Layout("made", units, {})
+
+
+def mim_pair():
+    # MiM units A B B A on one bottom plate
+    units = [Unit("mim", (x, 0, x + 5000, 5000), (top, "S"))
+             for x, top in zip(range(0, 24000, 6000), ("N1", "N2", "N2", "N1"))]
     return Layout("made", units, {})
 
 
@@ -191,6 +251,24 @@ def test_centroid_finds_the_odd_device_in_either_place(first):
     assert misses and all("20.0 nm in y" in miss for miss in misses)
 
 
+@pytest.mark.parametrize("shift, fails", [(5, False), (10, True)], ids=["one_grid_off", "two_grids_off"])
+def test_centroid_weighs_units_by_area(shift, fails):
+    # A has a 100 nm and a 200 nm wide unit centred at 50 and 1100, so its centroid is 750 and not the mean 575
+    units = [Unit("nfet", (0, 0, 100, 1000), ("A", "S", "X")), Unit("nfet", (1000, 0, 1200, 1000), ("A", "S", "X")),
+             Unit("nfet", (675 + shift, 0, 825 + shift, 1000), ("B", "S", "Y"))]
+    misses = invariants.centroid(Layout("made", units, {}))
+    assert bool(misses) == fails
+    if fails:
+        assert f"{shift:.1f} nm apart in x" in misses[0]
+
+
+@pytest.mark.parametrize("apart, count", [(2000, 1), (2005, 2)], ids=["gap_apart", "one_grid_past"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_grouping_distance(axis, apart, count):
+    second = mos(150 + apart, "B", "S", "Y") if axis == "x" else mos(0, "B", "S", "Y", y=1000 + apart)
+    assert len(groups([mos(0, "A", "S", "X"), second])) == count
+
+
 @pytest.mark.parametrize("left, right", [(1, 2), (2, 1)])
 def test_unequal_dummies_fail(left, right):
     units = ([mos(430 * index, "G", "G", "G") for index in range(left)]
@@ -204,11 +282,20 @@ def test_equal_dummies_pass():
     assert invariants.dummies(pair()) == []
 
 
+@pytest.mark.parametrize("count", [1, 2])
+def test_row_of_dummies_only_fails(count):
+    # a row of dummies 1 um below the pair, so in its group
+    units = pair().units + [mos(430 * index, "G", "G", "G", y=-2000) for index in range(count)]
+    misses = invariants.dummies(Layout("made", units, {}))
+    assert misses == [f"dummies: nfet row at y -2000 to -1000 nm has {count} on the left and 0 on the right"]
+
+
 @pytest.mark.parametrize("lengths, fails", [((1000, 1005), False), ((1005, 1000), False),
                                             ((1000, 1010), True), ((1010, 1000), True)],
                          ids=["one_grid_longer", "one_grid_shorter", "two_grids_longer", "two_grids_shorter"])
-def test_route_lengths_of_a_pair(lengths, fails):
-    layout = pair()
+@pytest.mark.parametrize("make", [pair, mim_pair], ids=["mos", "mim"])
+def test_route_lengths_of_a_pair(make, lengths, fails):
+    layout = make()
     layout.routes = {"N1": lengths[0], "N2": lengths[1], "S": 500}
     misses = invariants.routes(layout)
     assert bool(misses) == fails
@@ -232,18 +319,20 @@ def test_cell_with_mos_and_no_ring_fails():
 
 # routed length by hand
 
-def test_route_length_by_hand(tmp_path):
-    # net A: a 10 um metal1 wire and a 4 um metal2 wire joined by a via; net B: one upright 3 um metal1 wire
+@pytest.mark.parametrize("lower, via, upper", [(MET1, VIA, MET2), (MET3, VIA3, MET4)],
+                         ids=["metal1_to_2", "metal3_to_4"])
+def test_route_length_by_hand(tmp_path, lower, via, upper):
+    # net A: a 10 um wire and a 4 um wire one level up joined by a via; net B: one upright 3 um wire
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("routes")
-    metal1 = top.shapes(layout.layer(*MET1))
-    metal1.insert(db.Box(0, 0, 10000, 300))
-    top.shapes(layout.layer(*VIA)).insert(db.Box(9800, 50, 9950, 200))
-    top.shapes(layout.layer(*MET2)).insert(db.Box(9700, 0, 13700, 300))
-    metal1.insert(db.Box(20000, 0, 20300, 3000))
-    top.shapes(layout.layer(*LABELS[MET1])).insert(db.Text("A", 100, 150))
-    top.shapes(layout.layer(*LABELS[MET1])).insert(db.Text("B", 20150, 100))
+    wires = top.shapes(layout.layer(*lower))
+    wires.insert(db.Box(0, 0, 10000, 300))
+    top.shapes(layout.layer(*via)).insert(db.Box(9800, 50, 9950, 200))
+    top.shapes(layout.layer(*upper)).insert(db.Box(9700, 0, 13700, 300))
+    wires.insert(db.Box(20000, 0, 20300, 3000))
+    top.shapes(layout.layer(*LABELS[lower])).insert(db.Text("A", 100, 150))
+    top.shapes(layout.layer(*LABELS[lower])).insert(db.Text("B", 20150, 100))
     path = tmp_path / "routes.gds"
     layout.write(str(path))
     assert read(path).routes == {"A": 14000, "B": 3000}

@@ -53,6 +53,15 @@ def test_greatest_in_both_orders(tmp_path, order):
     assert device == f"X{order.index(5)}"
 
 
+def test_net_named_as_the_start_of_another(tmp_path):
+    # AB__1 begins with the name of net A but is a piece of AB
+    lines = ("X0 A__1 B sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nRw0 A A__1 2\n"
+             "X1 AB__1 B sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nRw1 AB AB__1 3\n")
+    resistors, terminals = read_netlist(write(tmp_path, lines))
+    assert net_resistance(resistors, terminals, "A") == [("X0", "cap_mim.top", pytest.approx(2.0))]
+    assert net_resistance(resistors, terminals, "AB") == [("X1", "cap_mim.top", pytest.approx(3.0))]
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot be read"):
         read_netlist(tmp_path / "absent.spice")
