@@ -191,7 +191,12 @@ Findings
        while other runs shared the machine's remaining cores. On the chosen
        sizes of the sizing study (commit 1b83552) the same run took 2,108 s
        (spec 1,582 s, faults 460 s, tests 43 s), with studies running on the
-       other six cores.
+       other six cores. The ABBA pair brought it to 2,888 s (commit
+       2a546ce). After the budget work (step ceilings per bench, the vout
+       search started from its settled tt state, read and write at tt
+       only) the run took 1,447 s on commit a4232bc, with sens at 962 of
+       the 1,743 core-seconds of the spec group (``doc/rectifier_benches.rst``,
+       Cost).
    * - 9
      - VOUT leaves the monitor's range 0.3 dB above the binding point.
      - VOUT is 1.93 V at -10.0 dBm, 2.00 V at -9.7 dBm and 3.07 V at -5 dBm

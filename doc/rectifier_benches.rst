@@ -260,7 +260,9 @@ resistive inputs) and holds its absorbed power to a hand calculation within
 0.02 dB. On the same toy the free run settles 0.4% off the target and passes,
 0.6% off either way and fails, and a toy that cannot reach the target ends
 the search after 7 transients without a figure. The retry of the free part
-is not exercised by these tests.
+is not exercised by these tests. The same toy holds the vout search to the
+hand calculation within 0.02 dB, and with 40 pF on its output, which cannot
+settle in 3 us, the search must use the whole 3 us and then fail.
 
 The second harmonic is taken on the differential current
 (i(RFP) - i(RFN)) / 2, the current that a floating antenna carries, as
@@ -292,13 +294,14 @@ out took the settle energy figure from 0.006% to 0.0001%.
 Results
 -------
 
-The figures below are from ``signoff run signoff/rectifier.toml`` on 6 cores
-on the commit that drew the pair ABBA, at the sizes of
-``doc/rectifier_sizing.rst`` (2 um nfet and 8 um pfet, metal1 straps), on
-the extraction with wire resistance.
-The run's ``spec/values.csv`` holds every figure, at the five corners and
-over 40 mismatch samples at tt. ``doc/rectifier_sizing.rst`` compares them
-with the design note's sizes.
+The figures below are from ``bash .ci/run`` on a clean clone of commit
+a4232bc pinned to two cores (the run of the Cost section), at the sizes of
+``doc/rectifier_sizing.rst`` (2 um nfet and 8 um pfet, metal1 straps, ABBA
+pair), on the extraction with wire resistance. The run's
+``spec/values.csv`` holds every figure, at the five corners and over 40
+mismatch samples at tt. The ABBA run on 6 cores before the step ceilings
+were set (commit dd2bb3a) gave the same worst values to within 5 mV and
+0.1 point.
 
 .. list-table::
    :header-rows: 1
@@ -310,14 +313,14 @@ with the design note's sizes.
      - Margin
    * - vout_m10dbm
      - at least 0.9 V
-     - 1.912 V
-     - hot (1.912 to 1.976 V over the corners)
-     - 1.012 V
+     - 1.917 V
+     - hot (1.917 to 1.968 V over the corners)
+     - 1.017 V
    * - ripple_m10dbm
      - at most 20 mV
-     - 6.27 mV
+     - 6.25 mV
      - hot
-     - 13.7 mV
+     - 13.8 mV
    * - h2_corners
      - at most -30 dBc
      - -66.6 dBc
@@ -330,14 +333,14 @@ with the design note's sizes.
      - 15.2 dB
    * - vout_mc
      - mean - 3 sigma at least 0.9 V
-     - 1.955 V
+     - 1.958 V
      - tt, 40 samples
-     - 1.055 V
+     - 1.058 V
    * - pce_peak
      - at least 25%
-     - 77.0%
+     - 76.9%
      - tt
-     - 52.0 points
+     - 51.9 points
    * - area
      - at most 30,000 um2
      - 9,130 um2
@@ -346,64 +349,53 @@ with the design note's sizes.
    * - vstress (stretch)
      - at most 1.98 V
      - 3.03 V
-     - tt, at -4.7 dBm (VOUT across CL)
+     - tt, near -5 dBm (VOUT across CL)
      - missed, as expected until the shunt limiter exists
    * - p1v_1meg (stretch)
      - at most -23.4 dBm
      - -26.98 dBm
-     - cold (-27.90 to -26.98 dBm over the corners)
+     - cold (-27.91 to -26.98 dBm over the corners)
      - 3.6 dB
 
-The project's own stretch rows give the power at which the tag can read and
-write into 50 kOhm:
+The p1v figures read about 0.1 dB high at the sens bench's step (Time step).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - VOUT at -10 dBm
      - 1.0 V into 1 MOhm (p1v_1meg)
-     - 1.0 V into 50 kOhm (p_read)
-     - 1.6 V into 50 kOhm (p_write)
    * - tt
+     - 1.959 V
      - -27.76 dBm
-     - -14.38 dBm
-     - -11.63 dBm
    * - ss
+     - 1.957 V
      - -27.56 dBm
-     - -14.20 dBm
-     - -11.53 dBm
    * - ff
-     - -27.90 dBm
-     - -14.57 dBm
-     - -11.71 dBm
+     - 1.950 V
+     - -27.91 dBm
    * - cold
+     - 1.968 V
      - -26.98 dBm
-     - -14.01 dBm
-     - -11.41 dBm
    * - hot
+     - 1.917 V
      - -27.68 dBm
-     - -14.56 dBm
-     - -11.58 dBm
 
-The sweep's peak is the greatest PCE over its ten points, whose targets
-now include -11 dBm next to -10 dBm.
+The read and write levels are -14.38 dBm and -11.63 dBm at tt in this run.
+Their five-corner table is in ``doc/rectifier_sizing.rst`` (Read and write
+levels at every corner).
 
 Without mismatch the two halves differ only by the wiring, so the corner
-harmonic figures sit between -66.6 and -70.3 dBc, and the mismatch samples
+harmonic figures sit between -66.6 and -70.1 dBc, and the mismatch samples
 set the harmonic margin. On the earlier AB pair, whose N1 and N2 wiring
-were mirror images, they sat between -75 and -84 dBc.
+were mirror images, they sat between -75 and -84 dBc. The ripple at tt is
+95% of the I / (2 f CL) estimate (5.30 against 5.56 mV at 39 uA and 4 pF).
 
-The paragraphs and the input impedance table below are from the run on the
-AB pair. The ABBA run's rin and cin at -10 dBm are 11.8 kOhm and 38.8 fF
-(``doc/rectifier_sizing.rst``, Common-centroid pair). On the AB pair the
-ripple was 96% of the I / (2 f CL) estimate at tt (5.33 against 5.57 mV at
-39 uA and 4 pF), and the vout bench read 76.7% at -10.0 dBm.
-
-The vout search starts from the amplitude that it found at tt, so it needed
-one transient (1.0 us) at 43 of the 45 corners and samples and two (1.4 us)
-at ss and ff, against the 3 us limit. The level benches needed 4 to 7
-transients and 4.5 to 9.2 us, except write at cold, which ran its free part
-again and took 13.9 us of the 20 us limit.
+The vout search starts from the state that it settles to at tt, so it
+needed one transient (0.5 us) at 43 of the 45 corners and samples and two
+(0.9 us) at ss and ff. The level benches needed 3 to 7 transients and 3.9 to
+7.9 us, except sens at hot, which ran its free part again and took
+13.4 us of the 20 us limit.
 
 The input impedance rows are stretch rows measured at tt in the same run:
 
@@ -415,39 +407,39 @@ The input impedance rows are stretch rows measured at tt in the same run:
      - Cin (parallel)
      - VOUT
    * - -20 dBm
-     - 39.4 kOhm
-     - 27.6 fF
+     - 43.2 kOhm
+     - 35.8 fF
      - 0.322 V
    * - -15 dBm
-     - 17.5 kOhm
-     - 28.2 fF
-     - 0.888 V
+     - 19.0 kOhm
+     - 36.3 fF
+     - 0.889 V
    * - -10 dBm
-     - 10.9 kOhm
-     - 31.1 fF
+     - 11.8 kOhm
+     - 38.8 fF
      - 1.960 V
    * - -5 dBm
-     - 8.27 kOhm
-     - 40.1 fF
-     - 2.958 V
+     - 8.95 kOhm
+     - 47.0 fF
+     - 2.956 V
 
-As a hand check at -10 dBm, 10.87 kOhm in parallel with 31.1 fF is
-2.41 kOhm - j4.52 kOhm at 880 MHz. Behind the 376.3 Ohm source at
-A = 1.550 V that leaves 1.496 V across the input, and 1/2 V^2 / Rin then
-gives 102.8 uW against the 100.2 uW absorbed. The post script finds the same
-split (post_fund_share_pct = 102.3), because the block returns about 2% of
-the power at the harmonics, which the parallel form of the fundamental
-leaves out. The zin search starts from cubics in the absorbed power through
-the -15, -10 and -5 dBm points of this extraction and the sweep's point
-near -20 dBm, and may take 6 us, because the -20 dBm point settles slowly.
+As a hand check at -10 dBm, 11.82 kOhm in parallel with 38.8 fF is
+1.59 kOhm - j4.03 kOhm at 880 MHz. Behind the 376.3 Ohm source at
+A = 1.610 V that leaves 1.556 V across the input, and 1/2 V^2 / Rin then
+gives 102.4 uW against the 100.0 uW absorbed. The post script of the vout
+run at tt finds the same split (post_fund_share_pct = 102.1), because the
+block returns about 2% of the power at the harmonics, which the parallel
+form of the fundamental leaves out. The zin search starts from cubics in
+the absorbed power through the four zin points of the ABBA extraction at
+tt, so each point took one transient.
 
 Planted faults
 --------------
 
 Each fault is a patch under ``tests/faults/`` that sign-off applies to a
 copy of the project before it rebuilds the layout and netlists. The figures
-are from the same ``signoff run signoff/rectifier.toml`` as the results
-above, on the RC extraction of each faulted copy.
+are from the same run as the results above, on the RC extraction of each
+faulted copy.
 
 .. list-table::
    :header-rows: 1
@@ -475,19 +467,19 @@ above, on the RC extraction of each faulted copy.
    * - pfet_shrink_h2
      - RFP half pfets of both stages at one eighth of W
      - h2_corners
-     - listed miss: -43.1 to -31.2 dBc (worst at hot)
+     - listed miss: -42.8 to -31.1 dBc (worst at hot)
    * - pfet_shrink_vout
      - the same
      - vout_m10dbm
-     - listed miss: VOUT 1.851 to 1.885 V
+     - listed miss: VOUT 1.855 to 1.878 V
    * - cap_open_h2
      - as cap_open_lvs
      - h2_corners
-     - listed miss: -40.9 to -36.4 dBc, VOUT 1.13 to 1.23 V
+     - listed miss: -40.9 to -36.3 dBc, VOUT 1.13 to 1.23 V
    * - cap_open_stage1_h2
      - as cap_open_stage1_lvs
      - h2_corners
-     - listed miss: -47.6 to -39.1 dBc, VOUT 1.14 to 1.24 V
+     - listed miss: -47.5 to -39.1 dBc, VOUT 1.14 to 1.24 V
 
 The pfet_shrink patch draws both fingers of the RFP inverter's pfet (the A
 places of the BAAB pfet row) 0.5 um wide instead of 4 um, an eighth of the
@@ -497,11 +489,221 @@ keep their columns without widening.
 On the design note's sizes with li1 straps the harmonic row caught the
 shrunk pfet at three corners (-26.5 to -29.6 dBc), and with the 8 um pfet
 on the AB pair at hot only (-29.2 dBc). On the ABBA pair it misses by
-1.2 dB at hot, so no entry of the project catches this fault now. The
+1.1 dB at hot, so no entry of the project catches this fault now. The
 cause of the smaller harmonic was not traced. It is not made stronger by
-weakening the design.
+weakening the design. In the trial decks of the Time step section, a T/32
+ceiling moved the faults' harmonics by 0.3 dB or less against T/256 at tt
+and hot (pfet_shrink at hot -30.95 against -31.23 dBc), so the step does
+not decide these misses.
+
+The open stage 1 Cc at tt settles only in a fifth transient. In the
+two-core run of commit a668fbf, whose search stopped at a run that would
+pass the 3 us limit, that run gave no figure. The search now runs for what
+is left of the limit instead, and in this run it settled at 3.0 us.
 
 The misses stay in ``signoff/pending`` with their figures. The block keeps
 its margin, and it is not made weaker so that a fault would be caught. An
 open coupling capacitor costs about 0.8 V of VOUT, while the second harmonic
 of the antenna current stays inside the row at every corner.
+
+Cost
+----
+
+CI must end within 60 minutes on a machine with two cores. The minutes
+are shared as follows, each a wall time on two cores:
+
+======================================  =======
+Share                                   Minutes
+======================================  =======
+install, unit tests, build, geometry    5
+rectifier sign-off                      25
+supply monitor sign-off                 10
+primitive samples sign-off              3
+views (model check)                     2
+next release                            15
+======================================  =======
+
+Sign-off runs one ngspice process a core, so on two cores the wall time of
+a group is about half its core-seconds. The two-core times below are from
+``bash .ci/run`` on clean clones pinned to cores 0 and 1
+(``taskset -c 0,1``) with an empty HOME, while other simulations used the
+machine's remaining cores.
+
+=====================================  =============  =============  =============
+Group                                  2a546ce        a668fbf        a4232bc
+=====================================  =============  =============  =============
+unit tests                             79 s           78 s           77 s
+spec                                   2,224 s        860 s          909 s
+faults                                 553 s          367 s          432 s
+install, build, geometry, DRC, LVS    32 s           30 s           29 s
+CI in all                              2,888 s        1,335 s        1,447 s
+=====================================  =============  =============  =============
+
+The first column is the measurement that opened the budget work. The last
+two ran the same transients except for one faulted run that now settles
+(about 20 s of wall time), and the rest of the difference between them is
+the machine. The rectifier's
+sign-off therefore takes about 1,350 s of its 1,500 s, and install, tests,
+build and the geometry check about 95 s of their 300 s.
+
+``python3 studies/cost.py build/signoff/rectifier`` prints the tables
+below from the run folders of a sign-off run: the time of each run from its
+command file to the last write of its log, the transients that ngspice
+started and the simulated time that each deck prints. They are from the
+run of commit a4232bc and are pasted here as the script printed them. A
+fault entry's core-seconds are its build and its own sign-off run, which
+simulates its five corners one after another.
+
+.. list-table:: Spec group
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Transients
+     - Simulated us
+     - Core-seconds
+     - Longest run, s
+   * - read
+     - 1
+     - 4
+     - 4.5
+     - 65
+     - 65
+   * - sens
+     - 5
+     - 29
+     - 42.0
+     - 962
+     - 318
+   * - sweep
+     - 1
+     - 17
+     - 10.2
+     - 117
+     - 117
+   * - vout
+     - 45
+     - 47
+     - 23.3
+     - 458
+     - 18
+   * - write
+     - 1
+     - 3
+     - 3.9
+     - 54
+     - 54
+   * - zin
+     - 4
+     - 4
+     - 4.0
+     - 87
+     - 22
+   * - total
+     - 57
+     - 104
+     - 87.9
+     - 1743
+     - 
+
+.. list-table:: Fault group
+   :header-rows: 1
+
+   * - Entry
+     - Runs
+     - Transients
+     - Simulated us
+     - Build, s
+     - Core-seconds
+   * - cap_open_h2
+     - 5
+     - 16
+     - 6.9
+     - 12
+     - 161
+   * - cap_open_lvs
+     - 0
+     - 0
+     - 0.0
+     - 13
+     - 14
+   * - cap_open_stage1_h2
+     - 5
+     - 22
+     - 11.4
+     - 11
+     - 257
+   * - cap_open_stage1_lvs
+     - 0
+     - 0
+     - 0.0
+     - 13
+     - 16
+   * - guard_ring_deleted
+     - 0
+     - 0
+     - 0.0
+     - 11
+     - 11
+   * - mim_spacing
+     - 0
+     - 0
+     - 0.0
+     - 12
+     - 19
+   * - pfet_shrink_h2
+     - 5
+     - 13
+     - 6.1
+     - 11
+     - 138
+   * - pfet_shrink_vout
+     - 5
+     - 13
+     - 6.1
+     - 14
+     - 127
+   * - total
+     - 20
+     - 64
+     - 30.5
+     - 96
+     - 744
+
+
+The spec group fell from 4,460 to 1,743 core-seconds. Each lever and what
+it saved, from the per-bench figures of the two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Benches
+     - Core-seconds before, after
+   * - Start the search from the settled tt state of the ABBA extraction
+       (it started from the AB pair's and needed three transients), first
+       run 0.5 us instead of 1 us, step ceiling T/48 instead of T/64
+     - vout, 5 corners and 40 samples
+     - 1,814, 458
+   * - Read and write at tt only in CI (the project's own rows), with
+       ``studies/levels.toml`` for all five corners, and a T/32 ceiling
+     - read, write
+     - 1,228, 119
+   * - First guesses refitted through the four zin points of the ABBA
+       extraction (the -20 dBm point needed seven transients)
+     - zin
+     - 272, 87
+   * - Step ceiling T/32 and a first point nearer -20 dBm
+     - sweep
+     - 234, 117
+   * - First guess of A at the middle of the corners (0.86 V)
+     - sens
+     - 913, 962
+
+The faults fall with the vout bench, because every spec fault runs it at
+five corners. Sens is now more than half of the spec group, and it is left
+at T/64 because its figure is already outside its accuracy bound there
+(Time step). Its hot corner repeated its free run in this run, and the
+search of the level benches spends two transients at cold and ss where the
+bracket holds the secant 10% inside its ends. Neither was changed here.
+

@@ -56,20 +56,12 @@ def test_fault_entry_counts_its_build_and_its_runs(tmp_path):
     assert (row["runs"], row["transients"]) == (1, 2)
 
 
-def test_missing_spec_folder_fails(tmp_path):
-    with pytest.raises(cost.CostError, match="no spec folder"):
-        cost.bench_costs(tmp_path / "spec")
-
-
-def test_bench_without_run_folders_fails(tmp_path):
-    (tmp_path / "spec" / "vout").mkdir(parents=True)
-    with pytest.raises(cost.CostError, match="no run folder"):
-        cost.bench_costs(tmp_path / "spec")
-
-
-def test_run_folder_without_log_fails(tmp_path):
-    (tmp_path / "spec" / "vout" / "tt").mkdir(parents=True)
-    with pytest.raises(cost.CostError, match="no run.log"):
+@pytest.mark.parametrize("made, message", [((), "no spec folder"), (("vout",), "no run folder"),
+                                            (("vout", "tt"), "no run.log")])
+def test_missing_folder_or_log_fails(tmp_path, made, message):
+    if made:
+        (tmp_path / "spec").joinpath(*made).mkdir(parents=True)
+    with pytest.raises(cost.CostError, match=message):
         cost.bench_costs(tmp_path / "spec")
 
 

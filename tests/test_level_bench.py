@@ -14,12 +14,16 @@ FREQUENCY = 880e6
 SOURCE = 188.15
 
 
-def run(tmp_path, gain=1.375, offset=0.0):
-    """The sens deck on the toy rectifier; returns ngspice's exit code and its figures."""
+def run(tmp_path, gain=1.375, offset=0.0, bench="rectifier_sens", store="4p"):
+    """A bench on the toy rectifier; returns ngspice's exit code and its figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH", pytrace=False)
-    title, body = render("rectifier_sens").split("\n", 1)
+    title, body = render(bench).split("\n", 1)
     toy = (CASES / "toy_rectifier.spice").read_text().replace("gain=1.375 offset=0", f"gain={gain} offset={offset}")
+    toy = toy.replace("Cl vout vss 4p", f"Cl vout vss {store}")
+    if "release=1" not in body:
+        # the toy's offset waits for the hold switch, which the vout deck does not have
+        toy += ".param release=1\n"
     deck = tmp_path / "run.sp"
     deck.write_text(title + "\n" + toy + body)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
@@ -67,7 +71,29 @@ def test_search_that_cannot_reach_fails(tmp_path):
 
 
 def test_far_first_guess_is_reached(tmp_path):
-    # the toy needs A = 1.1 V here, and the search climbs from 0.81 V in steps of 10% while the toy sinks current
+    # the toy needs A = 1.1 V here, and the search climbs from 0.86 V in steps of 10% while the toy sinks current
     code, figures, _ = run(tmp_path, gain=1.0)
     assert code == 0
     assert figures["amp_v"] == pytest.approx(1.1, rel=1e-3)
+
+
+# the vout search on the same toy
+
+def test_vout_search_against_hand_calculation(tmp_path):
+    code, figures, _ = run(tmp_path, bench="rectifier_vout")
+    assert code == 0
+    expected = 10 * math.log10(toy_power(figures["amp_v"]) / 1e-3)
+    assert figures["pabs_dbm"] == pytest.approx(expected, abs=0.02)
+    assert abs(figures["pabs_dbm"] + 10) <= 0.05
+    # 100 kOhm from gain * A into the 50 kOhm load
+    assert figures["vout_v"] == pytest.approx(1.375 * figures["amp_v"] / 3, rel=1e-3)
+
+
+def test_vout_search_that_cannot_settle_uses_its_whole_time_limit(tmp_path):
+    # 40 pF behind 100 kOhm and the load settles with 1.3 us, far slower than the 3 us of runs allow
+    code, figures, output = run(tmp_path, bench="rectifier_vout", store="40p")
+    assert code != 0
+    assert "vout_v" not in figures
+    assert "no settled point within the window" in output
+    assert figures["simulated_us"] == pytest.approx(3.0)
+
