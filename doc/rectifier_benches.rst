@@ -107,7 +107,9 @@ ceiling and again at T/256, runs both through ``signoff sim
 studies/step_accuracy.toml`` at tt and hot on the RC extraction, and holds
 the differences to these bounds: absorbed power 0.02 dB (0.05 dB for the
 power of a level bench), VOUT 0.1%, ripple 10% and second harmonic 2 dB.
-The table is from that script on commit a668fbf. The vout and level benches
+The table is from that script's runs of the decks of commit a668fbf. Its
+printout then stopped at the sweep rows, which have no bound, so the
+figures were read from its run folders, and the print was mended after. The vout and level benches
 search A for their target, so the power they print agrees within the search
 window, and the step error shows up in VOUT and A instead.
 

@@ -112,7 +112,7 @@ def main(argv=None):
 
     jobs = []
     for study in args.studies:
-        bench, names, at = STUDIES[study]
+        bench = STUDIES[study][0]
         write_decks(bench, {"trial": BENCHES[bench]["ceiling"], "reference": REFERENCE_CEILING})
         jobs += [(study, corner) for corner in args.corner]
     try:
