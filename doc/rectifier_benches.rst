@@ -646,7 +646,7 @@ simulates its five corners one after another.
      - 0
      - 0.0
      - 11
-     - 11
+     - 12
    * - mim_spacing
      - 0
      - 0
@@ -670,7 +670,7 @@ simulates its five corners one after another.
      - 64
      - 30.5
      - 96
-     - 744
+     - 745
 
 
 The spec group fell from 4,460 to 1,743 core-seconds. Each lever and what

@@ -346,8 +346,8 @@ Read and write levels at every corner
 -------------------------------------
 
 CI runs the project's own read and write rows at tt only. The table is from
-``signoff sim studies/levels.toml read`` (and ``write``) on the commit that
-set the benches' step ceilings, at all five corners on the RC extraction.
+``signoff sim studies/levels.toml read`` (and ``write``) on the decks of
+commit a668fbf, at all five corners on the RC extraction.
 
 ======  ========================  ========================
 Corner  1.0 V into 50 kOhm, dBm   1.6 V into 50 kOhm, dBm

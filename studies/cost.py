@@ -71,9 +71,13 @@ def fault_costs(faults):
         raise CostError(f"{faults}: no faults folder")
     rows = {}
     for entry in sorted(path for path in faults.iterdir() if path.is_dir()):
-        row = {"build_s": seconds(entry, "build"), "run_s": 0.0, "runs": 0, "transients": 0, "simulated_us": 0.0}
-        if (entry / "run.log.cmd").is_file():
-            row["run_s"] = seconds(entry, "run")
+        row = {"build_s": seconds(entry, "build"), "runs": 0, "transients": 0, "simulated_us": 0.0}
+
+        # an entry either signs off its copy (run) or runs its own check (command)
+        kinds = [kind for kind in ("run", "command") if (entry / f"{kind}.log.cmd").is_file()]
+        if len(kinds) != 1:
+            raise CostError(f"{entry}: {len(kinds)} of run.log and command.log, where one is expected")
+        row["run_s"] = seconds(entry, kinds[0])
         spec = entry / "run" / "spec"
         if spec.is_dir():
             for bench in bench_costs(spec).values():

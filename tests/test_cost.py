@@ -88,6 +88,19 @@ def test_garbled_or_missing_simulated_time_fails(tmp_path, simulated):
         cost.run_cost(tmp_path / "tt")
 
 
+def test_fault_entry_with_its_own_command(tmp_path):
+    entry = tmp_path / "faults" / "guard_ring_deleted"
+    logged(entry, "build", "built rectifier\n", START, 10.0)
+    logged(entry, "command", "lies in no closed p+ ring\n", START + 10, 5.0)
+    assert cost.fault_costs(tmp_path / "faults")["guard_ring_deleted"]["core_s"] == pytest.approx(15.0)
+
+
+def test_fault_entry_without_its_run_log_fails(tmp_path):
+    logged(tmp_path / "faults" / "cap_open_h2", "build", "built rectifier\n", START, 10.0)
+    with pytest.raises(cost.CostError, match="0 of run.log and command.log"):
+        cost.fault_costs(tmp_path / "faults")
+
+
 def test_fault_entry_without_build_log_fails(tmp_path):
     (tmp_path / "faults" / "mim_spacing").mkdir(parents=True)
     with pytest.raises(cost.CostError, match="build.log"):
