@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD ?= build
 SIGNOFF ?= signoff
-CONFIGS = signoff/rectifier.toml
+CONFIGS = signoff/rectifier.toml signoff/supply_monitor.toml
 
 .PHONY: all install layout benches check-geometry signoff test clean
 
@@ -13,6 +13,7 @@ install:
 
 layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
+	$(PYTHON) -m amprect.sizing.supply_monitor --netlist $(BUILD)/spice/supply_monitor.spice
 	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 

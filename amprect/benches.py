@@ -86,6 +86,35 @@ BENCHES = {
         "vout_start": 1.26, "vmid_start": 0.63,
         "runs": 6, "run_time": "0.6e-6", "spacing": 32, "ceiling": 64,
     },
+    "supply_monitor_thresholds": {
+        "template": "benches/monitor_ramp.sp.j2",
+        "title": "flag thresholds and VREF on a ramp of VDD from 0 to 2.0 V in 5 ms and back",
+        # 0.4 V/ms reads the thresholds within 1.5 mV of 0.1 V/ms (studies/monitor_ramp.py)
+        "ramp_time": 5e-3, "top": 2.0, "ceiling": 10e-6, "file": "thresholds.dat",
+    },
+    "supply_monitor_startup": {
+        "template": "benches/monitor_startup.sp.j2",
+        "title": "lowest VDD with a flag high, VDD rising from 0 to 2.0 V in 0.1, 3 and 100 us",
+        "rises": [0.1e-6, 3e-6, 100e-6], "top": 2.0, "hold": 30e-6, "ceiling": 0.2e-6,
+    },
+    "supply_monitor_iq": {
+        "template": "benches/monitor_hold.sp.j2",
+        "title": "current from VDD held at 1.8 V with both flags settled high",
+        "level": 1.8, "rise": 10e-6, "stop": 60e-6, "window_start": 50e-6, "ceiling": 0.5e-6, "stress": False,
+        "file": "iq.dat",
+    },
+    "supply_monitor_overvoltage": {
+        "template": "benches/monitor_hold.sp.j2",
+        "title": "largest VGS, VGD or VDS of any MOS with VDD held at 3.2 V",
+        "level": 3.2, "rise": 10e-6, "stop": 60e-6, "window_start": 50e-6, "ceiling": 0.5e-6, "stress": True,
+        "file": "overvoltage.dat",
+    },
+    "supply_monitor_step": {
+        "template": "benches/monitor_step.sp.j2",
+        "title": "VREF settling and flags after 40 ns steps of VDD from 0 V, against a slow ramp",
+        "levels": [0.9, 1.2, 1.7, 2.0], "rise": 40e-9, "hold": 40e-6, "ceiling": 0.2e-6,
+        "ramp_top": 2.05, "ramp_time": 5.125e-3, "ramp_ceiling": 10e-6,
+    },
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",
@@ -96,8 +125,55 @@ BENCHES = {
 }
 
 
+def node(path, net, ports):
+    """An ngspice expression for a net of the monitor, seen from the bench."""
+    if not path and net in ports:
+        return ports[net]
+    return f"v(xdut.{''.join(part + '.' for part in path)}{net})".lower()
+
+
+def mos_devices(text, top, ports):
+    """Every MOS of a rendered netlist, flattened from its top subcircuit, with its terminal expressions."""
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1]
+            bodies[current] = (words[2:], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current and words and words[0][0] in "Xx":
+            bodies[current][1].append([word for word in words if "=" not in word])
+
+    devices = []
+
+    def walk(cell, path, nets):
+        pins, lines = bodies[cell]
+        mapping = dict(zip(pins, nets)) if path else {}
+        for words in lines:
+            instance, terminals, model = words[0], words[1:-1], words[-1]
+            seen = [mapping.get(net, (path, net)) for net in terminals]
+            if model in bodies:
+                walk(model, path + [instance], seen)
+            elif model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+                drain, gate, source = (node(*where, ports) for where in seen[:3])
+                name = "_".join(part[1:] for part in path + [instance]).lower()
+                devices.append({"name": name, "d": drain, "g": gate, "s": source})
+
+    walk(top, [], [])
+    return devices
+
+
+def monitor_devices():
+    from .sizing.supply_monitor import netlist
+    ports = {"VDD": "v(vdd)", "VSS": "0", "READ_OK": "v(read_ok)", "WRITE_OK": "v(write_ok)"}
+    return mos_devices(netlist(), "supply_monitor", ports)
+
+
 def render(name, **changes):
     settings = {**BENCHES[name], **changes}
+    if settings.get("stress"):
+        settings["devices"] = monitor_devices()
     text = environment().get_template(settings.pop("template")).render(name=name, **settings)
     return text
 

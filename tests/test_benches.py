@@ -1,8 +1,14 @@
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from amprect.benches import BENCHES, render
+from amprect.benches import BENCHES, monitor_devices, mos_devices, render
+
+ROOT = Path(__file__).resolve().parents[1]
+RECTIFIER = [name for name in BENCHES if name.startswith("rectifier_")]
+MONITOR = [name for name in BENCHES if name.startswith("supply_monitor_")]
 
 FIGURES = {
     "rectifier_vout": ["vout_v", "ripple_mv", "h2_dbc", "pabs_dbm", "pabs_check_dbm"],
@@ -28,7 +34,7 @@ def test_deck_shape(name):
     assert not re.search(r"\bm=", text)
 
 
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", RECTIFIER)
 def test_deck_prints_its_figures(name):
     text = render(name)
     for figure in FIGURES[name]:
@@ -84,7 +90,7 @@ def test_sweep_reaches_below_from_its_first_point():
         assert name in low
 
 
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", RECTIFIER)
 def test_every_transient_keeps_to_the_ceiling(name):
     text = render(name)
     ceiling = BENCHES[name]["ceiling"]
@@ -100,3 +106,72 @@ def test_signed_benches_print_their_cost_on_every_exit(name):
     exits = text.count("quit 1") + 1
     assert text.count('echo "transients = $&') == exits
     assert text.count('echo "simulated_us = $&microseconds"') == exits
+
+
+# supply monitor
+
+def monitor_bench(name):
+    config = tomllib.loads((ROOT / "signoff/supply_monitor.toml").read_text())
+    return next(bench for bench in config["bench"] if bench["deck"] == f"benches/{name}.sp")
+
+
+@pytest.mark.parametrize("name", MONITOR)
+def test_monitor_transients_keep_to_their_ceilings(name):
+    text = render(name)
+    steps = re.findall(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.M)
+    assert steps and len(steps) == text.count("\ntran ")
+    for step, stop, start, ceiling in steps:
+        assert step == ceiling
+        assert float(ceiling) in (BENCHES[name]["ceiling"], BENCHES[name].get("ramp_ceiling"))
+    assert text.count("let transients = transients + 1") == len(steps)
+    assert text.count('echo "transients = $&transients"') == 1
+    assert text.count('echo "simulated_us = $&microseconds"') == 1
+
+
+@pytest.mark.parametrize("name", MONITOR)
+def test_monitor_post_reads_what_the_deck_writes(name):
+    written = set(re.findall(r"^wrdata (\S+)", render(name), re.M))
+    read = set(re.findall(r"\$SIGNOFF_DIR/(\S+)", monitor_bench(name)["post"]))
+    assert written == read
+
+
+def test_step_levels_straddle_the_flags():
+    levels = BENCHES["supply_monitor_step"]["levels"]
+    assert min(levels) < 1.0
+    assert any(1.0 < level < 1.6 for level in levels)
+    assert max(levels) > 1.6
+    assert BENCHES["supply_monitor_step"]["ramp_top"] > max(levels)
+
+
+def test_overvoltage_covers_every_mos():
+    from amprect.sizing.supply_monitor import netlist
+    text = render("supply_monitor_overvoltage")
+    rendered = netlist()
+    cells = {"supply_monitor_comparator": 2, "supply_monitor_flag": 2}
+    count = 0
+    for block in rendered.split(".subckt ")[1:]:
+        name = block.split()[0]
+        mos = len(re.findall(r"^X\S+ .* sky130_fd_pr__[np]fet_", block, re.M))
+        count += mos * cells.get(name, 1)
+    assert len(monitor_devices()) == count
+    assert text.count("_gs = ") == text.count("_gd = ") == text.count("_ds = ") == count
+
+
+FLAT = """
+.subckt inner A B VDD
+Xn A B VDD VDD sky130_fd_pr__nfet_01v8 w=1 l=1
+Xp B n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends inner
+.subckt top VDD VSS OUT
+Xone OUT mid VDD inner
+Xr mid VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+.ends top
+"""
+
+
+def test_flattened_terminals():
+    devices = mos_devices(FLAT, "top", {"VDD": "v(vdd)", "VSS": "0", "OUT": "v(out)"})
+    assert devices == [
+        {"name": "one_n", "d": "v(out)", "g": "v(xdut.mid)", "s": "v(vdd)"},
+        {"name": "one_p", "d": "v(xdut.mid)", "g": "v(xdut.xone.n)", "s": "v(vdd)"},
+    ]

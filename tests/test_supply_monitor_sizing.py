@@ -23,8 +23,16 @@ def test_write_tap_counts_the_read_segment():
 
 
 def test_ptat_voltage_by_hand():
-    # n k T / q ln 8 at 300.15 K: 1.028 * 25.86 mV * 2.079
-    assert monitor.core()["ptat_volts"] == pytest.approx(0.05528, rel=1e-3)
+    # n k T / q ln 8 at 300.15 K: 1.0135 * 25.86 mV * 2.079
+    assert monitor.core()["ptat_volts"] == pytest.approx(0.05450, rel=1e-3)
+
+
+def test_slope_cancels_by_hand():
+    # R3 (dVptat/dT / R1 + dVEB/dT / R2) is zero before the trim of R2
+    core = monitor.core()
+    ptat_slope = core["ptat_volts"] / 300.15
+    slope = ptat_slope / core["r1"] + monitor.VEB_SLOPE / (core["r2"] / monitor.R2_TRIM)
+    assert slope == pytest.approx(0, abs=1e-15)
 
 
 def test_segments_add_up():
@@ -34,6 +42,24 @@ def test_segments_add_up():
 
 def test_netlist_has_the_eight_and_the_unit():
     text = monitor.netlist()
-    assert text.count("sky130_fd_pr__pnp_05v5_W0p68L0p68") == 9
+    assert text.count("sky130_fd_pr__pnp_05v5_W3p40L3p40") == 9
     assert "m=" not in text
     assert ".subckt supply_monitor VDD VSS READ_OK WRITE_OK" in text
+
+
+def test_segment_by_hand():
+    # 100 um of res_xhigh_po_0p35: 2581.6 * 100 / 0.35 - 2 * 106.6 Ohm
+    assert monitor.String(1, 100.0).ohms == pytest.approx(737386, rel=1e-5)
+
+
+def test_fingers_are_repeated_instances():
+    text = monitor.netlist(sizes=monitor.size(core_source=monitor.Mos(8.0, 4.0, 3)))
+    lines = [line for line in text.splitlines() if line.startswith("Xsrc_a")]
+    assert [line.split()[0] for line in lines] == ["Xsrc_a_0", "Xsrc_a_1", "Xsrc_a_2"]
+    assert all(line.endswith("w=8.0 l=4.0") for line in lines)
+
+
+def test_every_lvt_pfet_at_least_035():
+    for line in monitor.netlist().splitlines():
+        if "pfet_01v8_lvt" in line:
+            assert float(line.split("l=")[1]) >= 0.35

@@ -5,6 +5,8 @@ import math
 import sys
 
 from .figures import sweep_figures, vout_figures
+from .monitor import (IQ_COLUMNS, RAMP_COLUMNS, STARTUP_COLUMNS, STEP_COLUMNS, THRESHOLD_COLUMNS, header_names,
+                      iq_figures, startup_figures, step_figures, stress_figures, stress_names, threshold_figures)
 from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, drop_periods, read
 from .wiring import net_resistance, read_netlist, summary
 
@@ -26,6 +28,62 @@ def check(args):
         raise MeasureError(f"--skip must not be negative, not {args.skip}")
 
 
+def rectifier_figures(args):
+    check(args)
+    settings = (args.frequency, args.load, args.periods, args.spacing)
+    if args.command == "vout":
+        data = drop_periods(read(args.file, VOUT_COLUMNS), args.frequency, args.skip)
+        return vout_figures(data, *settings), []
+    points = [(path, drop_periods(read(path, SWEEP_COLUMNS), args.frequency, args.skip)) for path in args.files]
+    return sweep_figures(points, *settings)
+
+
+def monitor_commands(commands):
+    """The subcommands of the supply monitor's benches, which write wrdata files without linearize."""
+    thresholds = commands.add_parser("thresholds", help="flag thresholds and VREF on a slow ramp up and down")
+    thresholds.add_argument("file")
+    thresholds.add_argument("--hold-from", type=float, default=0.9, help="V, lowest VDD of the VREF hold")
+    thresholds.add_argument("--hold-at", type=float, default=1.8, help="V, VDD at which vref_v is read")
+    startup = commands.add_parser("startup", help="lowest VDD at which a flag is high")
+    startup.add_argument("files", nargs="+", metavar="file")
+    iq = commands.add_parser("iq", help="mean current from VDD at the end of the run")
+    iq.add_argument("file")
+    iq.add_argument("--window", type=float, default=5e-6, help="s at the end of the run")
+    stress = commands.add_parser("stress", help="largest VGS, VGD or VDS with VDD at its top")
+    stress.add_argument("file")
+    step = commands.add_parser("step", help="VREF settling and flags after steps of VDD")
+    step.add_argument("--read-level", type=float, default=1.0, help="V")
+    step.add_argument("--write-level", type=float, default=1.6, help="V")
+    step.add_argument("ramp")
+    step.add_argument("steps", nargs="+", metavar="step")
+
+
+MONITOR_COMMANDS = ("thresholds", "startup", "iq", "stress", "step")
+MONITOR_OPTIONS = {"thresholds": ("hold_from", "hold_at"), "iq": ("window",), "step": ("read_level", "write_level")}
+
+
+def monitor_figures(args):
+    for name in MONITOR_OPTIONS.get(args.command, ()):
+        value = getattr(args, name)
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"--{name.replace('_', '-')} must be positive, not {value}")
+    if args.command == "thresholds":
+        if not args.hold_from < args.hold_at:
+            raise MeasureError(f"--hold-from ({args.hold_from}) must be below --hold-at ({args.hold_at})")
+        return threshold_figures(read(args.file, THRESHOLD_COLUMNS, uniform=False), args.hold_from, args.hold_at), []
+    if args.command == "startup":
+        runs = [startup_figures(read(path, STARTUP_COLUMNS, uniform=False)) for path in args.files]
+        return {name: min(run[name] for run in runs) for name in runs[0]}, []
+    if args.command == "iq":
+        return iq_figures(read(args.file, IQ_COLUMNS, uniform=False), args.window), []
+    if args.command == "stress":
+        columns = ("time", "vdd") + stress_names(header_names(args.file))
+        return stress_figures(read(args.file, columns, uniform=False))
+    ramp = read(args.ramp, RAMP_COLUMNS, uniform=False)
+    steps = [(path, read(path, STEP_COLUMNS, uniform=False)) for path in args.steps]
+    return step_figures(ramp, steps, args.read_level, args.write_level)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m amprect.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -38,19 +96,16 @@ def main(argv=None):
     wiring = commands.add_parser("wiring", help="wire resistance to the device terminals of extracted nets")
     wiring.add_argument("netlist")
     wiring.add_argument("nets", nargs="+", metavar="NET[:PIN]", help="from the net's named node, or from its PIN terminals")
+    monitor_commands(commands)
     args = parser.parse_args(argv)
     if args.command == "wiring":
         return wiring_table(args.netlist, args.nets)
 
     try:
-        check(args)
-        settings = (args.frequency, args.load, args.periods, args.spacing)
-        if args.command == "vout":
-            data = drop_periods(read(args.file, VOUT_COLUMNS), args.frequency, args.skip)
-            figures, notes = vout_figures(data, *settings), []
+        if args.command in MONITOR_COMMANDS:
+            figures, notes = monitor_figures(args)
         else:
-            points = [(path, drop_periods(read(path, SWEEP_COLUMNS), args.frequency, args.skip)) for path in args.files]
-            figures, notes = sweep_figures(points, *settings)
+            figures, notes = rectifier_figures(args)
         unusable = [name for name, value in figures.items() if not math.isfinite(value)]
         if unusable:
             raise MeasureError(f"{', '.join(unusable)} came out as no number")

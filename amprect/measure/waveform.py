@@ -18,8 +18,11 @@ class MeasureError(Exception):
     pass
 
 
-def read(path, columns):
-    """The named columns of a wrdata file (wr_singlescale, wr_vecnames) as numpy arrays."""
+def read(path, columns, uniform=True):
+    """The named columns of a wrdata file (wr_singlescale, wr_vecnames) as numpy arrays.
+
+    With uniform=False any time grid that strictly increases is accepted, for the benches run without linearize.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -56,7 +59,10 @@ def read(path, columns):
         raise MeasureError(f"{path}: line {bad[0] + 2} holds a value that is not finite")
 
     data = {name: table[:, header.index(name)] for name in columns}
-    check_step(path, data["time"])
+    if uniform:
+        check_step(path, data["time"])
+    else:
+        check_increasing(path, data["time"])
     return data
 
 
@@ -80,6 +86,12 @@ def check_step(path, time):
     if error[worst] > STEP_TOLERANCE * step:
         raise MeasureError(f"{path}: the time step is not uniform (line {worst + 2} lies {error[worst] / step:.2f} steps off the grid), "
                            "so linearize was not applied")
+
+
+def check_increasing(path, time):
+    stalled = np.flatnonzero(np.diff(time) <= 0)
+    if stalled.size:
+        raise MeasureError(f"{path}: time does not increase at line {stalled[0] + 3}")
 
 
 def step(data):

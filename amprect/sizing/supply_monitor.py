@@ -3,29 +3,38 @@
 import math
 from dataclasses import dataclass
 
-# kit figures
+# kit figures, fitted in studies/monitor_devices.py (studies/monitor_devices.csv)
 BOLTZMANN_Q = 8.617e-5       # V/K
-SHEET = 2000.0               # res_xhigh_po, Ohm a square
+SHEET = 2581.6               # res_xhigh_po_0p35, Ohm for each 0.35 um of length
 RES_WIDTH = 0.35             # um, the narrowest modelled width
-RES_END = 588.0              # Ohm at each end of a 0.35 um segment (rcon of the kit model)
-PNP_IS = 1.5075e-18          # A, pnp_05v5 0.68 um emitter at 30 C
-PNP_N = 1.028
-VEB_SLOPE = -1.75e-3         # V/K near 50 nA, a textbook estimate for a vertical pnp, not yet fitted to the kit
+RES_END = -106.6             # Ohm at each end of a segment, from the same fit
+PNP_IS = 5.488e-18           # A, pnp_05v5 3.40 um emitter at 27 C, fitted over 20 to 200 nA
+PNP_N = 1.0135
+VEB_SLOPE = -2.19e-3         # V/K at 40 nA, chord from -40 to 85 C
+AVT = {"nfet_01v8_lvt": 8.46, "pfet_01v8_lvt": 14.31, "nfet_01v8": 5.93, "pfet_01v8": 7.95}   # mV um, of a pair
 
 # design point
 PNP_RATIO = 8
-I_PTAT = 50e-9               # A in each pnp at 27 C
+I_PTAT = 40e-9               # A in each pnp at 27 C
 VREF = 0.60
 READ_LEVEL = 1.0
 WRITE_LEVEL = 1.6
 DIVIDER_OHMS = 4.0e6
 HYSTERESIS = 0.025           # V on VDD, each flag
+SENSE_OHMS = 10.0e6          # pull-up of the ready detector
+BIAS_OHMS = 12.0e6           # feeds the bias diode of the amplifier and comparators
+DELAY_OHMS = 10.0e6          # charges the delay capacitor of READY
+
+# R2 and R3 above their hand figures, from the temperature sweep of the core at tt (studies/monitor_core.py)
+R2_TRIM = 1.10
+R3_TRIM = 0.997
 
 
 @dataclass(frozen=True)
 class Mos:
-    w: float                 # um
+    w: float                 # um, each finger
     l: float
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -57,9 +66,9 @@ def core():
     ptat_volts = thermal_voltage() * PNP_N * math.log(PNP_RATIO)
     r1 = ptat_volts / I_PTAT
     ratio = -VEB_SLOPE / (BOLTZMANN_Q * PNP_N * math.log(PNP_RATIO))
-    r2 = ratio * r1
+    r2 = ratio * r1 * R2_TRIM
     total = I_PTAT + veb(I_PTAT) / r2
-    r3 = VREF / total
+    r3 = VREF / total * R3_TRIM
     return {"ptat_volts": ptat_volts, "r1": r1, "r2": r2, "r3": r3, "branch": total, "veb": veb(I_PTAT)}
 
 
@@ -98,60 +107,71 @@ def segments(ohms, count):
 class MonitorSize:
     core_source: Mos
     gate_cap: Mos
+    a_cap: Mos
     amp_input: Mos
     amp_load: Mos
     bias_sink: Mos
+    bias_diode: Mos
     comparator_input: Mos
     comparator_load: Mos
     comparator_gain: Mos
+    comparator_tail: Mos
+    comparator_sink: Mos
     logic_p: Mos
     logic_n: Mos
-    kick_up: Mos
-    kick_down: Mos
+    output_p: Mos
+    sense_down: Mos
     kick: Mos
-    kick_cap: Mos
-    ready_p: Mos
-    ready_n: Mos
+    reset: Mos
+    delay_cap: Mos
     switch: Mos
     hold: Mos
+    hold_cap: Mos
     ptat: String
     ctat: String
     ref: String
+    sense: String
+    bias: String
+    delay: String
     top: String
     middle: String
     bottom: String
     hyst_read: String
     hyst_write: String
+    pnp_emitter: str = "W3p40L3p40"
     pnp_ratio: int = PNP_RATIO
 
 
-def size():
+def size(**changes):
     resistors = core()
     taps = divider()
-    return MonitorSize(
-        core_source=Mos(2.0, 4.0), gate_cap=Mos(4.0, 4.0),
-        amp_input=Mos(2.0, 2.0), amp_load=Mos(1.0, 4.0), bias_sink=Mos(1.0, 4.0),
-        comparator_input=Mos(4.0, 1.0), comparator_load=Mos(2.0, 4.0), comparator_gain=Mos(2.0, 0.5),
-        logic_p=Mos(0.84, 0.35), logic_n=Mos(0.42, 0.5),
-        kick_up=Mos(0.42, 20.0), kick_down=Mos(0.42, 8.0), kick=Mos(1.0, 1.0), kick_cap=Mos(4.0, 4.0), ready_p=Mos(0.42, 2.0), ready_n=Mos(1.0, 0.5),
-        switch=Mos(1.0, 0.5), hold=Mos(4.0, 0.15),
+    sizes = dict(
+        core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(5.0, 5.0, 2),
+        amp_input=Mos(4.0, 16.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(1.0, 4.0), bias_diode=Mos(1.0, 4.0),
+        comparator_input=Mos(4.0, 4.0), comparator_load=Mos(4.0, 8.0), comparator_gain=Mos(1.0, 2.0),
+        comparator_tail=Mos(1.0, 8.0), comparator_sink=Mos(1.0, 4.0),
+        logic_p=Mos(0.42, 0.5), logic_n=Mos(0.42, 0.5), output_p=Mos(0.42, 0.5),
+        sense_down=Mos(1.0, 1.0), kick=Mos(0.42, 8.0), reset=Mos(0.42, 0.5), delay_cap=Mos(7.0, 7.0),
+        switch=Mos(1.0, 0.5), hold=Mos(4.0, 0.5), hold_cap=Mos(4.0, 4.0),
         ptat=segments(resistors["r1"], 2), ctat=segments(resistors["r2"], 8), ref=segments(resistors["r3"], 4),
+        sense=segments(SENSE_OHMS, 4), bias=segments(BIAS_OHMS, 4), delay=segments(DELAY_OHMS, 4),
         top=segments(taps["top"], 2), middle=segments(taps["middle"], 1), bottom=segments(taps["bottom"], 2),
         hyst_read=segments(taps["hyst_read"], 1), hyst_write=segments(taps["hyst_write"], 1),
     )
+    sizes.update(changes)
+    return MonitorSize(**sizes)
 
 
-def netlist(name="supply_monitor"):
+def netlist(name="supply_monitor", sizes=None):
     from ..netlist import environment
-    return environment().get_template("supply_monitor.spice.j2").render(name=name, s=size())
+    return environment().get_template("supply_monitor.spice.j2").render(name=name, s=sizes or size())
 
 
 def main(argv=None):
     import argparse
     from pathlib import Path
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", help="write the monitor's subcircuit here, and the kit's models beside it")
-    parser.add_argument("--corner", default="tt", help="process corner of the models (tt, ss, ff)")
+    parser.add_argument("--netlist", help="write the monitor's subcircuit here")
     args = parser.parse_args(argv)
     resistors, taps = core(), divider()
     print(f"PTAT voltage      {resistors['ptat_volts'] * 1e3:.1f} mV")
@@ -159,14 +179,10 @@ def main(argv=None):
     print(f"R1, R2, R3        {resistors['r1'] / 1e6:.3f}, {resistors['r2'] / 1e6:.2f}, {resistors['r3'] / 1e6:.2f} MOhm")
     print(f"branch current    {resistors['branch'] * 1e9:.0f} nA")
     for key, ohms in taps.items():
-        print(f"divider {key:<10}{ohms / 1e3:.0f} kOhm")
+        print(f"divider {key:<11}{ohms / 1e3:.0f} kOhm")
     if args.netlist:
-        import os
-        folder = Path(args.netlist).parent
-        folder.mkdir(parents=True, exist_ok=True)
+        Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
         Path(args.netlist).write_text(netlist())
-        library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
-        (folder / "models.spice").write_text(f".lib {library} {args.corner}\n")
     return 0
 
 
