@@ -89,7 +89,8 @@ BENCHES = {
     "supply_monitor_thresholds": {
         "template": "benches/monitor_ramp.sp.j2",
         "title": "flag thresholds and VREF on a ramp of VDD from 0 to 2.0 V in 5 ms and back",
-        # 0.4 V/ms reads the thresholds within 1.5 mV of 0.1 V/ms (studies/monitor_ramp.py)
+        # 0.4 V/ms reads the thresholds within 2.1 mV and the hysteresis within 3 mV of 0.1 V/ms
+        # (python3 studies/monitor_cases.py ramp)
         "ramp_time": 5e-3, "top": 2.0, "ceiling": 10e-6, "file": "thresholds.dat",
     },
     "supply_monitor_startup": {

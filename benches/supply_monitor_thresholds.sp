@@ -1,7 +1,9 @@
 * supply_monitor_thresholds: flag thresholds and VREF on a ramp of VDD from 0 to 2.0 V in 5 ms and back
 * Written by amprect.benches from templates/benches/monitor_ramp.sp.j2; edit the template, not this file.
 
-Vdd vdd 0 pwl(0 0 0.005 2.0 0.01 0)
+.param ramp_time=0.005
+.csparam ramp_time = {ramp_time}
+Vdd vdd 0 pwl(0 0 {ramp_time} 2.0 {2*ramp_time} 0)
 Xdut vdd 0 read_ok write_ok supply_monitor
 .option method=gear
 
@@ -13,9 +15,10 @@ let transients = 0
 let simulated = 0
 
 * up to the top and back down, one transient
-tran 1e-05 0.01 0 1e-05
+let stop = 2*ramp_time
+tran 1e-05 $&stop 0 1e-05
 let transients = transients + 1
-let simulated = simulated + 0.01
+let simulated = simulated + stop
 let vref = v(xdut.vref)
 wrdata thresholds.dat vdd read_ok write_ok vref
 let microseconds = simulated*1e6

@@ -20,8 +20,9 @@ benches with ``amprect.measure`` as their post script, the sens, read and
 write benches that hold VOUT at a level while they search the power, and
 ``signoff run signoff/rectifier.toml`` with DRC, LVS, extraction with wire
 resistance, the specification rows and seven planted fault entries. The
-covering tests of the guard-ring invariant and the whole supply monitor are
-not built yet.
+supply monitor has its schematic, its benches and ``signoff run
+signoff/supply_monitor.toml``, with every row held to the schematic because
+its layout is not drawn yet.
 
 Findings
 --------
@@ -74,9 +75,14 @@ Findings
        the comparator inputs are nfet_01v8_lvt. The core then regulates from
        about 0.92 V at -40 C. The lvt mirrors are drawn about 3.5 times
        larger for matching.
-     - Not built yet: the bench that holds VREF at its final value from
-       VDD = 0.9 V at tt and ss at -40 C, and the read_rise row at every
-       corner (open in signoff/pending under supply_monitor:*).
+     - The vref_hold row of ``signoff/supply_monitor.toml`` (VREF within 1%
+       of its 1.8 V value from VDD = 0.9 V up, at tt and ss at -40 C) and the
+       read_rise row at every corner, both on the schematic until the layout
+       exists (open in signoff/pending as supply_monitor:spec:vref_hold and
+       supply_monitor:spec:read_rise). At commit bc20cc7 vref_hold read 0.50
+       and 0.51%, and READ_OK rose at 0.981 to 0.995 V. The pnps are the
+       3.40 um emitter, which gave the extra headroom at ss and -40 C
+       (``doc/supply_monitor_sizing.rst``).
    * - 3
      - A reference that has not started asserts both flags.
      - A current-mode core can rest with no current and VREF near 0 V. At
@@ -88,9 +94,11 @@ Findings
        current, mirrored and compared with a fraction of its design value) is
        ANDed into both flags, and a pull-down holds the flags low from
        VDD = 0 V. Cases 1 and 2 of the second review tighten this.
-     - Not built yet: the binding startup_quiet row on a fast ramp from 0 V
-       at every corner, and slow ramps at -40 C and 85 C (open in
-       signoff/pending under supply_monitor:*).
+     - The startup_quiet row (rises of 0.1, 3 and 100 us from 0 V) and the
+       thresholds bench (a slow ramp) at every corner, -40 C and 85 C
+       included, on the schematic until the layout exists (open in
+       signoff/pending as supply_monitor:spec:startup_quiet). At commit
+       bc20cc7 no flag rose below 1.042 V.
    * - 4
      - Stage 2 nfets in the substrate are overstressed at the binding point.
      - With its body at VSS, a stage 2 nfet gate swings about 2.1 V above
@@ -208,8 +216,10 @@ Findings
        only, and case 3 of the second review replaces it. The monitor's bench
        ramps VDD to 3.2 V and prints its largest device voltage as a stretch
        row.
-     - Not built yet: the monitor's vstress_3v2 row (open in signoff/pending
-       under supply_monitor:*). The limiter belongs to the next release
+     - The monitor's vstress_3v2 row, run on the schematic: 3.2 V against
+       1.98 V at commit bc20cc7, because every inverter and source of the
+       monitor sees the whole supply. It is a stretch row and stays unmet
+       until the limiter of the next release
        (amprect:release2:shunt_limiter). On the RC extraction of the chosen
        sizes VOUT reaches 2.0 V at -9.90 dBm into 50 kOhm at cold
        (``doc/crossings.rst``), so the rating moves to about -9.9 dBm.
@@ -245,9 +255,8 @@ Second review
 -------------
 
 A second review read the plan for the supply monitor (*amprect
-architecture*, Supply monitor) and found three more cases. The monitor is not
-designed yet, so these were found by reading the plan only. Nothing was
-simulated for them here, and they will be run when the monitor is built.
+architecture*, Supply monitor) and found three more cases, by reading the
+plan only. The status column gives the runs that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +282,13 @@ simulated for them here, and they will be run when the monitor is built.
        threshold lies above the largest resistor-only current. A binding
        start-up run applies the worst-case amplifier offset of both signs at
        every corner.
-     - Not built yet, open in signoff/pending
-       (supply_monitor:spec:startup_offset).
+     - The sense node releases start-up only above the resistor-only VREF
+       (``doc/supply_monitor_sizing.rst``, Ready detector and start-up).
+       ``studies/monitor_cases.py offset`` runs the thresholds and step
+       benches with 3 sigma of the amplifier's pair (+-3.17 mV) and of the
+       pair with its mirror (+-6.82 mV) at tt, ss, ff, -40 C, 85 C and both
+       crossings, and the core started in every run. It is a study and not
+       a binding run, as the monitor's issue allows.
    * - 2
      - WRITE_OK can rise far too early on a fast ramp, because ready senses
        the core current and not VREF. With 100 nA into VREF's resistor,
@@ -287,8 +301,11 @@ simulated for them here, and they will be run when the monitor is built.
      - Both flags are held low until VREF itself has settled. A binding
        fast-ramp row requires WRITE_OK low below 1.28 V at the rectifier's
        fastest rise, including ramps that stop at 1.2 V.
-     - Not built yet, open in signoff/pending
-       (supply_monitor:spec:write_fast_ramp).
+     - READY senses VREF itself and adds a delay, and the flags are held low
+       until it rises. The step rows of ``signoff/supply_monitor.toml``
+       (step_early: WRITE_OK never high after a 40 ns step to 1.2 V, no flag
+       after a step to 0.9 V) hold at every corner on the schematic, and are
+       open in signoff/pending only for the layout.
    * - 3
      - The -9.7 dBm absolute maximum is unsafe at loads lighter than
        50 kOhm, because it comes from VOUT reaching 2.0 V at 50 kOhm. At
@@ -299,10 +316,51 @@ simulated for them here, and they will be run when the monitor is built.
      - The absolute maximum is stated as VOUT at most 2.0 V at any load, with
        the external clamp this needs until the limiter exists. Absorbed-power
        limits are given per load, measured at 50 kOhm and 1 MOhm.
-     - Not built yet, open in signoff/pending
-       (supply_monitor:spec:abs_max_load). Both points are measured on the
+     - Open in signoff/pending with the datasheets (amprect:view:datasheet),
+       which must state it. Both points are measured on the
        RC extraction of the chosen sizes (``doc/crossings.rst``): VOUT
        reaches 2.0 V at -9.90 to -9.53 dBm absorbed into 50 kOhm and at
        -21.70 to -18.06 dBm into 1 MOhm over the corners, below the
        -17.4 dBm of the case, because the block runs at 26 to 59% there
        rather than 22%.
+
+Third turn
+----------
+
+The plan of the next release was reviewed once more (*Design review of the
+architecture*, Review of the next release). Finding 11 is a fault of the
+monitor of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 26 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - READY latches high while the reference is dead after a fast rise.
+     - On a 40 ns step of VDD the first-look monitor raised READY within
+       14 ns and latched it, while the core's gate sat at VDD and VREF
+       decayed to 4 mV (step to 1.0 V) or 40 uV (step to 1.9 V). At 1.0 V
+       both flags were high, so WRITE_OK missed its window by 0.28 V. Rises
+       of 3 us or faster failed the same way.
+     - high
+     - READY is the sense node of ``doc/supply_monitor_sizing.rst``, a
+       continuous comparison of VREF (the core current times R3) with an
+       nfet's threshold, followed by a delay that sense empties at once.
+       Start-up acts whenever sense is high, so the core can never rest dead
+       with READY high. The ss and -40 C ramp of the first look (READY and
+       READ_OK at 1.549 V) is mended by the same change: READ_OK rises at
+       0.994 V there.
+     - The step bench of ``signoff/supply_monitor.toml`` (40 ns steps from
+       0 V to 0.9, 1.2, 1.7 and 2.0 V, each held 40 us) with the rows
+       step_settle, step_early and step_missing, at every corner on the
+       schematic (open in signoff/pending for the layout). At commit
+       bc20cc7 VREF settled within 1% in 10.8 to 13.0 us, no flag rose
+       early and every flag was high at the end of each step above its
+       level. ``studies/monitor_cases.py offset`` repeats the steps with the
+       amplifier's offset at +-3 sigma.

@@ -1,4 +1,4 @@
-"""Cost of a sign-off run, per bench and per fault entry: python3 studies/cost.py [build/signoff/rectifier]"""
+"""Cost of a sign-off run, per bench and per fault entry: python3 studies/cost.py [--spec-only] [build/signoff/rectifier]"""
 
 import math
 import re
@@ -96,16 +96,20 @@ def table(title, header, lines):
     return "\n".join(out)
 
 
-def report(folder):
+def report(folder, spec_only=False):
     folder = Path(folder)
     benches = bench_costs(folder / "spec")
-    faults = fault_costs(folder / "faults")
     bench_lines = [[name, row["runs"], row["transients"], f"{row['simulated_us']:.1f}", f"{row['core_s']:.0f}",
                     f"{row['longest_s']:.0f}"] for name, row in benches.items()]
     bench_lines.append(["total", sum(row["runs"] for row in benches.values()),
                         sum(row["transients"] for row in benches.values()),
                         f"{sum(row['simulated_us'] for row in benches.values()):.1f}",
                         f"{sum(row['core_s'] for row in benches.values()):.0f}", ""])
+    spec_table = table("Spec group", ["Bench", "Runs", "Transients", "Simulated us", "Core-seconds", "Longest run, s"],
+                       bench_lines)
+    if spec_only:
+        return spec_table
+    faults = fault_costs(folder / "faults")
     fault_lines = [[name, row["runs"], row["transients"], f"{row['simulated_us']:.1f}", f"{row['build_s']:.0f}",
                     f"{row['core_s']:.0f}"] for name, row in faults.items()]
     fault_lines.append(["total", sum(row["runs"] for row in faults.values()),
@@ -114,8 +118,7 @@ def report(folder):
                         f"{sum(row['build_s'] for row in faults.values()):.0f}",
                         f"{sum(row['core_s'] for row in faults.values()):.0f}"])
     return "\n\n".join([
-        table("Spec group", ["Bench", "Runs", "Transients", "Simulated us", "Core-seconds", "Longest run, s"],
-              bench_lines),
+        spec_table,
         table("Fault group", ["Entry", "Runs", "Transients", "Simulated us", "Build, s", "Core-seconds"],
               fault_lines),
     ])
@@ -123,11 +126,14 @@ def report(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    # a configuration with no fault entries leaves no faults folder, and only this option lets it go
+    spec_only = "--spec-only" in argv
+    argv = [word for word in argv if word != "--spec-only"]
     if len(argv) > 1:
-        print("usage: python3 studies/cost.py [build/signoff/NAME]", file=sys.stderr)
+        print("usage: python3 studies/cost.py [--spec-only] [build/signoff/NAME]", file=sys.stderr)
         return 2
     try:
-        print(report(argv[0] if argv else "build/signoff/rectifier"))
+        print(report(argv[0] if argv else "build/signoff/rectifier", spec_only))
     except (CostError, OSError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1

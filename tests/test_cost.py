@@ -110,3 +110,13 @@ def test_fault_entry_without_build_log_fails(tmp_path):
 def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
     assert cost.main([str(tmp_path / "nothing")]) == 1
     assert "no spec folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("spec_only, code", [(False, 1), (True, 0)])
+def test_run_without_fault_entries(tmp_path, capsys, spec_only, code):
+    run_folder(tmp_path / "spec" / "step" / "tt", 5.0, post=None)
+    words = ["--spec-only"] if spec_only else []
+    assert cost.main(words + [str(tmp_path)]) == code
+    out, err = capsys.readouterr()
+    assert ("no faults folder" in err) != spec_only
+    assert ("Fault group" in out) is False
