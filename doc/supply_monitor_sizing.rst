@@ -193,6 +193,32 @@ over the range. The trim was read from VREF at VDD = 1.8 V at -40, 27 and
      - 0.5997 V
      - 0.04 mV
 
+Each comparator's offset has a sigma of 2.74 mV by hand: 2.12 mV from its
+4/4 um pair and 1.74 mV from its 4/8 um mirror, referred to the input by the
+ratio of the slope factors (1.55/2.25). On VDD that is 4.6 mV at the read tap
+(0.6 of VDD) and 7.3 mV at the write tap (0.375 of VDD).
+
+The current at VDD = 1.8 V with both flags high is, by hand (``quiescent``
+in ``amprect.sizing.supply_monitor``, with 0.45 V across the bias diode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - three core sources
+     - 219 nA
+   * - bias diode, amplifier tail and the comparators' tails and sinks
+     - 563 nA
+   * - sense pull-up
+     - 180 nA
+   * - divider, both hysteresis segments in
+     - 429 nA
+   * - in all
+     - 1.39 uA
+
+The iq bench reads 1.166 uA at tt, 16% below the hand figure.
+
 A hand check of the reference's gain to the amplifier's offset: an input
 offset Vos moves the PTAT voltage across R1, so VREF moves by about
 R3 / R1 Vos, or 6.0 Vos. In the offset study below, +-3.17 mV moved VREF by

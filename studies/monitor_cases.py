@@ -88,16 +88,13 @@ def ramp_cases(jobs):
 
 def offsets():
     """3 sigma of the core amplifier's input pair, and of the pair with its mirror referred to the input."""
-    pair, load = monitor.size().amp_input, monitor.size().amp_load
+    sizes = monitor.size()
+    pair, load = sizes.amp_input, sizes.amp_load
     pair_sigma = monitor.AVT["nfet_01v8_lvt"] / math.sqrt(pair.w * pair.l * pair.fingers)
     # the mirror's offset reaches the input scaled by gm_p / gm_n, which is n_n / n_p in weak inversion
-    load_sigma = monitor.AVT["pfet_01v8_lvt"] / math.sqrt(load.w * load.l * load.fingers) * SLOPE_RATIO
+    load_sigma = monitor.AVT["pfet_01v8_lvt"] / math.sqrt(load.w * load.l * load.fingers) * monitor.SLOPE_RATIO
     both = math.hypot(pair_sigma, load_sigma)
     return {"pair": 3 * pair_sigma * 1e-3, "pair_and_mirror": 3 * both * 1e-3}
-
-
-# slope factors of nfet_01v8_lvt and pfet_01v8_lvt near 50 nA a square (studies/monitor_devices.csv)
-SLOPE_RATIO = 1.55 / 2.25
 
 
 def offset_netlist(volts):

@@ -63,3 +63,16 @@ def test_every_lvt_pfet_at_least_035():
     for line in monitor.netlist().splitlines():
         if "pfet_01v8_lvt" in line:
             assert float(line.split("l=")[1]) >= 0.35
+
+
+def test_comparator_offset_by_hand():
+    # pair 8.46 / sqrt(16) = 2.115 mV, mirror 14.31 / sqrt(32) * 1.55 / 2.25 = 1.743 mV
+    assert monitor.comparator_offset() == pytest.approx(2.741e-3, rel=1e-3)
+
+
+def test_quiescent_by_hand():
+    # bias (1.8 - 0.45) / 12 MOhm = 112.5 nA into the diode, the tail (1/4) and two comparators at 1/8 and 1/4
+    parts = monitor.quiescent()
+    assert parts["bias diode and its sinks"] == pytest.approx(112.5e-9 * (1 + 1 + 2 * (0.5 + 1)), rel=1e-6)
+    assert parts["sense pull-up"] == pytest.approx(180e-9)
+    assert parts["divider, both segments in"] == pytest.approx(1.8 / 4.2e6, rel=1e-6)

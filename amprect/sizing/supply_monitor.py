@@ -23,6 +23,9 @@ DIVIDER_OHMS = 4.0e6
 HYSTERESIS = 0.025           # V on VDD, each flag
 SENSE_OHMS = 10.0e6          # pull-up of the ready detector
 BIAS_OHMS = 12.0e6           # feeds the bias diode of the amplifier and comparators
+BIAS_VGS = 0.45              # V across the bias diode, nfet_01v8_lvt near 100 nA at 27 C
+SLOPE_RATIO = 1.55 / 2.25    # gm of a pfet_01v8_lvt over an nfet_01v8_lvt at one current, weak inversion
+                             # (slope factors near 50 nA a square, studies/monitor_devices.py)
 DELAY_OHMS = 10.0e6          # charges the delay capacitor of READY
 
 # R2 and R3 above their hand figures, from the temperature sweep of the core at tt (studies/monitor_core.py)
@@ -162,6 +165,35 @@ def size(**changes):
     return MonitorSize(**sizes)
 
 
+def comparator_offset(sizes=None):
+    """Sigma of each comparator's input offset, V: its pair and its mirror, the mirror referred to the input."""
+    sizes = sizes or size()
+    pair, load = sizes.comparator_input, sizes.comparator_load
+    pair_sigma = AVT["nfet_01v8_lvt"] / math.sqrt(pair.w * pair.l * pair.fingers)
+    load_sigma = AVT["pfet_01v8_lvt"] / math.sqrt(load.w * load.l * load.fingers) * SLOPE_RATIO
+    return math.hypot(pair_sigma, load_sigma) * 1e-3
+
+
+def quiescent(vdd=1.8, sizes=None):
+    """Current from VDD with both flags high and READY settled, A, by branch."""
+    sizes = sizes or size()
+    resistors, taps = core(), divider()
+    bias = (vdd - BIAS_VGS) / BIAS_OHMS
+    diode = sizes.bias_diode.w * sizes.bias_diode.fingers / sizes.bias_diode.l
+
+    def sink(mos):
+        # weak inversion, so a sink copies the diode in the ratio of W / L
+        return bias * mos.w * mos.fingers / mos.l / diode
+
+    return {
+        "core sources": 3 * resistors["branch"],
+        "bias diode and its sinks": bias + sink(sizes.bias_sink)
+        + 2 * (sink(sizes.comparator_tail) + sink(sizes.comparator_sink)),
+        "sense pull-up": vdd / SENSE_OHMS,
+        "divider, both segments in": vdd / (DIVIDER_OHMS + taps["hyst_read"] + taps["hyst_write"]),
+    }
+
+
 def netlist(name="supply_monitor", sizes=None):
     from ..netlist import environment
     return environment().get_template("supply_monitor.spice.j2").render(name=name, s=sizes or size())
@@ -180,6 +212,10 @@ def main(argv=None):
     print(f"branch current    {resistors['branch'] * 1e9:.0f} nA")
     for key, ohms in taps.items():
         print(f"divider {key:<11}{ohms / 1e3:.0f} kOhm")
+    print(f"comparator offset {comparator_offset() * 1e3:.2f} mV sigma")
+    for key, amps in quiescent().items():
+        print(f"current, {key:<26}{amps * 1e9:.0f} nA")
+    print(f"current at 1.8 V, in all     {sum(quiescent().values()) * 1e6:.2f} uA")
     if args.netlist:
         Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
         Path(args.netlist).write_text(netlist())
