@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD ?= build
 SIGNOFF ?= signoff
-CONFIGS = signoff/rectifier.toml signoff/supply_monitor.toml
+CONFIGS = signoff/rectifier.toml signoff/supply_monitor.toml signoff/primitives.toml
 
 .PHONY: all install layout benches check-geometry signoff test clean
 
@@ -13,12 +13,16 @@ install:
 
 layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
+	$(PYTHON) -m amprect.build --out $(BUILD) --samples $(SAMPLES)
 	$(PYTHON) -m amprect.sizing.supply_monitor --netlist $(BUILD)/spice/supply_monitor.spice
 	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 
+# one sample of each primitive, signed off in signoff/primitives.toml
+SAMPLES = sample_pair sample_xc sample_mirror sample_mim sample_res sample_pnp sample_ring_nfet
+
 # primitives with devices and the blocks; the rows xc_n and xc_p are parts of xc and carry no ring of their own
-GEOMETRY = xc xc_dnw cc cstore rect_stage rect_stage_dnw rectifier
+GEOMETRY = xc xc_dnw cc cstore rect_stage rect_stage_dnw rectifier $(SAMPLES)
 
 check-geometry:
 	$(PYTHON) -m amprect.verify --report $(BUILD)/report --listed signoff/geometry.listed $(GEOMETRY:%=$(BUILD)/gds/%.gds)

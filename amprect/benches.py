@@ -116,6 +116,11 @@ BENCHES = {
         "levels": [0.9, 1.2, 1.7, 2.0], "rise": 40e-9, "hold": 40e-6, "ceiling": 0.2e-6,
         "ramp_top": 2.05, "ramp_time": 5.125e-3, "ramp_ceiling": 10e-6,
     },
+    "primitives_mirror_ratio": {
+        "template": "benches/mirror_ratio.sp.j2",
+        "title": "output currents of the pfet_01v8_lvt mirror sample against their drawn ratios, outputs at the reference's drain voltage",
+        "cell": "sample_mirror", "current": 40e-6, "ratios": {"B": 1.0, "C": 0.5},
+    },
     "rectifier_sweep": {
         "template": "benches/sweep.sp.j2",
         "title": "PCE and device voltages over -20 to -5 dBm absorbed into 50 kOhm",

@@ -12,7 +12,11 @@ from .primitives.cross_coupled import cross_coupled
 from .primitives.fingers import mos_fingers
 from .primitives.guard_ring import guard_ring
 from .primitives.mim_array import mim_array
+from .primitives.mirror import current_mirror
 from .primitives.mos import mos_row
+from .primitives.pair import matched_pair
+from .primitives.pnp import pnp_cluster
+from .primitives.resistor import res_array
 
 
 def cells():
@@ -31,6 +35,14 @@ def studies():
     }
 
 
+def labelled_ring(name, hole_width, hole_height, pattern):
+    """A ring on its own, with its port labelled on metal 1 as a top cell needs."""
+    ring = guard_ring(name, hole_width, hole_height, pattern=pattern)
+    x, y = ring.pins["TAP"][0]
+    ring.pin("TAP", "metal1", x, y)
+    return ring
+
+
 def samples():
     """One sample of each primitive on its own, for the tests."""
     return {
@@ -44,7 +56,13 @@ def samples():
         "sample_xc4_dnw": cross_coupled("sample_xc4", 700, 1500, 180, 4, "BAAB", 2, "dnwell"),
         "sample_single": mos_fingers("sample_single", "nfet_01v8", 1000, 150, 1, "ABBA", 1),
         "sample_mim": mim_array("sample_mim", 4810, 4810, 4, "AA/AA"),
-        "sample_ring": guard_ring("sample_ring", 3000, 2000, pattern="P"),
+        "sample_ring": labelled_ring("sample_ring", 3000, 2000, pattern="P"),
+        # the ring's sign-off sample holds one nfet, because LVS needs a device to compare
+        "sample_ring_nfet": mos_fingers("sample_ring_nfet", "nfet_01v8", 1000, 150, 2, "A", 1),
+        "sample_res": res_array("sample_res", 350, 5000, 2, "AB/BA", 1),
+        "sample_pnp": pnp_cluster("sample_pnp", 3400),
+        "sample_pair": matched_pair("sample_pair", "nfet_01v8", 2000, 500, 2, "ABBA", 1),
+        "sample_mirror": current_mirror("sample_mirror", "pfet_01v8_lvt", 1000, 1000, 4, "ABCBA", 1),
     }
 
 

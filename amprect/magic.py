@@ -10,12 +10,12 @@ from .tech import um
 
 # Base layers first and contacts last, so that a contact is never painted over.
 PAINT_ORDER = [
-    "dnwell", "nwell", "pwell",
+    "dnwell", "nwell", "pwell", "pnp",
     "ndiff", "pdiff", "psubdiff", "nsubdiff",
-    "poly",
+    "poly", "nfetlvt", "pfetlvt", "uhrpoly",
     "locali", "metal1", "metal2", "metal3", "metal4",
     "mimcap",
-    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "xpc",
     "viali", "via1", "via2", "via3", "mimcc",
 ]
 

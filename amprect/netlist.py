@@ -51,6 +51,13 @@ def render(cell):
             ports.append("WELL")
         return render(row) + env.get_template("mos_fingers.spice.j2").render(
             name=cell.name, row=row.name, ports=ports, body=info["body"])
+    if kind == "matched_pair":
+        return render(info["row"]) + env.get_template("matched_pair.spice.j2").render(
+            name=cell.name, row=info["row"].name, pattern=info["pattern"], body=info["body"])
+    if kind == "current_mirror":
+        return render(info["row"]) + env.get_template("current_mirror.spice.j2").render(
+            name=cell.name, row=info["row"].name, pattern=info["pattern"], outputs=info["outputs"],
+            ratios=info["ratios"], body=info["body"])
     if kind == "cross_coupled":
         text = render(info["n"]) + render(info["p"])
         return text + env.get_template("cross_coupled.spice.j2").render(
@@ -58,6 +65,13 @@ def render(cell):
     if kind == "mim_array":
         return env.get_template("mim_array.spice.j2").render(
             name=cell.name, units=info["units"], w=microns(info["w"]), l=microns(info["l"]), model=info["model"])
+    if kind == "res_array":
+        return env.get_template("res_array.spice.j2").render(
+            name=cell.name, ports=info["ports"], letters=info["letters"], fingers=info["fingers"],
+            dummies=info["dummy_count"], w=microns(info["w"]), l=microns(info["l"]), model=info["model"])
+    if kind == "pnp_cluster":
+        return env.get_template("pnp_cluster.spice.j2").render(
+            name=cell.name, side=microns(info["emitter"]), dummies=info["dummy_count"], model=info["model"])
     if kind == "guard_ring":
         return env.get_template("guard_ring.spice.j2").render(name=cell.name, kind=info["tap"])
     if kind == "rect_stage":

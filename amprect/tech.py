@@ -22,6 +22,7 @@ POLY_2 = 210         # poly spacing
 POLY_4 = 75          # poly to diffusion
 POLY_7 = 250         # diffusion extension past the gate
 POLY_8 = 130         # poly extension past the diffusion
+POLY_9 = 480         # poly resistor to poly or diffusion
 
 # licon
 LICON_1 = 170        # contact size
@@ -33,6 +34,7 @@ LICON_8 = 50         # poly enclosure of contact
 LICON_8A = 80        # poly enclosure of contact, one direction
 LICON_11 = 55        # diffusion contact to gate
 LICON_14 = 190       # poly contact to diffusion
+LICON_1C = 2000      # poly resistor contact slot length
 
 # local interconnect
 LI_1 = 170
@@ -104,7 +106,15 @@ CAPM_PERIMETER_F_PER_UM = 0.19e-15
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "polarity": "n", "magic": "nfet", "lmin": 150, "wmin": 420},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "polarity": "p", "magic": "pfet", "lmin": 150, "wmin": 420},
+    # lvt gates are painted as nfetlvt or pfetlvt, which Magic writes with the LVTN implant (125/44)
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "magic": "nfetlvt", "lmin": 150,
+                      "wmin": 420},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "magic": "pfetlvt", "lmin": 350,
+                      "wmin": 420},
     "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "wmin": CAPM_1, "lmin": CAPM_1},
+    # the kit models res_xhigh_po at these widths and pnp_05v5 at these emitter sides only
+    "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "widths": (350, 690, 1410, 2850, 5730), "lmin": 500},
+    "pnp_05v5": {"model": "sky130_fd_pr__pnp_05v5", "emitters": (680, 3400)},
 }
 
 

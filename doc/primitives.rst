@@ -61,52 +61,166 @@ of the cell are mirror images about the pair's centre.
 Generators
 ----------
 
-The MOS and MiM generators take W, L, finger count, a pattern string and a
-dummy count. The guard ring takes its ring width, inner clearance, contact
-rows and P or N in place of W, L and fingers. Each generator returns a cell
-that ``amprect.magic`` turns into Tcl, and has a SPICE template in
-``templates/``.
+Every primitive takes the same five inputs: W, L, a finger count, a pattern
+string and a dummy count. A pattern has one row per ``/`` and one letter per
+device unit, read from left to right (``ABBA/BAAB`` is two rows). The
+generators check their inputs before anything is drawn, return a cell that
+``amprect.magic`` turns into Tcl, and render the cell's subcircuit from its
+own template in ``templates/``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Generator
-     - Draws
-     - Patterns it accepts
-   * - ``mos_row``
-     - one row of nfet_01v8 or pfet_01v8 units with a shared source rail below and a met1 pad per drain and gate above, with dummies at both ends tied to the rail. Every contact stripe is covered by li1 and a metal1 strap, which runs to the drain's pad or down to the source rail. W is one finger width or a width per letter, and where the diffusion changes width the column is widened so that the diffusion runs 0.25 um past each gate. A unit of one finger has its source toward the row end or toward a one-finger unit of its own letter, and the diffusion is cut (0.27 um) where two different drains would meet
-     - one row of A to D; fingers a unit is 1 or even; every unit needs a free source column for its gate contact (inside the unit, or next to a dummy)
-   * - ``mos_fingers``
-     - a ``mos_row`` in its closed ring (p+ for nfets, n+ in the n-well for pfets), with the deep n-well option for nfets
-     - as ``mos_row``
+   * - Primitive
+     - W and L
+     - Fingers
+     - Pattern letters
+     - Dummies
+     - Device
+   * - ``matched_pair``
+     - finger width and gate length
+     - fingers of each unit
+     - A and B, as many of each
+     - gates at each end of the row, tied to S
+     - nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt
    * - ``cross_coupled``
-     - an nfet row and a pfet row facing each other, each in its ring, with N1 and N2 routed between them. Fingers are per device, half in each of its two places. The pfet row takes the pattern with A and B swapped, and each row stacks its metal2 tracks from the inner drains to the outer gates, so N1 and N2 meet the same wiring. Each net rises from the outermost pad of its side to its channel track
-     - ABBA or BAAB, an even finger count, at least one dummy
+     - one W for the nfets and one for the pfets, one L
+     - fingers of each device, half in each of its places
+     - ABBA or BAAB, A and B the two inverters
+     - at least one at each end of both rows
+     - nfet_01v8 and pfet_01v8
+   * - ``current_mirror``
+     - finger width and gate length
+     - fingers of each unit
+     - A the diode-connected reference, B and C the outputs, each ratio its
+       letter count over A's (``ABCBA`` gives 1:1 and 1:2)
+     - gates at each end of the row, tied to S
+     - as the matched pair
    * - ``mim_array``
-     - cap_mim_m3_1 units on one metal3 bottom plate, top plates joined on metal4
-     - one capacitor per array (letter A), no dummy units
+     - unit plate width and length
+     - units of each capacitor
+     - A, B, ... one letter per capacitor
+     - none
+     - cap_mim_m3_1
+   * - ``res_array``
+     - segment width (0.35, 0.69, 1.41, 2.85 or 5.73 um) and the kit's l
+     - segments of each resistor, in series
+     - A, B, ... one letter per resistor
+     - segments at each end of every row, tied to BODY
+     - res_xhigh_po
+   * - ``pnp_cluster``
+     - emitter size, 0.68 or 3.40 um square
+     - not used
+     - AAA/ABA/AAA only, A the eight and B the unit
+     - none
+     - pnp_05v5
    * - ``guard_ring``
-     - a closed ring of p+ (P) or n+ (N) tap with contacts and local interconnect all round, and metal1 on one side
-     - P or N, no dummies
+     - ring width and inner clearance
+     - contact rows
+     - P (p+ tap) or N (n+ tap)
+     - none
+     - substrate or n-well tap
 
-A bad input raises ``PatternError`` or ``TechError`` before anything is
-written: an empty pattern, an unknown letter, rows of unequal length, a
-negative dummy count, W or L under the kit minimum, an odd finger count, an
-unknown device or kit, or a missing ``PDK_ROOT``.
+The MOS primitives take ``body="dnwell"`` for nfets, which puts the row in an
+isolated p-well (BODY) inside a deep n-well tapped by its own n+ ring (WELL).
+The building blocks below them are ``mos_row`` (one row, shared source rail,
+a metal1 pad per drain and gate) and ``mos_fingers`` (a row in its closed
+ring). Every MOS unit of an lvt device, dummies included, is drawn lvt,
+because the kit keeps a standard gate at least 0.36 um from an lvt one.
 
-The samples that ``python -m amprect.build --samples`` builds were run
-through ``signoff run --only drc,lvs`` with a scratch configuration that
-includes the rectifier's limits file and lists every sample with the ports
-of its subcircuit. The cross-coupled pairs (sample_xc, sample_xc4_dnw), the
-rows in rings (sample_fingers, sample_fingers_dnw, sample_pfingers,
-sample_stepped, sample_single) and sample_mim passed both. The bare rows
-sample_nrow and sample_prow have no tap, well tap or port label of their
-own, so they fail DRC (LU.2, licon.7, diff/tap.11, nwell.4, poly.5) and
-LVS (no port labels), and sample_ring fails LVS because its schematic holds
-no device. Rows and rings are drawn to be placed inside a ring cell, not
-alone. The configuration is not committed, because sign-off takes a
-configuration only with a locked limits file of its name, and the
-primitives' one (with the mirror-ratio row) comes with the current mirror.
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Ports
+   * - ``matched_pair``
+     - DA DB GA GB S BODY, and WELL with the deep n-well
+   * - ``current_mirror``
+     - DA (also the common gate) DB, DC when C is used, S BODY, and WELL
+   * - ``cross_coupled``
+     - N1 N2 LO HI BODY
+   * - ``mim_array``
+     - TOP BOTTOM for one capacitor
+   * - ``res_array``
+     - A1 A2, B1 B2, ... for the ends of each resistor, and BODY
+   * - ``pnp_cluster``
+     - EA (the eight emitters) EB, B (the bases) and C (the collector ring)
+   * - ``guard_ring``
+     - TAP
+
+From Python, a 1:2 lvt mirror in its ring, drawn and extracted by Magic
+under ``build/``:
+
+.. code-block:: python
+
+   from amprect.build import build
+   from amprect.primitives.mirror import current_mirror
+   build([current_mirror("mirror", "pfet_01v8_lvt", 1000, 1000, 4, "ABCBA", 1)], "build")
+
+Sizes are in nanometres. A bad input raises ``PatternError`` or ``TechError``
+before anything is written, for example a letter that does not fit the
+primitive (C in a matched pair, a mirror without A, a pnp pattern other than
+eight A round one B), a width or emitter the kit does not model, W or L under
+the kit minimum, an odd finger count, an unknown device or kit, or a missing
+``PDK_ROOT``.
+
+Sign-off of the samples
+-----------------------
+
+``signoff run signoff/primitives.toml`` signs off one sample of each
+primitive: DRC in KLayout and Magic, LVS with pins and sizes, extraction,
+an area row each and the mirror's ratio. The limits are the project's own.
+The guard ring's sample holds one nfet (a ring on its own holds no device for
+LVS to compare), and the resistor, pnp and MiM samples are extracted without
+wire resistance, where Magic's resistance extraction can fail on cells with
+no MOS.
+
+The mirror_ratio bench (``benches/primitives_mirror_ratio.sp``) pulls 40 uA
+from DA of the pfet_01v8_lvt mirror sample, holds DB and DC at DA's voltage
+and reads their currents against the drawn 1:1 and 1:2. The figures below
+are from the run of that configuration on the working tree that became
+commit SAMPLECOMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - mirror_ratio, at every corner, on the RC extraction
+     - at most 2%
+     - 0.148 to 0.190%, worst at -40 C (0 on the schematic)
+   * - mirror_ratio_sigma, stretch, 40 samples at tt
+     - at most 2%
+     - 1.46%
+   * - area of sample_pair (nfet_01v8 2/0.5 um, 2 fingers, ABBA, 1 dummy)
+     - 165 um2
+     - 149.24 um2
+   * - area of sample_xc
+     - 145 um2
+     - 130.30 um2
+   * - area of sample_mirror (pfet_01v8_lvt 1/1 um, 4 fingers, ABCBA, 1 dummy)
+     - 305 um2
+     - 275.36 um2
+   * - area of sample_mim (4 units, AA/AA)
+     - 128 um2
+     - 115.35 um2
+   * - area of sample_res (0.35 um, l = 5 um, 2 segments a resistor, AB/BA, 1 dummy)
+     - 115 um2
+     - 103.58 um2
+   * - area of sample_pnp (3.40 um emitters)
+     - 410 um2
+     - 369.79 um2
+   * - area of sample_ring_nfet
+     - 25 um2
+     - 22.37 um2
+
+Each area limit is the sample's drawn area at its first sign-off plus about
+10%, so that a change that grows a primitive shows. By hand, the mirror's
+output error from mismatch has a sigma of gm / I times the pair's threshold
+sigma: 4.57 /V (the reference finger's gm at 5 uA, from the bench's
+operating point at tt) times 5.06 mV (14.31 mV um over the square root of
+8 um2), or 2.3%, against the 1.46% that the 40 samples gave.
 
 Geometry report and invariants
 ------------------------------

@@ -14,6 +14,10 @@ HAND_COUNT = {
     "sample_single": 6,    # ABBA, 1 finger a unit, 1 dummy each end
     "sample_mim": 4,       # AA/AA
     "sample_ring": 0,
+    "sample_res": 8,       # AB/BA, 2 segments a resistor, 1 dummy each end of both rows
+    "sample_pnp": 9,       # AAA/ABA/AAA
+    "sample_pair": 10,     # ABBA, 2 fingers a unit, 1 dummy each end
+    "sample_mirror": 22,   # ABCBA, 4 fingers a unit, 1 dummy each end
 }
 
 
@@ -52,10 +56,13 @@ def layout_devices(gds):
     def shapes(layer, datatype):
         return kdb.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
 
-    # gates are poly over diffusion, MiM units are capm
+    # gates are poly over diffusion, MiM units are capm, resistor bodies are poly under the resistor marker
+    # and the xhigh_po implant, emitters are p+ diffusion in n-well under the pnp marker
     gates = shapes(66, 20) & shapes(65, 20)
     units = shapes(89, 44).merged()
-    return gates.count() + units.count()
+    bodies = (shapes(66, 20) & shapes(66, 13) & shapes(79, 20)).merged()
+    emitters = (shapes(65, 20) & shapes(94, 20) & shapes(64, 20) & shapes(82, 44)).merged()
+    return gates.count() + units.count() + bodies.count() + emitters.count()
 
 
 @pytest.mark.magic

@@ -1,5 +1,6 @@
 """The four layout invariants, held on the traced layout and its report groups."""
 
+from .layout import RING_KIND
 from .report import GRID, groups, pair_nets
 
 
@@ -29,14 +30,14 @@ def dummies(layout):
 
 
 def rings(layout):
-    """Every gate in the hole of a closed ring of its own kind, and every tap in a closed ring."""
+    """Every gate, resistor segment and emitter in the hole of a closed ring of its own kind, every tap in a ring."""
     misses = []
-    has_mos = any(unit.kind != "mim" for unit in layout.units)
+    has_mos = any(unit.kind in ("nfet", "pfet") for unit in layout.units)
     if has_mos and not any(layout.rings.values()):
         misses.append("ring: the cell has MOS gates and no closed ring")
     for unit in layout.gates_outside:
-        ring = "p+" if unit.kind == "nfet" else "n+"
-        misses.append(f"ring: {unit.kind} gate at {unit.box} nm lies in no closed {ring} ring")
+        part = {"res": "segment", "pnp": "emitter"}.get(unit.kind, "gate")
+        misses.append(f"ring: {unit.kind} {part} at {unit.box} nm lies in no closed {RING_KIND[unit.kind]}+ ring")
     for kind, boxes in layout.open_taps.items():
         for box in boxes:
             misses.append(f"ring: {kind}+ tap at {box} nm belongs to no closed ring")

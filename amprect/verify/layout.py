@@ -1,6 +1,6 @@
 """Units, nets and rings of one GDS top cell, traced with KLayout."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -23,9 +23,13 @@ MET4 = (71, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
+POLYRES = (66, 13)
+URPM = (79, 20)
+PNPID = (82, 44)
 LABELS = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 ROUTES = (LI1, MET1, MET2, MET3, MET4)
 PROBE = 20                   # nm past a gate edge where its source or drain is read
+RING_KIND = {"nfet": "p", "pfet": "n", "res": "p", "pnp": "n"}   # the tap of the ring each unit lies in
 
 
 class VerifyError(Exception):
@@ -34,9 +38,10 @@ class VerifyError(Exception):
 
 @dataclass(frozen=True)
 class Unit:
-    kind: str                # nfet, pfet or mim
+    kind: str                # nfet, pfet, mim, res or pnp
     box: tuple               # x0, y0, x1, y1 in nm
-    terminals: tuple         # gate, left, right; or top, bottom
+    terminals: tuple         # gate, left, right; top, bottom; the two ends of a segment; or emitter, base
+    string: tuple = ()       # end nets of the series string that a resistor segment lies in
 
     @property
     def center(self):
@@ -73,6 +78,42 @@ def _names(circuit):
             for net in nets}
 
 
+def _surrounds(polygon, box):
+    """The polygon is a ring with the box in its hole."""
+    if polygon.holes() != 1:
+        return False
+    return box.inside(db.Polygon(list(polygon.each_point_hole(0))).bbox())
+
+
+def strings(units, labelled):
+    """Each resistor segment with the end nets of its series string.
+
+    An unlabelled net that touches exactly two segments joins them into one string. The string's
+    own ends, and any labelled net, are what names the device.
+    """
+    segments = [index for index, unit in enumerate(units) if unit.kind == "res" and not unit.dummy]
+    touching = {}
+    for index in segments:
+        for net in units[index].terminals:
+            touching.setdefault(net, []).append(index)
+    links = {net for net, members in touching.items() if net not in labelled and len(members) == 2}
+    parent = {index: index for index in segments}
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for net in links:
+        first, second = touching[net]
+        parent[root(first)] = root(second)
+    ends = {}
+    for index in segments:
+        ends.setdefault(root(index), set()).update(net for net in units[index].terminals if net not in links)
+    return [replace(unit, string=tuple(sorted(ends[root(index)]))) if index in parent else unit
+            for index, unit in enumerate(units)]
+
+
 def read(path):
     """Trace one GDS file: its top cell, flattened."""
     path = Path(path)
@@ -102,7 +143,8 @@ def trace(layout, top):
         layers[pair] = l2n.make_polygon_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}")
         return layers[pair]
 
-    for pair in (NWELL, DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM):
+    for pair in (NWELL, DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM,
+                 POLYRES, URPM, PNPID):
         polygon_layer(pair)
     texts = {metal: l2n.make_text_layer(layout.layer(*label), f"{label[0]}_{label[1]}_text")
              for metal, label in LABELS.items()}
@@ -112,11 +154,15 @@ def trace(layout, top):
     source_drain = layers[DIFF] - layers[POLY]
     via3_plate = layers[VIA3] & layers[CAPM]
     via3_metal = layers[VIA3] - layers[CAPM]
-    for name, region in (("gate", gate), ("sd", source_drain), ("via3_plate", via3_plate), ("via3_metal", via3_metal)):
+    # a resistor body is cut out of the poly, so that its two contact heads stay apart
+    res_body = layers[POLY] & layers[POLYRES] & layers[URPM]
+    poly = layers[POLY] - res_body
+    for name, region in (("gate", gate), ("sd", source_drain), ("via3_plate", via3_plate), ("via3_metal", via3_metal),
+                         ("res_body", res_body), ("poly_wire", poly)):
         l2n.register(region, name)
 
     # connectivity, bottom to top; the MiM top plate reaches metal4 only through its own via3
-    steps = [(source_drain, layers[LICON]), (layers[TAP], layers[LICON]), (layers[POLY], layers[LICON]),
+    steps = [(source_drain, layers[LICON]), (layers[TAP], layers[LICON]), (poly, layers[LICON]),
              (layers[LICON], layers[LI1]), (layers[LI1], layers[MCON]), (layers[MCON], layers[MET1]),
              (layers[MET1], layers[VIA]), (layers[VIA], layers[MET2]), (layers[MET2], layers[VIA2]),
              (layers[VIA2], layers[MET3]), (layers[MET3], via3_metal), (via3_metal, layers[MET4]),
@@ -148,7 +194,7 @@ def trace(layout, top):
             sides = ((box.left - PROBE, y), (box.right + PROBE, y))
         else:
             sides = ((x, box.bottom - PROBE), (x, box.top + PROBE))
-        terminals = (probe(layers[POLY], x, y),) + tuple(probe(source_drain, *side) for side in sides)
+        terminals = (probe(poly, x, y),) + tuple(probe(source_drain, *side) for side in sides)
         if None in terminals:
             raise VerifyError(f"{top.name}: {kind} gate at {box} has a terminal on no net")
         units.append(Unit(kind, (box.left, box.bottom, box.right, box.top), terminals))
@@ -161,6 +207,42 @@ def trace(layout, top):
         if None in terminals:
             raise VerifyError(f"{top.name}: MiM unit at {box} has a plate on no net")
         units.append(Unit("mim", (box.left, box.bottom, box.right, box.top), terminals))
+
+    # resistor segments, one a body, read on the poly just past its two ends
+    for polygon in res_body.merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise VerifyError(f"{top.name}: resistor body at {box} is not a rectangle")
+        x, y = box.center().x, box.center().y
+        # a short wide segment is wider than it is long, so the ends are found by trying both axes
+        for ends in (((x, box.bottom - PROBE), (x, box.top + PROBE)), ((box.left - PROBE, y), (box.right + PROBE, y))):
+            terminals = tuple(probe(poly, *end) for end in ends)
+            if None not in terminals:
+                break
+        if None in terminals:
+            raise VerifyError(f"{top.name}: resistor segment at {box} has an end on no net")
+        units.append(Unit("res", (box.left, box.bottom, box.right, box.top), terminals))
+
+    # pnp emitters, one a p+ diffusion in a pnp well, with the base read on an n+ tap of that well
+    pnp_well = (well & layers[PNPID]).merged()
+    base_taps = layers[TAP] & layers[NSDM] & pnp_well
+    for polygon in (layers[DIFF] & layers[PSDM] & pnp_well).merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise VerifyError(f"{top.name}: emitter at {box} is not a rectangle")
+        taps = list((base_taps & pnp_well.interacting(db.Region(polygon))).merged().each())
+        if not taps:
+            raise VerifyError(f"{top.name}: emitter at {box} has no n+ tap in its well")
+        taps.sort(key=lambda tap: not _surrounds(tap, box))
+        # the lowest, leftmost corner of a rectilinear tap has the tap above it and to its right
+        corner = min(taps[0].each_point_hull(), key=lambda point: (point.y, point.x))
+        terminals = (probe(source_drain, box.center().x, box.center().y),
+                     probe(layers[TAP], corner.x + 1, corner.y + 1))
+        if None in terminals:
+            raise VerifyError(f"{top.name}: emitter at {box} has a terminal on no net")
+        units.append(Unit("pnp", (box.left, box.bottom, box.right, box.top), terminals))
+    labelled = {names[net.cluster_id] for net in circuit.each_net() if net.name}
+    units = strings(units, labelled)
 
     # routed length of every net: the longer side of each merged route polygon
     routes = {}
@@ -197,9 +279,9 @@ def rings(result, layers, gate):
         result.rings[kind] = [(h.bbox().left, h.bbox().bottom, h.bbox().right, h.bbox().top) for h in closed]
         result.open_taps[kind] = open_taps
     for unit in result.units:
-        if unit.kind == "mim":
+        if unit.kind not in RING_KIND:
             continue
-        kind = "p" if unit.kind == "nfet" else "n"
+        kind = RING_KIND[unit.kind]
         box = db.Box(*unit.box)
         if not any(not db.Region(hole).covering(db.Region(box)).is_empty() for hole in holes[kind]):
             result.gates_outside.append(unit)

@@ -10,8 +10,8 @@ GRID = 5
 @dataclass
 class Device:
     kind: str
-    gate: str                # gate net, or top plate of a MiM
-    others: tuple            # source and drain nets, or the bottom plate
+    gate: str                # gate net, top plate of a MiM, first end of a resistor or emitter of a pnp
+    others: tuple            # source and drain nets, the bottom plate, the other end, or the base
     units: list
 
     @property
@@ -40,8 +40,19 @@ def _near(a, b):
     return bx0 - ax1 <= GAP and ax0 - bx1 <= GAP and by0 - ay1 <= GAP and ay0 - by1 <= GAP
 
 
+def _linked(a, b):
+    """Two segments of one resistor string, or two emitters on one base.
+
+    Both can lie further apart than GAP: a string's rows sit behind their contact heads, and
+    every emitter has a well of its own.
+    """
+    if a.kind == "res":
+        return bool(a.string) and a.string == b.string
+    return a.kind == "pnp" and a.terminals[1] == b.terminals[1]
+
+
 def groups(units):
-    """Units of one kind that lie within GAP of each other, transitively."""
+    """Units of one kind that lie within GAP of each other, or are linked, transitively."""
     found = []
     for kind in sorted({unit.kind for unit in units}):
         pending = [unit for unit in units if unit.kind == kind]
@@ -51,7 +62,7 @@ def groups(units):
             while grew:
                 grew = False
                 for unit in list(pending):
-                    if any(_near(unit, member) for member in cluster):
+                    if any(_near(unit, member) or _linked(unit, member) for member in cluster):
                         cluster.append(unit)
                         pending.remove(unit)
                         grew = True
@@ -66,6 +77,9 @@ def _group(kind, units):
             continue
         if kind == "mim":
             key = (unit.terminals[0], (unit.terminals[1],))
+        elif kind == "res":
+            ends = unit.string or unit.terminals
+            key = (ends[0], tuple(ends[1:]))
         else:
             key = (unit.terminals[0], tuple(sorted(unit.terminals[1:])))
         devices.setdefault(key, Device(kind, key[0], key[1], [])).units.append(unit)
@@ -83,6 +97,9 @@ def pair_nets(first, second):
     """Nets that play the same part in two devices: the gates, and the drains that they do not share."""
     if first.kind == "mim":
         return [(first.gate, second.gate)] if first.gate != second.gate else []
+    if first.kind == "pnp":
+        # the 1:8 cluster is a ratio, so its two emitter nets are no pair
+        return []
     shared = set(first.others) & set(second.others)
     pairs = [(first.gate, second.gate)]
     mine = [net for net in first.others if net not in shared]

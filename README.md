@@ -13,7 +13,7 @@ Every netlist comes from a Jinja2 template in `templates/`, and every layout fro
 | `make check-geometry` | reads each built GDS back (`python -m amprect.verify`), writes its geometry report to `build/report/` and fails on a miss of the four layout invariants that `signoff/geometry.listed` does not list |
 | `make benches` | writes the ngspice decks in `benches/` again from their templates |
 
-`bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `make check-geometry`, `signoff run signoff/rectifier.toml` and `signoff run signoff/supply_monitor.toml`, and prints the open items.
+`bash .ci/run` does what CI does: it installs what it needs into a fresh virtual environment, runs `make test`, builds from source, runs `make check-geometry`, `signoff run` on `signoff/rectifier.toml`, `signoff/supply_monitor.toml` and `signoff/primitives.toml`, and prints the open items.
 
 ## Tools
 
@@ -34,10 +34,10 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 
 | folder | contents |
 |---|---|
-| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/`, `blocks/`, `sizing/`, `measure/`, `verify/` (geometry report and layout invariants, in KLayout Python) |
+| `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/` (matched pair, cross-coupled pair, current mirror, MiM array, res_xhigh_po array, pnp 1:8 cluster, guard ring), `blocks/`, `sizing/`, `measure/`, `verify/` (geometry report and layout invariants, in KLayout Python) |
 | `templates/` | one SPICE template per primitive and block |
 | `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study); for the monitor `supply_monitor_thresholds.sp` (slow ramp), `supply_monitor_startup.sp` (fast rises), `supply_monitor_iq.sp`, `supply_monitor_overvoltage.sp` (VDD at 3.2 V) and `supply_monitor_step.sp` (40 ns steps) |
-| `signoff/` | `rectifier.toml`, `supply_monitor.toml`, the locked limits files copied from the lock, `pending`, and `geometry.listed` (the geometry misses that `pending` carries) |
+| `signoff/` | `rectifier.toml`, `supply_monitor.toml`, `primitives.toml` (one sample of each primitive, with the project's own limits), the locked limits files copied from the lock, `pending`, and `geometry.listed` (the geometry misses that `pending` carries) |
 | `views/` | `report/rectifier.json`, the rectifier's geometry report as `make check-geometry` writes it; sign-off checks that it equals the one just built |
 | `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record and layout), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `supply_monitor_sizing.rst` (the monitor's circuit, sizing, benches and results), `primitives.rst` |
 | `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points, the stage 2 body study and the read and write levels at every corner (`levels.toml`), `cost.py`, which tabulates the core-seconds, transients and simulated time of a sign-off run per bench and per fault entry, `step_accuracy.py`, which holds each bench at its step ceiling against the same deck at T/256, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv`, `layout_sizes.py`, which draws, extracts and runs candidate sizes, `extraction_cost.py`, which times one transient on each extraction, and `switch_fit.py`, which fits the constants of the stage model (`amprect.sizing.stage_model`) to the kit; for the monitor `monitor_devices.py`, which fits the kit figures of its pnps, MOS pairs and resistors (`monitor_devices.csv`), and `monitor_cases.py`, which runs its ramp-rate, amplifier-offset, temperature and leakage cases |
