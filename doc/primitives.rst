@@ -179,7 +179,7 @@ The mirror_ratio bench (``benches/primitives_mirror_ratio.sp``) pulls 40 uA
 from DA of the pfet_01v8_lvt mirror sample, holds DB and DC at DA's voltage
 and reads their currents against the drawn 1:1 and 1:2. The figures below
 are from the run of that configuration on the working tree that became
-commit SAMPLECOMMIT.
+commit eb08590.
 
 .. list-table::
    :header-rows: 1
