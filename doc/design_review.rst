@@ -229,8 +229,10 @@ Findings
        the letters were named.
      - low
      - A names the eight devices and B the unit.
-     - Not built yet: the pnp_05v5 cluster (open in signoff/pending as
-       amprect:primitive:pnp_cluster).
+     - ``pnp_cluster`` in ``amprect.primitives.pnp`` takes AAA/ABA/AAA with
+       A the eight and refuses any other pattern (tests/test_res_pnp.py), and
+       its sample (sample_pnp) passes DRC and LVS in ``signoff run
+       signoff/primitives.toml`` with eight emitters on EA and one on EB.
    * - 10b
      - The area estimate left out Ci.
      - The MiM area estimate did not count Ci.
