@@ -329,7 +329,7 @@ plan only. The status column gives the runs that now cover them.
 Third turn
 ----------
 
-The plan of the next release was reviewed once more (*Design review of the
+The plan of the next release had one more review turn (*Design review of the
 architecture*, Review of the next release). Finding 11 is a fault of the
 monitor of this release.
 

@@ -431,6 +431,10 @@ run of commit bc20cc7 (six cores) gives the core-seconds of the spec group:
      - 93
      - 169
 
+On two cores, ``signoff run signoff/supply_monitor.toml`` took 84 s in
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 316c5d4, against
+the monitor's share of 10 minutes.
+
 Open findings
 -------------
 
