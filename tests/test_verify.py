@@ -10,8 +10,8 @@ from amprect.primitives.cross_coupled import cross_coupled
 from amprect.primitives.fingers import mos_fingers
 from amprect.verify import invariants
 from amprect.verify.__main__ import main
-from amprect.verify.layout import (LABELS, MET1, MET2, MET3, MET4, NSDM, PSDM, TAP, VIA, VIA3, Layout, Unit,
-                                   VerifyError, read)
+from amprect.verify.layout import (DIFF, LABELS, LI1, LICON, MET1, MET2, MET3, MET4, NSDM, POLY, PSDM, TAP, VIA,
+                                   VIA3, Layout, Unit, VerifyError, read)
 from amprect.verify.report import groups, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +25,7 @@ def built(tmp_path_factory):
     cells = [mos_fingers("vf_abba", "nfet_01v8", 1000, 150, 2, "ABBA", 1),
              mos_fingers("vf_aabb", "nfet_01v8", 1000, 150, 2, "AABB", 1),
              mos_fingers("vf_pab", "pfet_01v8", 2000, 150, 2, "ABBA", 1),
+             mos_fingers("vf_long", "pfet_01v8", 500, 2000, 2, "ABBA", 1),
              cross_coupled("vf_xc2", 1000, 4000, 150, 2, "ABBA", 1),
              cross_coupled("vf_xc2", 1000, 4000, 150, 2, "ABBA", 1, "dnwell"),
              cross_coupled("vf_xc4", 700, 1500, 180, 4, "BAAB", 2),
@@ -55,11 +56,27 @@ def replace_taps(layout, top, region):
 
 
 @pytest.mark.magic
-@pytest.mark.parametrize("cell", ["vf_abba", "vf_pab"])
+@pytest.mark.parametrize("cell", ["vf_abba", "vf_pab", "vf_long"])
 def test_common_centroid_row_holds(built, cell):
     folder, _ = built
     layout = read(folder / f"{cell}.gds")
     assert invariants.centroid(layout) + invariants.dummies(layout) + invariants.rings(layout) == []
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("turn", [0, 1], ids=["as_drawn", "turned"])
+def test_long_gate_units_on_their_nets(built, tmp_path, turn):
+    # 0.5/2 um pfet fingers are wider than tall. Turned a quarter, the poly runs along x and the row along y.
+    folder, _ = built
+    path = folder / "vf_long.gds"
+    if turn:
+        path = edited(path, tmp_path / "vf_long.gds", lambda layout, top: top.transform(db.Trans(db.Trans.R90)))
+    layout = read(path)
+    row = sorted(layout.units, key=lambda unit: unit.center[turn])
+    drains = {"S": "S", "GA": "DA", "GB": "DB"}
+    assert [unit.terminals[0] for unit in row] == ["S", "GA", "GA", "GB", "GB", "GB", "GB", "GA", "GA", "S"]
+    assert all(set(unit.terminals[1:]) == {"S", drains[unit.terminals[0]]} for unit in row)
+    assert invariants.centroid(layout) + invariants.rings(layout) == []
 
 
 @pytest.mark.magic
@@ -336,6 +353,53 @@ def test_route_length_by_hand(tmp_path, lower, via, upper):
     path = tmp_path / "routes.gds"
     layout.write(str(path))
     assert read(path).routes == {"A": 14000, "B": 3000}
+
+
+# a lone nfet drawn by hand
+
+def transistor(path, width, length, upright):
+    """Source left or below, drain opposite, gate pad past the poly's far end, the poly along y when upright."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lone")
+
+    def draw(pair, x0, y0, x1, y1, text=None):
+        box = db.Box(x0, y0, x1, y1) if upright else db.Box(y0, x0, y1, x1)
+        top.shapes(layout.layer(*pair)).insert(box)
+        if text:
+            top.shapes(layout.layer(*LABELS[pair])).insert(db.Text(text, box.center().x, box.center().y))
+
+    middle = width // 2
+    draw(DIFF, -500, 0, length + 500, width)
+    draw(POLY, 0, -130, length, width + 800)
+    contacts = ((-400, middle - 85, "S"), (length + 230, middle - 85, "D"), (length // 2 - 85, width + 500, "G"))
+    for x0, y0, text in contacts:
+        draw(LICON, x0, y0, x0 + 170, y0 + 170)
+        draw(LI1, x0 - 50, y0 - 50, x0 + 220, y0 + 220, text)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("upright", [True, False], ids=["poly_along_y", "poly_along_x"])
+@pytest.mark.parametrize("width, length", [(500, 2000), (420, 500), (1000, 1000), (2000, 500)],
+                         ids=["0.5_by_2", "0.42_by_0.5", "square", "2_by_0.5"])
+def test_gate_read_whatever_its_shape(tmp_path, width, length, upright):
+    layout = read(transistor(tmp_path / "lone.gds", width, length, upright))
+    box = (0, 0, length, width) if upright else (0, 0, width, length)
+    assert [(unit.kind, unit.box, unit.terminals) for unit in layout.units] == [("nfet", box, ("G", "S", "D"))]
+
+
+def test_gate_with_diffusion_all_round_fails(tmp_path):
+    # a poly island inside a diffusion leaves no axis free of diffusion, so no source and drain can be told apart
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("island")
+    top.shapes(layout.layer(*DIFF)).insert(db.Box(0, 0, 2000, 2000))
+    top.shapes(layout.layer(*POLY)).insert(db.Box(500, 500, 1500, 1500))
+    path = tmp_path / "island.gds"
+    layout.write(str(path))
+    with pytest.raises(VerifyError, match="diffusion on all four sides"):
+        read(path)
 
 
 # inputs that must fail

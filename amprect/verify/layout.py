@@ -40,7 +40,8 @@ class VerifyError(Exception):
 class Unit:
     kind: str                # nfet, pfet, mim, res or pnp
     box: tuple               # x0, y0, x1, y1 in nm
-    terminals: tuple         # gate, left, right; top, bottom; the two ends of a segment; or emitter, base
+    terminals: tuple         # gate, then source and drain left to right or bottom to top; top, bottom;
+                             # the two ends of a segment; or emitter, base
     string: tuple = ()       # end nets of the series string that a resistor segment lies in
 
     @property
@@ -190,14 +191,21 @@ def trace(layout, top):
             raise VerifyError(f"{top.name}: gate at {box} is not a rectangle")
         kind = "pfet" if not (db.Region(polygon) & well).is_empty() else "nfet"
         x, y = box.center().x, box.center().y
-        if box.width() <= box.height():
-            sides = ((box.left - PROBE, y), (box.right + PROBE, y))
-        else:
-            sides = ((x, box.bottom - PROBE), (x, box.top + PROBE))
-        terminals = (probe(poly, x, y),) + tuple(probe(source_drain, *side) for side in sides)
-        if None in terminals:
+
+        # source and drain
+        # The long side of a gate is its width only when W >= L, so we probe both axes. Exactly one must
+        # find diffusion past both edges, and the other lands in the poly's end caps.
+        found = []
+        for sides in (((box.left - PROBE, y), (box.right + PROBE, y)), ((x, box.bottom - PROBE), (x, box.top + PROBE))):
+            nets = tuple(probe(source_drain, *side) for side in sides)
+            if None not in nets:
+                found.append(nets)
+        if len(found) > 1:
+            raise VerifyError(f"{top.name}: {kind} gate at {box} has diffusion on all four sides")
+        gate_net = probe(poly, x, y)
+        if gate_net is None or not found:
             raise VerifyError(f"{top.name}: {kind} gate at {box} has a terminal on no net")
-        units.append(Unit(kind, (box.left, box.bottom, box.right, box.top), terminals))
+        units.append(Unit(kind, (box.left, box.bottom, box.right, box.top), (gate_net,) + found[0]))
 
     # MiM units, one a capm polygon
     for polygon in layers[CAPM].merged().each():
