@@ -14,15 +14,18 @@ install:
 layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
 	$(PYTHON) -m amprect.build --out $(BUILD) --samples $(SAMPLES)
-	$(PYTHON) -m amprect.sizing.supply_monitor --netlist $(BUILD)/spice/supply_monitor.spice
+	$(PYTHON) -m amprect.build --out $(BUILD) $(MONITOR)
 	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
+
+# the supply monitor and its two sub-blocks; the build writes the monitor's schematic beside them
+MONITOR = supply_monitor_comparator supply_monitor_flag supply_monitor
 
 # one sample of each primitive, signed off in signoff/primitives.toml
 SAMPLES = sample_pair sample_xc sample_mirror sample_mim sample_res sample_pnp sample_ring_nfet
 
 # primitives with devices and the blocks; the rows xc_n and xc_p are parts of xc and carry no ring of their own
-GEOMETRY = xc xc_dnw cc cstore rect_stage rect_stage_dnw rectifier $(SAMPLES)
+GEOMETRY = xc xc_dnw cc cstore rect_stage rect_stage_dnw rectifier $(SAMPLES) $(MONITOR)
 
 check-geometry:
 	$(PYTHON) -m amprect.verify --report $(BUILD)/report --listed signoff/geometry.listed $(GEOMETRY:%=$(BUILD)/gds/%.gds)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import magic, netlist, tech
 from .pattern import PatternError
+from .blocks import monitor_cells
 from .blocks.rect_stage import rect_stage
 from .blocks.rectifier import rectifier
 from .primitives.cross_coupled import cross_coupled
@@ -26,6 +27,11 @@ def cells():
         "rect_stage_dnw": rect_stage("dnwell"),
         "rectifier": rectifier(),
     }
+
+
+def monitor():
+    """Cells of the supply monitor, built only when named."""
+    return {**monitor_cells.cells(), "supply_monitor": monitor_cells.supply_monitor()}
 
 
 def studies():
@@ -97,6 +103,8 @@ def main(argv=None):
         else:
             table = samples() if args.samples else cells()
         names = args.names or list(table)
+        if args.names and not (args.samples or args.study):
+            table = {**table, **monitor()}
         unknown = [name for name in names if name not in table]
         if unknown:
             parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(table)}")

@@ -86,6 +86,8 @@ def render(cell):
             name=cell.name, children=_unique_subcircuits(children).rstrip("\n"), stage1=first.name,
             stage2=second.name, store=info["store"].name,
             stage2_body="VMID" if info["stage2_body"] == "dnwell" else "VSS")
+    if kind == "assembly":
+        return info.get("netlist") or _assembly(cell)
     raise ValueError(f"no template for cell {cell.name} of kind {kind!r}")
 
 
@@ -113,3 +115,20 @@ def _unique_subcircuits(text):
         if words[:1] == [".ends"]:
             skipping = False
     return "\n".join(kept) + "\n"
+
+
+def _assembly(cell):
+    """A block of parts: each part's subcircuit, then one instance of each on the block's nets."""
+    children, lines, seen = "", [], {}
+    for part, nets in cell.info["parts"]:
+        text = render(part)
+        children += text
+        ports = next(line.split()[2:] for line in text.splitlines() if line.split()[:2] == [".subckt", part.name])
+        instance = part.name.removeprefix(cell.name + "_")
+        seen[instance] = seen.get(instance, 0) + 1
+        if seen[instance] > 1:
+            instance += f"_{seen[instance] - 1}"
+        lines.append(f"X{instance} {' '.join(nets[port] for port in ports)} {part.name}")
+    head = f"* {cell.name}: parts in a column, routed by amprect.blocks.assemble (amprect.netlist)"
+    return "\n".join([head, _unique_subcircuits(children).rstrip("\n"),
+                      f".subckt {cell.name} {' '.join(cell.info['ports'])}", *lines, f".ends {cell.name}", ""])

@@ -17,8 +17,9 @@ PLANES = {
     "poly": ("poly",), "locali": ("li",), "metal1": ("m1",), "metal2": ("m2",), "metal3": ("m3",),
     "polycont": ("poly", "li"), "ndiffc": ("li",), "pdiffc": ("li",), "psubdiffcont": ("li",),
     "nsubdiffcont": ("li",), "viali": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3"),
+    "metal4": ("m4",), "via3": ("m3", "m4"), "xpc": ("poly", "li"), "mimcap": ("capm",), "mimcc": ("capm", "m4"),
 }
-ROUTED = ("li", "m1", "m2", "m3")
+ROUTED = ("li", "m1", "m2", "m3", "m4")
 
 
 def matched_pair(name, device, width, length, fingers, pattern="ABBA", dummies=1, body="substrate"):
