@@ -5,7 +5,8 @@ import pytest
 
 from amprect import netlist, tech
 from amprect.blocks.assemble import (PITCH, WIRE, AssemblyError, Part, apart, assemble, assemble_columns,
-                                     block_pairs, lone_part, own_metal, part_pairs, place_risers, plane_rects, stub)
+                                     block_pairs, lone_part, own_metal, part_pairs, place_risers, plane_rects,
+                                     shielded, stub)
 from amprect.blocks.monitor_cells import comparator, flag, supply_monitor
 from amprect.build import build
 from amprect.geometry import Cell, Rect, box
@@ -212,6 +213,91 @@ def test_columns_join_shared_nets_on_the_bus():
     assert any(rect.layer == "metal4" and rect.x0 < first["mid"] and rect.x1 > second["mid"] and rect.y0 < y < rect.y1
                for rect in block.rects)
     assert [label.text for label in block.labels if not label.port] == ["mid"]
+
+
+# shields
+
+def test_shield_tracks_go_between_signals_and_at_the_ends():
+    assert shielded(["a", "b"], "VSS") == [None, "a", None, "b", None]
+    assert shielded(["VSS", "a", "b"], "VSS") == ["VSS", "a", None, "b", None]
+    assert shielded(["a", "VSS"], "VSS") == [None, "a", "VSS"]
+    assert shielded(["VSS"], "VSS") == ["VSS"]
+    assert shielded(["a", "b"], None) == ["a", "b"]
+
+
+def test_block_without_vss_has_no_shields():
+    first = pads("first", [("A", 0, 0), ("B", 3000, 0)])
+    block = assemble("blk", ["IN", "OUT"], [(first, {"A": "IN", "B": "OUT"})])
+    assert block.info["shield"] is None and block.info["guards"] == [] and block.info["ties"] == []
+
+
+def columns_of(info, key):
+    return info[key] if isinstance(info["channel"], list) else [info[key]]
+
+
+@pytest.mark.parametrize("build_cell", [comparator, flag, supply_monitor])
+def test_no_two_signal_channel_tracks_are_neighbours(build_cell):
+    cell = build_cell()
+    info = cell.info
+    assert info["shield"] == "VSS"
+    for channel, guards, ties in zip(*(columns_of(info, key) for key in ("channel", "guards", "ties"))):
+        slots = sorted([(x, net) for net, x in channel.items()] + [(x, None) for x in guards])
+        order = [net for _, net in slots]
+        assert [b - a for (a, _), (b, _) in zip(slots, slots[1:])] == [PITCH] * (len(slots) - 1)
+        assert order[0] in (None, "VSS") and order[-1] in (None, "VSS")
+        for first, second in zip(order, order[1:]):
+            assert first in (None, "VSS") or second in (None, "VSS"), (first, second)
+
+        # every shield runs the whole height of its channel
+        tracks = [rect for rect in cell.rects if rect.layer == "metal3" and rect.x0 + WIRE // 2 in channel.values()
+                  and rect.y0 >= min(ties) - WIRE // 2]
+        low, high = min(rect.y0 for rect in tracks), max(rect.y1 for rect in tracks)
+        for x in guards + [channel["VSS"]]:
+            assert any(rect.layer == "metal3" and rect.x0 == x - WIRE // 2 and rect.y0 <= low and rect.y1 >= high
+                       for rect in cell.rects)
+
+
+@pytest.mark.parametrize("build_cell", [comparator, flag, supply_monitor])
+def test_every_signal_band_track_lies_between_two_shields(build_cell):
+    cell = build_cell()
+    info = cell.info
+    ties = {y for column in columns_of(info, "ties") for y in column} | set(info["bus_ties"])
+    bottom = min(ties)
+    tracks = [rect for rect in cell.rects if rect.layer == "metal4" and rect.height == WIRE and rect.width > WIRE
+              and rect.y0 >= bottom - WIRE // 2]
+    assert tracks
+    for rect in tracks:
+        y = (rect.y0 + rect.y1) // 2
+        if y not in ties:
+            assert {y - PITCH, y + PITCH} <= ties, rect
+
+    # shields span every signal track beside them
+    for rect in tracks:
+        y = (rect.y0 + rect.y1) // 2
+        if y in ties:
+            continue
+        for side in (y - PITCH, y + PITCH):
+            assert any(other.y0 == side - WIRE // 2 and other.x0 <= rect.x0 and other.x1 >= rect.x1
+                       for other in tracks), (rect, side)
+
+
+def test_stub_rows_of_each_net_end_on_a_shield_row():
+    cell = supply_monitor()
+    shields = cell.info["stub_shields"]
+    x0, y0, x1, _ = cell.bbox()
+    rows = {}
+    for rect in cell.rects:
+        y = (rect.y0 + rect.y1) // 2
+        if rect.layer == "metal4" and rect.height == WIRE and rect.y1 < min(cell.info["ties"][0]):
+            if y not in rows or rect.width > rows[y].width:
+                rows[y] = rect
+    assert len(shields) >= 2 and set(shields) <= set(rows)
+
+    # stub rows leave a free row under each net, and that row is a full width shield
+    assert all(rows[y].x0 == x0 and rows[y].x1 == x1 for y in shields)
+    assert min(shields) - WIRE // 2 == y0
+    for upper, lower in zip(shields, shields[1:]):
+        assert any(lower < y < upper for y in rows)
 
 
 # lone devices

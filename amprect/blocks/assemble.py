@@ -82,7 +82,7 @@ def check_nets(ports, parts):
         unknown = sorted(set(part.nets) - set(own))
         if unknown:
             raise AssemblyError(f"part {part.cell.name} has no port {', '.join(unknown)}")
-        used += [net for net in part.nets.values() if net not in used]
+        used += [net for net in dict.fromkeys(part.nets.values()) if net not in used]
     if len(set(ports)) != len(ports):
         raise AssemblyError(f"block ports {' '.join(ports)} name one port twice")
     unreached = [port for port in ports if port not in used]
@@ -352,8 +352,9 @@ def assemble_columns(name, ports, columns):
         cell.pin(net, "metal3", *places[net])
 
     pairs = block_pairs(parts)
+    cell.info = {}
     stubs = balance(cell, pairs, places, bottoms, floor)
-    cell.info = {"kind": "assembly", "parts": [(part.cell, part.nets) for part in parts], "ports": list(ports),
+    cell.info = {**cell.info, "kind": "assembly", "parts": [(part.cell, part.nets) for part in parts], "ports": list(ports),
                  "nets": nets, "channel": channels[0] if len(channels) == 1 else channels, "bus": bus,
                  "pairs": pairs, "stubs": stubs, "shield": shield,
                  "guards": guards[0] if len(columns) == 1 else guards, "ties": ties[0] if len(columns) == 1 else ties,
@@ -424,8 +425,7 @@ def balance(cell, pairs, places, bottoms, floor=None):
     for net, extra in added.items():
         below = stub(cell, places[net][0], bottoms[net], extra, y, ends)
         if floor and below != y:
-            rows.append(below)
-            below -= PITCH
+            rows.append(below + PITCH)
         y = below
 
     # shield rows between the rows of two nets
@@ -435,6 +435,7 @@ def balance(cell, pairs, places, bottoms, floor=None):
         for row in rows:
             cell.add(Rect("metal4", ends[0] - half, row - half, ends[1] + half, row + half))
             via_stack(cell, x, row, "metal3", "metal4", pad=WIRE)
+    cell.info["stub_shields"] = rows
 
     after = route_lengths(cell, seeds)
     for first, second in pairs:
@@ -527,7 +528,7 @@ def lay_column(cell, parts, nets, left, shield=None):
     channel = {net: slots[net] for net in nets}
 
     # band shields across the column and its channel
-    edge = max(slots.values()) + half
+    edge = max([*slots.values(), *guards]) + half
     for y in ties:
         cell.add(Rect("metal4", left - half, y - half, edge, y + half))
 

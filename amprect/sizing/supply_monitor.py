@@ -149,7 +149,7 @@ def size(**changes):
     resistors = core()
     taps = divider()
     sizes = dict(
-        core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(5.0, 5.0, 2),
+        core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(5.0, 5.0, 4),
         amp_input=Mos(4.0, 16.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(1.0, 4.0), bias_diode=Mos(1.0, 4.0),
         comparator_input=Mos(4.0, 4.0), comparator_load=Mos(4.0, 8.0), comparator_gain=Mos(1.0, 2.0),
         comparator_tail=Mos(1.0, 8.0), comparator_sink=Mos(1.0, 4.0),
