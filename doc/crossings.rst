@@ -121,3 +121,76 @@ sizes), and a tag that idles at a light load therefore leaves the monitor's
 2.0 V range far below the 50 kOhm rating. The efficiency there is low, and
 lowest at ff and hot, because the off switches leak against an output near
 its open-circuit voltage.
+
+Supply monitor
+--------------
+
+The monitor was run at the same crossings on its layout, extracted without
+wire resistance, through ``signoff sim studies/monitor_crossings.toml
+thresholds`` and ``step`` with ``--samples 0``, on the tree of commit
+1574d22. Its shortest benches that reach low VDD are the slow ramp
+(thresholds) and the 40 ns steps from 0 V, which include the step to 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - READ_OK rise
+     - WRITE_OK rise
+     - VREF hold from 0.9 V
+     - VREF settling after a step
+     - Flags early, missing
+   * - tt (reference)
+     - 0.999 V
+     - 1.604 V
+     - 1.06%
+     - 24.1 us
+     - 0, 0
+   * - ss, -40 C
+     - 1.003 V
+     - 1.601 V
+     - 0.44%
+     - 26.1 us
+     - 0, 0
+   * - ff, 85 C
+     - 0.981 V
+     - 1.611 V
+     - 3.99%
+     - 16.5 us
+     - 0, 0
+   * - ss, resistors and capacitors high
+     - 0.635 V
+     - 0.635 V
+     - 1.00%
+     - 32.5 us
+     - 3, 0
+   * - ss, resistors and capacitors low
+     - 0.993 V
+     - 1.600 V
+     - 1.05%
+     - 23.1 us
+     - 0, 0
+   * - ff, resistors and capacitors high
+     - 0.999 V
+     - 1.607 V
+     - 1.19%
+     - 25.7 us
+     - 0, 0
+   * - ff, resistors and capacitors low
+     - 0.995 V
+     - 1.602 V
+     - 1.21%
+     - 19.6 us
+     - 0, 0
+
+The monitor fails at ss with the passive corners high. On the slow ramp both
+flags rise together at 0.635 V, where VREF has just come up, and stay high
+down to 0.55 V, and in the steps to 0.9 and 1.2 V flags rise that should not.
+The schematic at the same crossing reads 0.988 and 1.597 V
+(``signoff sim studies/monitor_crossings.toml thresholds --corner ss_rc_high
+--schematic``), and a 60 us rise to 0.7 V on the extraction leaves both flags
+low with the comparators deciding correctly, so the fault is a dynamic one of
+the extracted layout near 0.63 V on the ramp. It was not traced further and
+is listed in ``signoff/pending`` (amprect:study:monitor_ss_rc_high). VREF
+settling misses 20 us at every crossing but ff at 85 C and ff with the passive
+corners low, as it does at the corners of the specification.

@@ -21,8 +21,9 @@ write benches that hold VOUT at a level while they search the power, and
 ``signoff run signoff/rectifier.toml`` with DRC, LVS, extraction with wire
 resistance, the specification rows and seven planted fault entries. The
 supply monitor has its schematic, its benches and ``signoff run
-signoff/supply_monitor.toml``, with every row held to the schematic because
-its layout is not drawn yet.
+signoff/supply_monitor.toml`` with every row held to its extracted
+layout, and one sample of each primitive is signed off in ``signoff run
+signoff/primitives.toml``.
 
 Findings
 --------
@@ -77,10 +78,9 @@ Findings
        larger for matching.
      - The vref_hold row of ``signoff/supply_monitor.toml`` (VREF within 1%
        of its 1.8 V value from VDD = 0.9 V up, at tt and ss at -40 C) and the
-       read_rise row at every corner, both on the schematic until the layout
-       exists (open in signoff/pending as supply_monitor:spec:vref_hold and
-       supply_monitor:spec:read_rise). At commit bc20cc7 vref_hold read 0.50
-       and 0.51%, and READ_OK rose at 0.981 to 0.995 V. The pnps are the
+       read_rise row at every corner, both on the extracted layout. On the
+       tree of commit 1574d22 vref_hold read 0.43 and 0.44%, and READ_OK rose
+       at 0.995 to 1.004 V. The pnps are the
        3.40 um emitter, which gave the extra headroom at ss and -40 C
        (``doc/supply_monitor_sizing.rst``).
    * - 3
@@ -96,9 +96,8 @@ Findings
        VDD = 0 V. Cases 1 and 2 of the second review tighten this.
      - The startup_quiet row (rises of 0.1, 3 and 100 us from 0 V) and the
        thresholds bench (a slow ramp) at every corner, -40 C and 85 C
-       included, on the schematic until the layout exists (open in
-       signoff/pending as supply_monitor:spec:startup_quiet). At commit
-       bc20cc7 no flag rose below 1.042 V.
+       included, on the extracted layout. On the tree of commit 1574d22 no
+       flag rose below 1.186 V.
    * - 4
      - Stage 2 nfets in the substrate are overstressed at the binding point.
      - With its body at VSS, a stage 2 nfet gate swings about 2.1 V above
@@ -216,8 +215,8 @@ Findings
        only, and case 3 of the second review replaces it. The monitor's bench
        ramps VDD to 3.2 V and prints its largest device voltage as a stretch
        row.
-     - The monitor's vstress_3v2 row, run on the schematic: 3.2 V against
-       1.98 V at commit bc20cc7, because every inverter and source of the
+     - The monitor's vstress_3v2 row, run on the extracted layout: 3.2 V against
+       1.98 V on the tree of commit 1574d22, because every inverter and source of the
        monitor sees the whole supply. It is a stretch row and stays unmet
        until the limiter of the next release
        (amprect:release2:shunt_limiter). On the RC extraction of the chosen
@@ -306,8 +305,9 @@ plan only. The status column gives the runs that now cover them.
      - READY senses VREF itself and adds a delay, and the flags are held low
        until it rises. The step rows of ``signoff/supply_monitor.toml``
        (step_early: WRITE_OK never high after a 40 ns step to 1.2 V, no flag
-       after a step to 0.9 V) hold at every corner on the schematic, and are
-       open in signoff/pending only for the layout.
+       after a step to 0.9 V) hold at every corner on the extracted layout.
+       At ss with the passive corners high the extracted monitor fails this
+       (``doc/crossings.rst``), listed in signoff/pending.
    * - 3
      - The -9.7 dBm absolute maximum is unsafe at loads lighter than
        50 kOhm, because it comes from VOUT reaching 2.0 V at 50 kOhm. At
@@ -361,8 +361,9 @@ monitor of this release.
      - The step bench of ``signoff/supply_monitor.toml`` (40 ns steps from
        0 V to 0.9, 1.2, 1.7 and 2.0 V, each held 40 us) with the rows
        step_settle, step_early and step_missing, at every corner on the
-       schematic (open in signoff/pending for the layout). At commit
-       bc20cc7 VREF settled within 1% in 10.8 to 13.0 us, no flag rose
-       early and every flag was high at the end of each step above its
-       level. ``studies/monitor_cases.py offset`` repeats the steps with the
+       schematic (commit bc20cc7: VREF settled within 1% in 10.8 to 13.0 us)
+       and since then on the extracted layout (tree of commit 1574d22): no
+       flag rose early and every flag was high at the end of each step
+       above its level, but VREF took 22.7 to 26.5 us, so step_settle is
+       open in signoff/pending. ``studies/monitor_cases.py offset`` repeats the steps with the
        amplifier's offset at +-3 sigma.

@@ -8,9 +8,10 @@ scales VDD so that each tap equals VREF at its level, and two comparators with
 hysteresis turn the taps into READ_OK and WRITE_OK. A ready detector holds
 both flags low until VREF is up and has had time to settle, whatever the
 supply does. The netlist is rendered from ``templates/supply_monitor.spice.j2``
-with the sizes of ``amprect.sizing.supply_monitor``, and ``make layout`` writes
-it to ``build/spice/supply_monitor.spice``. There is no layout yet, so every
-figure below is from the schematic.
+with the sizes of ``amprect.sizing.supply_monitor``, and ``make layout`` draws
+the layout (``amprect.blocks.monitor_cells``) and writes both to ``build/``.
+``signoff run signoff/supply_monitor.toml`` holds every row to the extracted
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +225,52 @@ offset Vos moves the PTAT voltage across R1, so VREF moves by about
 R3 / R1 Vos, or 6.0 Vos. In the offset study below, +-3.17 mV moved VREF by
 -20.9 and +20.7 mV at tt, which is 6.55 Vos.
 
+Layout
+------
+
+The layout is assembled from the project's primitives by
+``amprect.blocks.assemble``. Parts are stacked in six columns: the resistor
+strings (res_array, segment for segment as in the schematic, the two R2
+strings as one interleaved ABBA array and the sense and delay strings as one
+ABBA array), the two flags, and a MOS column with a_cap, the pnp 1:8 cluster
+(3.40 um emitters), the bias mirror, the amplifier's pair and mirror load
+(matched_pair and current_mirror), the gate capacitor, the three core sources
+in one ABCCBA row, the two comparators and the ready and start-up devices. A
+lone logic device sits in one row with three units tied to its source on each
+side. Every MOS part has its own closed ring.
+
+Each pin rises to a band of metal 4 tracks above its part, and each band
+track runs to its net's vertical metal 3 track in the channel beside the
+column. A VSS shield track lies between every two signal tracks of every
+channel and band. Without the shields, neighbouring tracks coupled up to
+99 fF between signal nets. On a 40 ns step to 2.0 V the coupling lifted VREF
+to 0.6 V before the core had started, start-up let go, and the core fell into
+a relaxation oscillation. With them no two signal nets coupled more than
+10.2 fF in the extraction before a_cap was doubled, and the largest couplings
+left are inside the primitives. Paired
+nets are balanced in routed length with stubs, so the four invariants of
+``make check-geometry`` hold on supply_monitor, supply_monitor_comparator and
+supply_monitor_flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - area (sign-off's area_um2)
+     - 224,140 um2
+   * - DRC (KLayout deck and Magic full rules), LVS with sizes, extraction
+     - clean; LVS matches 121 devices and 4 ports
+   * - wiring to VSS on a, b, e8, gate, VREF and sense (extraction without
+       wire resistance, before a_cap was doubled)
+     - 300, 293, 273, 201, 331 and 340 fF
+
+The extraction carries capacitance only. With wire resistance it held about
+54,000 resistors, most of them on VSS, while the monitor's nodes move in
+microseconds behind megaohm resistors. a_cap was doubled to 0.8 pF for the
+layout, because the wiring on b and e8 otherwise left the loop ringing at
+-40 C after a step to 2.0 V.
+
 Testbenches
 -----------
 
@@ -268,12 +315,120 @@ because the simulator leaves the flags at about 1e-19 V there.
 moved by more than 2.1 mV and no hysteresis by more than 3.0 mV, so the
 5 ms ramp is slow enough.
 
+Results after extraction
+------------------------
+
+The figures are from ``signoff run signoff/supply_monitor.toml`` on the tree
+of commit 1574d22, on six cores. Thresholds and hysteresis are in V and mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+   * - read_rise (0.8 to 1.2 V)
+     - 0.999
+     - 0.998
+     - 0.999
+     - 1.004
+     - 0.995
+   * - read_hyst (at least 5 mV)
+     - 40.4
+     - 40.7
+     - 40.1
+     - 39.2
+     - 43.7
+   * - write_rise (1.28 to 1.92 V)
+     - 1.604
+     - 1.604
+     - 1.605
+     - 1.603
+     - 1.602
+   * - write_hyst (at least 5 mV)
+     - 35.2
+     - 38.6
+     - 35.4
+     - 36.7
+     - 33.2
+   * - startup_quiet (at least 0.8 V)
+     - 1.189
+     - 1.196
+     - 1.186
+     - 1.192
+     - 1.191
+   * - iq, stretch (at most 2 uA)
+     - 1.165
+     - 1.156
+     - 1.184
+     - 1.152
+     - 1.175
+   * - step_settle (at most 20 us)
+     - 24.1
+     - 26.5
+     - 22.7
+     - 24.8
+     - 23.8
+   * - step_early and step_missing (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+Every binding row is met. vref_hold is 0.43% at tt and 0.44% at ss, both at
+-40 C. The stretch rows read_accuracy and write_accuracy are met (0.995 to
+1.004 V and 1.602 to 1.605 V), read_offset and write_offset are not (47.2
+and 76.0 mV), and vstress_3v2 reads 3.2 V. step_settle is missed at every
+corner and stays open in ``signoff/pending``.
+
+VREF settles after a step in two parts. Start-up takes 3 to 4 us, because the
+sense node charges through its 10 MOhm pull-up into about 340 fF of wiring.
+Then the loop rings about the final value after the start-up's overshoot,
+with a period of 6 to 8 us, and the ringing decays through the last 1% for
+another 15 to 20 us. These sizings were tried on the extracted netlist with
+the devices edited in the netlist text, in trial decks outside the project,
+on the step bench at tt (and -40 C and ss where given):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling over the four steps
+   * - none (a_cap 0.4 pF)
+     - 23.8 to 25.5 us at tt, and at -40 C the 2.0 V step never settled
+   * - a_cap 0.8 pF (taken)
+     - 17.7 to 23.8 us at tt, 21.2 to 24.7 us at -40 C, 22.3 to 26.4 us at ss
+   * - a_cap 1.2 pF
+     - 13.3 to 28.0 us at -40 C
+   * - a_cap 1.6 pF, on an earlier extraction with the shields
+     - 23.3 to 30.4 us at tt
+   * - 2 pF more on the gate, on that earlier extraction
+     - never within 1% at three of the four steps
+   * - 100 to 300 kOhm and 1 to 2 pF in series from the gate to VDD, on that
+       earlier extraction
+     - 20.6 to 36.0 us
+   * - the amplifier's tail current doubled, on the unshielded extraction
+       with every coupling between signal nets moved to VSS
+     - oscillates at 1.7 and 2.0 V
+   * - the sense pull-up halved, on the same
+     - 16.6 to 19.8 us, but flags rose early in three steps
+   * - start-up current limited by a bias-mirrored nfet, on the same
+     - 20.9 to 25.2 us
+
+None met 20 us without breaking another row. A more compact floorplan, with
+shorter channels on a, b, e8 and sense, is the next lever.
+
 Results on the schematic
 ------------------------
 
 The figures are from ``signoff run signoff/supply_monitor.toml`` at commit
-bc20cc7, on six cores, with every row held to the schematic because there is
-no layout yet. Thresholds and hysteresis are in V and mV.
+bc20cc7, on six cores, with every row held to the schematic before the
+layout existed and before a_cap was doubled. Thresholds and hysteresis are in
+V and mV.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +499,8 @@ Crossings
 
 ss at -40 C and ff at 85 C were run with ``studies/monitor_cases.py ramp``
 (thresholds) and ``studies/monitor_cases.py offset`` (which includes both
-crossings). On the thresholds bench READ_OK rises at 0.994 V (ss, -40 C) and
+crossings), on the schematic. The crossings of the extracted layout are in
+``doc/crossings.rst``. On the thresholds bench READ_OK rises at 0.994 V (ss, -40 C) and
 0.964 V (ff, 85 C), and WRITE_OK at 1.600 and 1.589 V. At ff and 85 C VREF
 departs by 3.9% from its 1.8 V value somewhere above VDD = 0.9 V (the
 vref_hold figure, whose row runs only at -40 C), and the flags still rise
@@ -431,16 +587,21 @@ run of commit bc20cc7 (six cores) gives the core-seconds of the spec group:
      - 93
      - 169
 
-On two cores, ``signoff run signoff/supply_monitor.toml`` took 84 s in
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 316c5d4, against
-the monitor's share of 10 minutes.
+On two cores, ``signoff run signoff/supply_monitor.toml`` on the schematic
+took 84 s in ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
+316c5d4, against the monitor's share of 10 minutes. On the extraction the
+same spec group took 367 core-seconds (the run of commit 1574d22, six
+cores).
 
 Open findings
 -------------
 
+- step_settle is missed after extraction (22.7 to 26.5 us against 20 us),
+  as above, and stays open in ``signoff/pending``.
+- At ss with the passive corners high the extracted monitor raises both
+  flags at 0.635 V (``doc/crossings.rst``). It is listed in
+  ``signoff/pending`` and not traced yet.
 - vstress_3v2 (stretch) reads 3.2 V, against 1.98 V. Every inverter and
   every source sees the whole supply, so no sizing can meet it while VDD is
   3.2 V. This waits for the shunt limiter of the next release.
 - read_offset and write_offset (stretch) are unmet, as above.
-- Every row is on the schematic. The layout, its extraction and the
-  crossings study of the extracted monitor are a later issue.

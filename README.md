@@ -1,6 +1,6 @@
 # amprect
 
-amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`, and beside it sits the supply monitor, `supply_monitor`, which raises READ_OK and WRITE_OK when the rectified supply reaches 1.0 V and 1.6 V. Each stage (`rect_stage`) is a cross-coupled inverter pair (2 um nfet and 8 um pfet per inverter, L = 0.15 um) between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`. The monitor is a current-mode reference on a 1:8 pnp_05v5 pair, a res_xhigh_po divider and two comparators with hysteresis, sized in `amprect.sizing.supply_monitor` (`doc/supply_monitor_sizing.rst`). It has no layout yet, so its rows are held to its schematic and stay open in `signoff/pending`.
+amprect is a Python library that draws matched layout primitives for SKY130 and builds, from them, the blocks of a UHF energy-harvesting front end for passive tags. The first block is a two-stage differential-drive CMOS rectifier, `rectifier`, and beside it sits the supply monitor, `supply_monitor`, which raises READ_OK and WRITE_OK when the rectified supply reaches 1.0 V and 1.6 V. Each stage (`rect_stage`) is a cross-coupled inverter pair (2 um nfet and 8 um pfet per inverter, L = 0.15 um) between two 0.2 pF coupling capacitors, with the RFP half on the left and the RFN half on the right as mirror images. Stage 1 sits on the substrate and stage 2 in a deep n-well, and the 4 pF storage capacitors Ci and CL are MiM unit arrays below them. Sizes come from `amprect.sizing.rectifier`. The monitor is a current-mode reference on a 1:8 pnp_05v5 pair, a res_xhigh_po divider and two comparators with hysteresis, sized in `amprect.sizing.supply_monitor` (`doc/supply_monitor_sizing.rst`). Its layout is assembled from the primitives by `amprect.blocks.monitor_cells`, and its rows are held to the extracted layout.
 
 Every netlist comes from a Jinja2 template in `templates/`, and every layout from Python that writes a Magic Tcl script. Magic runs in batch with the kit's own start-up file and writes the .mag and GDS views. The benches in `benches/` are ngspice decks that `signoff` runs on the layout extracted with wire resistance and capacitance, and `amprect.measure` repeats their figures from the waveforms they write. `python3 -m amprect.measure wiring NETLIST NET[:PIN] ...` prints the wire resistance from a net's node, or from its terminals of one kind, to every device terminal on it.
 
