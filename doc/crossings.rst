@@ -183,14 +183,18 @@ thresholds`` and ``step`` with ``--samples 0``, on the tree of commit
      - 19.6 us
      - 0, 0
 
-The monitor fails at ss with the passive corners high. On the slow ramp both
-flags rise together at 0.635 V, where VREF has just come up, and stay high
-down to 0.55 V, and in the steps to 0.9 and 1.2 V flags rise that should not.
-The schematic at the same crossing reads 0.988 and 1.597 V
-(``signoff sim studies/monitor_crossings.toml thresholds --corner ss_rc_high
---schematic``), and a 60 us rise to 0.7 V on the extraction leaves both flags
-low with the comparators deciding correctly, so the fault is a dynamic one of
-the extracted layout near 0.63 V on the ramp. It was not traced further and
-is listed in ``signoff/pending`` (amprect:study:monitor_ss_rc_high). VREF
-settling misses 20 us at every crossing but ff at 85 C and ff with the passive
-corners low, as it does at the corners of the specification.
+At ss with the passive corners high the run fails, but not through the
+circuit. On the slow ramp both flags rise together at 0.635 V and stay high
+down to 0.55 V, and in the steps to 0.9 and 1.2 V flags rise that should
+not. The same deck, run again with more nodes written, shows the divider
+taps at 50 to 135 V while VDD is 0.63 V, so ngspice has accepted a solution
+that no circuit can reach, inside the kit's behavioural res_xhigh_po model.
+It happens only with the settings that sign-off writes into the run's
+.spiceinit (ngbehavior=hsa among them): without them the same deck on the
+same extraction reads 1.000 and 1.605 V, and the schematic at this crossing
+reads 0.988 and 1.597 V (``signoff sim studies/monitor_crossings.toml
+thresholds --corner ss_rc_high --schematic``). The case is listed in
+``signoff/pending`` (amprect:study:monitor_ss_rc_high) until a setting or a
+model change removes the false solution. VREF settling misses 20 us at every
+crossing but ff at 85 C and ff with the passive corners low, as it does at
+the corners of the specification.

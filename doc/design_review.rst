@@ -306,8 +306,9 @@ plan only. The status column gives the runs that now cover them.
        until it rises. The step rows of ``signoff/supply_monitor.toml``
        (step_early: WRITE_OK never high after a 40 ns step to 1.2 V, no flag
        after a step to 0.9 V) hold at every corner on the extracted layout.
-       At ss with the passive corners high the extracted monitor fails this
-       (``doc/crossings.rst``), listed in signoff/pending.
+       The crossing at ss with the passive corners high fails on a
+       non-physical simulator solution (``doc/crossings.rst``), listed in
+       signoff/pending.
    * - 3
      - The -9.7 dBm absolute maximum is unsafe at loads lighter than
        50 kOhm, because it comes from VOUT reaching 2.0 V at 50 kOhm. At

@@ -598,9 +598,9 @@ Open findings
 
 - step_settle is missed after extraction (22.7 to 26.5 us against 20 us),
   as above, and stays open in ``signoff/pending``.
-- At ss with the passive corners high the extracted monitor raises both
-  flags at 0.635 V (``doc/crossings.rst``). It is listed in
-  ``signoff/pending`` and not traced yet.
+- At ss with the passive corners high the extracted monitor's crossing run
+  fails on a non-physical simulator solution inside the kit's res_xhigh_po
+  model (``doc/crossings.rst``). It is listed in ``signoff/pending``.
 - vstress_3v2 (stretch) reads 3.2 V, against 1.98 V. Every inverter and
   every source sees the whole supply, so no sizing can meet it while VDD is
   3.2 V. This waits for the shunt limiter of the next release.
