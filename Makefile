@@ -15,6 +15,7 @@ layout: install
 	$(PYTHON) -m amprect.build --out $(BUILD)
 	$(PYTHON) -m amprect.build --out $(BUILD) --samples $(SAMPLES)
 	$(PYTHON) -m amprect.build --out $(BUILD) $(MONITOR)
+	$(PYTHON) -m amprect.lef --build $(BUILD) --out $(BUILD)/lef rectifier supply_monitor
 	rm -rf $(BUILD)/benches
 	$(PYTHON) -m amprect.benches --out $(BUILD)/benches
 
