@@ -194,7 +194,7 @@ It happens only with the settings that sign-off writes into the run's
 same extraction reads 1.000 and 1.605 V, and the schematic at this crossing
 reads 0.988 and 1.597 V (``signoff sim studies/monitor_crossings.toml
 thresholds --corner ss_rc_high --schematic``). The case is listed in
-``signoff/pending`` (amprect:study:monitor_ss_rc_high) until a setting or a
+``signoff/pending`` (amprect:study:crossings) until a setting or a
 model change removes the false solution. VREF settling misses 20 us at every
 crossing but ff at 85 C and ff with the passive corners low, as it does at
 the corners of the specification.

@@ -129,6 +129,7 @@ These rows of ``signoff/pending`` concern the rectifier:
 - The planted pfet-shrink and open-capacitor faults are not caught by the
   VOUT and second-harmonic rows, because the design keeps its margin. LVS
   catches both open-capacitor faults. They stay listed as misses.
-- The behavioural Verilog-A model is not written yet. The xschem symbol
-  (``views/rectifier.sym``) and the LEF abstract (``views/lef/rectifier.lef``)
-  are handed over with the block.
+- The xschem symbol (``views/rectifier.sym``), the LEF abstract
+  (``views/lef/rectifier.lef``) and a behavioural Verilog-A model of VOUT and
+  PCE (``views/verilog_a/rectifier.va``, fitted on the schematic at tt and
+  27 C by ``studies/rectifier_va_fit.py``) are handed over with the block.

@@ -38,9 +38,9 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 | `templates/` | one SPICE template per primitive and block |
 | `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study); for the monitor `supply_monitor_thresholds.sp` (slow ramp), `supply_monitor_startup.sp` (fast rises), `supply_monitor_iq.sp`, `supply_monitor_overvoltage.sp` (VDD at 3.2 V) and `supply_monitor_step.sp` (40 ns steps) |
 | `signoff/` | `rectifier.toml`, `supply_monitor.toml`, `primitives.toml` (one sample of each primitive, with the project's own limits), the locked limits files copied from the lock, `pending`, and `geometry.listed` (the geometry misses that `pending` carries) |
-| `views/` | `report/rectifier.json`, the rectifier's geometry report as `make check-geometry` writes it; `lef/rectifier.lef` and `lef/supply_monitor.lef`, the abstracts that `python -m amprect.lef` writes with Magic; `rectifier.sym` and `supply_monitor.sym`, the xschem symbols. Sign-off checks that the report and the LEF equal the ones just built |
-| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record and layout), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `supply_monitor_sizing.rst` (the monitor's circuit, sizing, benches and results), `primitives.rst` |
-| `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points, the stage 2 body study and the read and write levels at every corner (`levels.toml`), `cost.py`, which tabulates the core-seconds, transients and simulated time of a sign-off run per bench and per fault entry, `step_accuracy.py`, which holds each bench at its step ceiling against the same deck at T/256, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv`, `layout_sizes.py`, which draws, extracts and runs candidate sizes, `extraction_cost.py`, which times one transient on each extraction, and `switch_fit.py`, which fits the constants of the stage model (`amprect.sizing.stage_model`) to the kit; for the monitor `monitor_devices.py`, which fits the kit figures of its pnps, MOS pairs and resistors (`monitor_devices.csv`), and `monitor_cases.py`, which runs its ramp-rate, amplifier-offset, temperature and leakage cases |
+| `views/` | `report/rectifier.json`, the rectifier's geometry report as `make check-geometry` writes it; `lef/rectifier.lef` and `lef/supply_monitor.lef`, the abstracts that `python -m amprect.lef` writes with Magic; `rectifier.sym` and `supply_monitor.sym`, the xschem symbols; `verilog_a/rectifier.va`, a behavioural model of the rectifier's VOUT and PCE against absorbed power and load, written by `studies/rectifier_va_fit.py` and checked against the transistor bench in `tests/test_verilog_a.py`. Sign-off checks that the report and the LEF equal the ones just built |
+| `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record and layout), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `supply_monitor_sizing.rst` (the monitor's circuit, sizing, benches and results), `primitives.rst`, and the datasheets `rectifier.rst` and `supply_monitor.rst` |
+| `studies/` | sign-off configurations for runs outside CI: the corner crossings, the 2.0 V points, the stage 2 body study and the read and write levels at every corner (`levels.toml`), `cost.py`, which tabulates the core-seconds, transients and simulated time of a sign-off run per bench and per fault entry, `step_accuracy.py`, which holds each bench at its step ceiling against the same deck at T/256, `sens_free.py`, which checks the sens figure at tt against one long free run, and `sizing_sweep.py`, which runs the benches on schematic netlists of other switch widths, lengths and Cc at tt and writes `sizing_sweep.csv`, `layout_sizes.py`, which draws, extracts and runs candidate sizes, `extraction_cost.py`, which times one transient on each extraction, and `switch_fit.py`, which fits the constants of the stage model (`amprect.sizing.stage_model`) to the kit; for the monitor `monitor_devices.py`, which fits the kit figures of its pnps, MOS pairs and resistors (`monitor_devices.csv`), and `monitor_cases.py`, which runs its ramp-rate, amplifier-offset, temperature and leakage cases; `datasheet_plots.py`, which draws the datasheet plots and tables; `rectifier_va_fit.py`, which fits the Verilog-A model |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
 
 The build writes `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. Nothing under `build/` is committed.
