@@ -218,7 +218,8 @@ in ``amprect.sizing.supply_monitor``, with 0.45 V across the bias diode):
    * - in all
      - 1.39 uA
 
-The iq bench reads 1.166 uA at tt, 16% below the hand figure.
+The iq bench read 1.166 uA at tt on the schematic (``signoff run`` at
+commit bc20cc7), 16% below the hand figure.
 
 A hand check of the reference's gain to the amplifier's offset: an input
 offset Vos moves the PTAT voltage across R1, so VREF moves by about
@@ -243,11 +244,14 @@ Each pin rises to a band of metal 4 tracks above its part, and each band
 track runs to its net's vertical metal 3 track in the channel beside the
 column. A VSS shield track lies between every two signal tracks of every
 channel and band. Without the shields, neighbouring tracks coupled up to
-99 fF between signal nets. On a 40 ns step to 2.0 V the coupling lifted VREF
+99 fF between signal nets (``signoff extract`` of the layout of commit
+3cee245, capacitance only). On a 40 ns step to 2.0 V the coupling lifted VREF
 to 0.6 V before the core had started, start-up let go, and the core fell into
-a relaxation oscillation. With them no two signal nets coupled more than
-10.2 fF in the extraction before a_cap was doubled, and the largest couplings
-left are inside the primitives. Paired
+a relaxation oscillation (the step bench of ``signoff run
+signoff/supply_monitor.toml`` at 3cee245, read in its run folders). With the
+shields no two signal nets coupled more than 10.2 fF (``signoff extract`` of
+the shielded layout before a_cap was doubled, a working tree between 3cee245
+and 1574d22), and the largest couplings left are inside the primitives. Paired
 nets are balanced in routed length with stubs, so the four invariants of
 ``make check-geometry`` hold on supply_monitor, supply_monitor_comparator and
 supply_monitor_flag.
@@ -257,12 +261,12 @@ supply_monitor_flag.
 
    * - Item
      - Value
-   * - area (sign-off's area_um2)
+   * - area (sign-off's area_um2, run of the tree of commit 1574d22)
      - 224,140 um2
    * - DRC (KLayout deck and Magic full rules), LVS with sizes, extraction
      - clean; LVS matches 121 devices and 4 ports
-   * - wiring to VSS on a, b, e8, gate, VREF and sense (extraction without
-       wire resistance, before a_cap was doubled)
+   * - wiring to VSS on a, b, e8, gate, VREF and sense (the same extraction
+       of the shielded layout before a_cap was doubled)
      - 300, 293, 273, 201, 331 and 340 fF
 
 The extraction carries capacitance only. With wire resistance it held about
@@ -385,11 +389,12 @@ Every binding row is met. vref_hold is 0.43% at tt and 0.44% at ss, both at
 and 76.0 mV), and vstress_3v2 reads 3.2 V. step_settle is missed at every
 corner and stays open in ``signoff/pending``.
 
-VREF settles after a step in two parts. Start-up takes 3 to 4 us, because the
-sense node charges through its 10 MOhm pull-up into about 340 fF of wiring.
-Then the loop rings about the final value after the start-up's overshoot,
-with a period of 6 to 8 us, and the ringing decays through the last 1% for
-another 15 to 20 us. These sizings were tried on the extracted netlist with
+In trial decks on the extracted netlist (outside the project), VREF settles
+after a step in two parts. Start-up takes 3 to 4 us, because the sense node
+charges through its 10 MOhm pull-up into about 340 fF of wiring. Then the
+loop rings about the final value after the start-up's overshoot, with a
+period of 6 to 8 us, and the ringing decays through the last 1% for another
+15 to 20 us. These sizings were tried on the extracted netlist with
 the devices edited in the netlist text, in trial decks outside the project,
 on the step bench at tt (and -40 C and ss where given):
 

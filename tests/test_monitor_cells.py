@@ -1,4 +1,3 @@
-import subprocess
 from collections import Counter
 
 import pytest
@@ -8,36 +7,12 @@ from amprect.blocks.assemble import (PITCH, WIRE, AssemblyError, Part, apart, as
                                      block_pairs, lone_part, own_metal, part_pairs, place_risers, plane_rects,
                                      shielded, stub)
 from amprect.blocks.monitor_cells import comparator, flag, supply_monitor
-from amprect.build import build
 from amprect.geometry import Cell, Rect, box
 from amprect.primitives.mirror import current_mirror
 from amprect.primitives.pair import matched_pair, route_lengths
 from amprect.primitives.resistor import res_array
 from amprect.sizing.supply_monitor import netlist as monitor_netlist
-from amprect.verify.invariants import check
-from amprect.verify.layout import read
 from amprect.verify.report import GAP, GRID
-
-PORTS = {
-    "supply_monitor_comparator": ["INP", "INN", "OUT", "BIASN", "VDD", "VSS"],
-    "supply_monitor_flag": ["IN", "READY", "SENSE", "FLAG", "FLAG_B", "VDD", "VSS"],
-}
-DEVICES = {"supply_monitor_comparator": 7, "supply_monitor_flag": 10}
-
-EXTRACT = """load {name}
-flatten -dotoplabels {name}_flat
-load {name}_flat
-select top cell
-extract do local
-extract no resistance
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice -o {name}_flat.spice
-quit -noprompt
-"""
-
 
 def pads(name, places, shapes=()):
     """A part with a metal 1 pad and a port for each (port, x, y)."""
@@ -400,114 +375,3 @@ def test_supply_monitor_parts_and_netlist():
     names = Counter(part.name for part, _ in cell.info["parts"])
     assert names["supply_monitor_comparator"] == 2 and names["supply_monitor_flag"] == 2
     assert netlist.render(cell) == monitor_netlist()
-
-
-# built by Magic and extracted flat
-
-def devices(text, name):
-    """Devices of one subcircuit, shorted dummies dropped and parallel fingers merged, by total W."""
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside, ports = True, words[2:]
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].upper().startswith("X"):
-            lines.append(words)
-    total = Counter()
-    for words in lines:
-        drain, gate, source, body, model = words[1:6]
-        size = dict(word.split("=") for word in words[6:] if "=" in word)
-        if len({drain, gate, source}) == 1:
-            continue
-        key = (model.removeprefix("sky130_fd_pr__"), gate, frozenset((drain, source)), body, float(size["l"]))
-        total[key] += round(float(size["w"]) * 1000)
-    return ports, total
-
-
-@pytest.fixture(scope="module")
-def cells_built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("monitor_cells")
-    build([comparator(), flag()], folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
-def extracted(cells_built):
-    folder = cells_built
-    out = {}
-    for name in PORTS:
-        script = folder / "mag" / f"extract_{name}.tcl"
-        script.write_text(EXTRACT.format(name=name))
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), script.name],
-                                cwd=folder / "mag", capture_output=True, text=True, timeout=600,
-                                stdin=subprocess.DEVNULL)
-        spice = folder / "mag" / f"{name}_flat.spice"
-        assert spice.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
-        out[name] = devices(spice.read_text(), f"{name}_flat")
-    return out
-
-
-@pytest.mark.magic
-@pytest.mark.parametrize("name", PORTS)
-def test_built_cell_has_every_port(extracted, name):
-    ports, _ = extracted[name]
-    assert ports == PORTS[name]
-
-
-@pytest.mark.magic
-@pytest.mark.parametrize("name", PORTS)
-def test_built_cell_has_the_devices_of_its_subcircuit(extracted, name):
-    _, drawn = extracted[name]
-    _, schematic = devices(monitor_netlist(), name)
-    assert len(drawn) == DEVICES[name]
-    assert drawn == schematic
-
-
-@pytest.mark.magic
-@pytest.mark.parametrize("name", PORTS)
-def test_built_cell_holds_the_invariants(cells_built, name):
-    assert check(read(cells_built / "gds" / f"{name}.gds")) == []
-
-
-def flat(text, name):
-    """Ports and devices of a subcircuit, with every instance of another subcircuit in the text expanded."""
-    bodies, ports, current = {}, {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current, ports[words[1]], bodies[words[1]] = words[1], words[2:], []
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current and words and words[0].upper().startswith("X"):
-            bodies[current].append(words)
-    out = []
-
-    def expand(cell, nets, path):
-        for words in bodies[cell]:
-            *pins, model = [word for word in words[1:] if "=" not in word]
-            pins = [nets.get(pin, f"{path}/{pin}") for pin in pins]
-            if model in bodies:
-                expand(model, dict(zip(ports[model], pins)), f"{path}/{words[0]}")
-            else:
-                out.append((model.removeprefix("sky130_fd_pr__"), pins,
-                            {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}))
-
-    expand(name, {port: port for port in ports[name]}, "")
-    return ports[name], out
-
-
-def totals(devices):
-    """Total W of each MOS model and L, and a count of each resistor length and pnp, shorted devices dropped."""
-    total = Counter()
-    for model, pins, size in devices:
-        if "fet" in model:
-            if len(set(pins[:3])) > 1:
-                total[model, size["l"]] += round(size["w"] * 1000)
-        elif model.startswith("res"):
-            if pins[0] != pins[1]:
-                total[model, size["l"]] += 1
-        else:
-            total[model] += 1
-    return total
