@@ -218,8 +218,8 @@ commit eb08590.
 Each area limit is the sample's drawn area at its first sign-off plus about
 10%, so that a change that grows a primitive shows. By hand, the mirror's
 output error from mismatch has a sigma of gm / I times the pair's threshold
-sigma: 4.57 /V (the reference finger's gm at 5 uA, from the bench's
-operating point at tt) times 5.06 mV (14.31 mV um over the square root of
+sigma: 4.57 /V (the reference finger's gm at 5 uA, printed in a trial run of the
+bench's deck on the schematic at tt, outside the project) times 5.06 mV (14.31 mV um over the square root of
 8 um2), or 2.3%, against the 1.46% that the 40 samples gave.
 
 Geometry report and invariants
