@@ -38,7 +38,8 @@ On a slow ramp of VDD, READ_OK rises at the read threshold and falls again
 at that threshold less the hysteresis, and WRITE_OK does the same at the
 write threshold. The hysteresis comes from two segments at the foot of the
 divider that are shorted while their flag is low. A flag counts as high
-above half of VDD. The figures on the extracted layout are:
+above half of VDD. The figures on the extracted layout, at tt unless a row
+says otherwise, are from the sign-off run named under Specification:
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +86,7 @@ On fast ramps from 0 V to 2.0 V (0.1, 3 and 100 us) no flag is high below
 or 2.0 V, no flag ever rises at a level below its own, and every flag whose
 level is passed is high at the end of the step. VREF needs 22.7 to 26.5 us
 after such a step to stay within 1% of its final value, which is longer than
-the 20 us of the specification (see Open items). Note that a VREF that is
-still settling approaches from above, so it holds the flags low rather than
-raising them early.
+the project's own 20 us row (see Open items).
 
 Specification
 -------------
