@@ -6,6 +6,9 @@
 Vdd vdd 0 pwl(0 0 {ramp_time} 2.0 {2*ramp_time} 0)
 Xdut vdd 0 read_ok write_ok supply_monitor
 .option method=gear
+* The kit's res_xhigh_po body passes through zero ohms near 80 V across a segment, which gives the DC
+* solution a false root with the taps near 84 and 135 V. Starting the divider at 0 V keeps the solver off it.
+.nodeset v(xdut.tap_read)=0 v(xdut.tap_write)=0 v(xdut.hyst_read)=0 v(xdut.hyst_write)=0
 
 .control
 set num_threads=1

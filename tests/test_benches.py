@@ -143,6 +143,30 @@ def test_step_levels_straddle_the_flags():
     assert BENCHES["supply_monitor_step"]["ramp_top"] > max(levels)
 
 
+@pytest.mark.parametrize("name", MONITOR)
+def test_monitor_benches_start_the_divider_at_0v(name):
+    nodesets = re.findall(r"^\.nodeset (.+)$", render(name), re.M)
+    assert len(nodesets) == 1
+    assert sorted(nodesets[0].split()) == sorted(f"v(xdut.{node})=0"
+                                                 for node in ("tap_read", "tap_write", "hyst_read", "hyst_write"))
+
+
+def test_dip_levels_holds_and_window():
+    settings = BENCHES["supply_monitor_dip"]
+    text = render("supply_monitor_dip")
+    levels = [float(level) for level in re.findall(r"^alterparam low = (\S+)$", text, re.M)]
+    holds = [float(hold) for hold in re.findall(r"^alterparam hold = (\S+)$", text, re.M)]
+    stops = [float(stop) for _, stop in re.findall(r"^tran (\S+) (\S+) 0 ", text, re.M)]
+    assert levels == [1.3, 0.6]
+    assert holds == [20e-6, 10e-6]
+    assert 1.0 < levels[0] < 1.6 and levels[1] < 0.8
+    for hold, stop in zip(holds, stops):
+        assert stop == pytest.approx(settings["settle"] + 2 * settings["edge"] + hold + settings["after"])
+    post = monitor_bench("supply_monitor_dip")["post"]
+    assert float(re.search(r"--after (\S+)", post).group(1)) == settings["after"]
+    assert post.index("dip_1v3.dat") < post.index("dip_0v6.dat")
+
+
 def test_overvoltage_covers_every_mos():
     from amprect.sizing.supply_monitor import netlist
     text = render("supply_monitor_overvoltage")

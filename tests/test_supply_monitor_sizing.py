@@ -71,8 +71,8 @@ def test_comparator_offset_by_hand():
 
 
 def test_quiescent_by_hand():
-    # bias (1.8 - 0.45) / 12 MOhm = 112.5 nA into the diode, the tail (1/4) and two comparators at 1/8 and 1/4
+    # bias (1.8 - 0.45) / 12 MOhm = 112.5 nA into the diode (2/4), the tail (3/4) and two comparators at 1/8 and 2/4
     parts = monitor.quiescent()
-    assert parts["bias diode and its sinks"] == pytest.approx(112.5e-9 * (1 + 1 + 2 * (0.5 + 1)), rel=1e-6)
+    assert parts["bias diode and its sinks"] == pytest.approx(112.5e-9 * (1 + 1.5 + 2 * (0.25 + 1)), rel=1e-6)
     assert parts["sense pull-up"] == pytest.approx(180e-9)
     assert parts["divider, both segments in"] == pytest.approx(1.8 / 4.2e6, rel=1e-6)

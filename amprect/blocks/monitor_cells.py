@@ -132,8 +132,10 @@ def supply_monitor(name="supply_monitor", sizes=None):
     amp_load = (current_mirror(f"{name}_amp_load", "pfet_01v8_lvt", nm(load.w), nm(load.l), 1,
                                "ABBA" * (load.fingers // 2)),
                 {"DA": "amp_load", "DB": "gate", "S": "VDD", "BODY": "VDD"})
+    # the amplifier's tail is 1.5 diodes: four units of A and six of B about one centre
     diode = s.bias_diode
-    bias_mirror = (current_mirror(f"{name}_bias_mirror", "nfet_01v8_lvt", nm(diode.w) // 2, nm(diode.l), 1, "ABBA"),
+    bias_mirror = (current_mirror(f"{name}_bias_mirror", "nfet_01v8_lvt", nm(diode.w) // 4, nm(diode.l), 1,
+                                  "BBAABBAABB"),
                    {"DA": "biasn", "DB": "amp_tail", "S": "VSS", "BODY": "VSS"})
 
     # ready detector, delay and divider switches, each device alone

@@ -5,8 +5,9 @@ import math
 import sys
 
 from .figures import sweep_figures, vout_figures
-from .monitor import (IQ_COLUMNS, RAMP_COLUMNS, STARTUP_COLUMNS, STEP_COLUMNS, THRESHOLD_COLUMNS, header_names,
-                      iq_figures, startup_figures, step_figures, stress_figures, stress_names, threshold_figures)
+from .monitor import (DIP_COLUMNS, IQ_COLUMNS, RAMP_COLUMNS, STARTUP_COLUMNS, STEP_COLUMNS, THRESHOLD_COLUMNS,
+                      dip_figures, header_names, iq_figures, startup_figures, step_figures, stress_figures, stress_names,
+                      threshold_figures)
 from .waveform import SWEEP_COLUMNS, VOUT_COLUMNS, MeasureError, drop_periods, read
 from .wiring import net_resistance, read_netlist, summary
 
@@ -56,10 +57,16 @@ def monitor_commands(commands):
     step.add_argument("--write-level", type=float, default=1.6, help="V")
     step.add_argument("ramp")
     step.add_argument("steps", nargs="+", metavar="step")
+    dip = commands.add_parser("dip", help="flag release and recovery over a dip and a brown-out of VDD")
+    dip.add_argument("--write-level", type=float, default=1.6, help="V, below which a rise of WRITE_OK is false")
+    dip.add_argument("--after", type=float, default=40e-6, help="s after VDD is back at its top")
+    dip.add_argument("dip", help="the run with the shallow dip (1.3 V)")
+    dip.add_argument("brownout", help="the run with the deep dip (0.6 V)")
 
 
-MONITOR_COMMANDS = ("thresholds", "startup", "iq", "stress", "step")
-MONITOR_OPTIONS = {"thresholds": ("hold_from", "hold_at"), "iq": ("window",), "step": ("read_level", "write_level")}
+MONITOR_COMMANDS = ("thresholds", "startup", "iq", "stress", "step", "dip")
+MONITOR_OPTIONS = {"thresholds": ("hold_from", "hold_at"), "iq": ("window",), "step": ("read_level", "write_level"),
+                   "dip": ("write_level", "after")}
 
 
 def monitor_figures(args):
@@ -79,6 +86,9 @@ def monitor_figures(args):
     if args.command == "stress":
         columns = ("time", "vdd") + stress_names(header_names(args.file))
         return stress_figures(read(args.file, columns, uniform=False))
+    if args.command == "dip":
+        runs = [(path, read(path, DIP_COLUMNS, uniform=False)) for path in (args.dip, args.brownout)]
+        return dip_figures(*runs, args.write_level, args.after)
     ramp = read(args.ramp, RAMP_COLUMNS, uniform=False)
     steps = [(path, read(path, STEP_COLUMNS, uniform=False)) for path in args.steps]
     return step_figures(ramp, steps, args.read_level, args.write_level)

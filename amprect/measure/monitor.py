@@ -1,4 +1,4 @@
-"""Figures of the supply monitor's benches: thresholds, start-up, quiescent current, stress and supply steps.
+"""Figures of the supply monitor's benches: thresholds, start-up, quiescent current, stress, supply steps and dips.
 
 The benches write wrdata files without linearize, so the time grid is not uniform. A flag is high at a sample
 where its voltage is above half of VDD at that sample, and its crossings are interpolated linearly in
@@ -14,12 +14,18 @@ STARTUP_COLUMNS = ("time", "vdd", "read_ok", "write_ok")
 IQ_COLUMNS = ("time", "vdd", "idd", "read_ok", "write_ok")
 RAMP_COLUMNS = ("time", "vdd", "vref")
 STEP_COLUMNS = ("time", "vdd", "vref", "read_ok", "write_ok")
+DIP_COLUMNS = ("time", "vdd", "vref", "read_ok", "write_ok")
 STRESS_ENDINGS = ("_gs", "_gd", "_ds")
 FLAGS = {"read": "read_ok", "write": "write_ok"}
 
 IQ_VDD_MOVE = 0.01
 STRESS_TOP = 0.99
 SETTLE_BAND = 0.01
+DIP_BAND = 1e-3
+
+# ngspice prints 9 significant digits, so a run stopped exactly `after` past the return can read a little short.
+# We allow 1e-8 of that time.
+DIP_SLACK = 1e-8
 
 
 # crossings
@@ -272,4 +278,115 @@ def step_figures(ramp, steps, read_level=1.0, write_level=1.6):
     figures["vref_settle_us"] = max(result["settle"] for _, result in measured) * 1e6
     figures["early_flags"] = float(early)
     figures["missing_flags"] = float(missing)
+    return figures, notes
+
+
+# supply dips
+
+def dip_points(data, after):
+    """Samples where VDD starts to fall, starts back up and is back at its top, and the end of the window."""
+    time, vdd = data["time"], data["vdd"]
+    top = float(vdd[0])
+    below = np.flatnonzero(vdd < top - DIP_BAND)
+    if not below.size:
+        raise MeasureError(f"VDD never falls more than {DIP_BAND * 1e3:.0f} mV below its first value of {top:.4g} V")
+    fall = int(below[0]) - 1
+    for flag in FLAGS.values():
+        if not high(data, flag)[fall]:
+            raise MeasureError(f"{flag.upper()} is low at {time[fall]:.6g} s where VDD starts to fall, "
+                               "so the dip has no start state")
+
+    level = float(vdd.min())
+    bottom = int(np.flatnonzero(vdd <= level + DIP_BAND)[0])
+    leaving = np.flatnonzero(vdd[bottom:] > level + DIP_BAND)
+    if not leaving.size:
+        raise MeasureError(f"VDD stays at its {level:.4g} V to the end of the run and never returns to {top:.4g} V")
+    turn = bottom + int(leaving[0]) - 1
+    arrived = np.flatnonzero(np.abs(vdd[turn + 1:] - top) <= DIP_BAND)
+    if not arrived.size:
+        raise MeasureError(f"VDD never returns to within {DIP_BAND * 1e3:.0f} mV of {top:.4g} V "
+                           f"(it ends at {vdd[-1]:.4g} V)")
+    back = turn + 1 + int(arrived[0])
+
+    end = float(time[back] + after)
+    if time[-1] < end * (1 - DIP_SLACK):
+        raise MeasureError(f"the run reaches {time[-1] - time[back]:.4g} s after VDD is back at {top:.4g} V, "
+                           f"short of the {after:.4g} s asked for")
+    end = min(end, float(time[-1]))
+    return {"fall": fall, "turn": turn, "back": back, "end": end, "final": int(np.searchsorted(time, end)),
+            "level": level}
+
+
+def low_time(data, flag, first, end):
+    """Time the flag is low from sample first to time end, between its interpolated crossings."""
+    time = data["time"]
+    stop = int(np.searchsorted(time, end))
+    edges = flag_edges(data, flag, False, first, stop) + flag_edges(data, flag, True, first, stop)
+    low, since, total = not high(data, flag)[first], float(time[first]), 0.0
+    for when in sorted(min(at(time, *edge), end) for edge in edges):
+        if low:
+            total += when - since
+        low, since = not low, when
+    if low:
+        total += end - since
+    return total
+
+
+def release(data, flag, points):
+    """Time from the fall to the flag's last fall before VDD starts back up, and whether it is still high there.
+
+    A flag still high at that point has not released, and the whole run after the fall is given.
+    """
+    time, fall = data["time"], points["fall"]
+    if high(data, flag)[points["turn"]]:
+        return float(time[-1] - time[fall]), True
+    last = flag_edges(data, flag, False, fall, points["turn"])[-1]
+    return at(time, *last) - float(time[fall]), False
+
+
+def dip_figures(dip, brownout, write_level=1.6, after=40e-6):
+    """Figures of the (name, data) dip and brown-out runs, and notes on flags that never released."""
+    runs = []
+    for name, data in (dip, brownout):
+        try:
+            runs.append((name, data, dip_points(data, after)))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    (dip_name, dip_data, points), (brownout_name, _, brownout_points) = runs
+    if points["level"] < brownout_points["level"]:
+        raise MeasureError(f"the dip of {dip_name} goes down to {points['level']:.4g} V, below the "
+                           f"{brownout_points['level']:.4g} V of the brown-out {brownout_name}, so the files look swapped")
+    if not points["level"] < write_level:
+        raise MeasureError(f"the dip of {dip_name} goes down to {points['level']:.4g} V only, "
+                           f"not below the write level of {write_level:.4g} V")
+
+    releases, notes = {}, []
+    for run, (name, data, run_points), flags in (("dip", runs[0], ("write",)), ("brownout", runs[1], ("read", "write"))):
+        for flag in flags:
+            releases[run, flag], stuck = release(data, FLAGS[flag], run_points)
+            if stuck:
+                notes.append(f"{name}: {FLAGS[flag].upper()} never released before VDD started back up, "
+                             "so its release is the whole run after the fall")
+
+    # dip
+    time, fall, end = dip_data["time"], points["fall"], points["end"]
+    rises = flag_edges(dip_data, "write_ok", True, fall, points["back"])
+    stop = int(np.searchsorted(time, end))
+    vref = min(float(dip_data["vref"][fall:stop].min()), float(np.interp(end, time, dip_data["vref"])))
+
+    # recovery of both runs
+    missing = sum(not high(data, flag)[run_points["final"]]
+                  for _, data, run_points in runs for flag in FLAGS.values())
+
+    read_brownout, write_brownout = releases["brownout", "read"], releases["brownout", "write"]
+    figures = {
+        "read_low_us": low_time(dip_data, "read_ok", fall, end) * 1e6,
+        "write_false_rises": float(sum(at(dip_data["vdd"], *edge) < write_level for edge in rises)),
+        "write_release_us": releases["dip", "write"] * 1e6,
+        "brownout_release_us": max(read_brownout, write_brownout) * 1e6,
+        "missing_flags": float(missing),
+        "vref_dip_v": vref,
+        "read_release_brownout_us": read_brownout * 1e6,
+        "write_release_brownout_us": write_brownout * 1e6,
+    }
     return figures, notes

@@ -28,9 +28,12 @@ SLOPE_RATIO = 1.55 / 2.25    # gm of a pfet_01v8_lvt over an nfet_01v8_lvt at on
                              # (slope factors near 50 nA a square, studies/monitor_devices.py)
 DELAY_OHMS = 10.0e6          # charges the delay capacitor of READY
 
-# R2 and R3 above their hand figures, from the temperature sweep of the core at tt (studies/monitor_core.py)
+# R2 and R3 against their hand figures, from the temperature sweep of the core at tt
+# (python3 studies/monitor_cases.py temperature).
+# R3 is 0.38% below that trim, which takes back the rise of VREF that the doubled amplifier tail gave on the
+# extraction (0.6015 to 0.6037 V at tt).
 R2_TRIM = 1.10
-R3_TRIM = 0.997
+R3_TRIM = 0.9932
 
 
 @dataclass(frozen=True)
@@ -149,10 +152,10 @@ def size(**changes):
     resistors = core()
     taps = divider()
     sizes = dict(
-        core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(5.0, 5.0, 4),
-        amp_input=Mos(4.0, 16.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(1.0, 4.0), bias_diode=Mos(1.0, 4.0),
+        core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(6.25, 5.0, 4),
+        amp_input=Mos(4.0, 16.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(3.0, 4.0), bias_diode=Mos(2.0, 4.0),
         comparator_input=Mos(4.0, 4.0), comparator_load=Mos(4.0, 8.0), comparator_gain=Mos(1.0, 2.0),
-        comparator_tail=Mos(1.0, 8.0), comparator_sink=Mos(1.0, 4.0),
+        comparator_tail=Mos(1.0, 8.0), comparator_sink=Mos(2.0, 4.0),
         logic_p=Mos(0.42, 0.5), logic_n=Mos(0.42, 0.5), output_p=Mos(0.42, 0.5),
         sense_down=Mos(1.0, 1.0), kick=Mos(0.42, 8.0), reset=Mos(0.42, 0.5), delay_cap=Mos(7.0, 7.0),
         switch=Mos(1.0, 0.5), hold=Mos(4.0, 0.5), hold_cap=Mos(4.0, 4.0),
