@@ -116,10 +116,12 @@ BENCHES = {
         "levels": [0.9, 1.2, 1.7, 2.0], "rise": 40e-9, "hold": 40e-6, "ceiling": 0.2e-6,
         "ramp_top": 2.05, "ramp_time": 5.125e-3, "ramp_ceiling": 10e-6,
     },
+    # A 50 ns ceiling reads the dip figures within 10 ns of the same deck at 5 ns, at -40 C on the extraction of
+    # this design and of the one before, whose READ_OK dropout it reads as 0.628 us against 0.635 us.
     "supply_monitor_dip": {
         "template": "benches/monitor_dip.sp.j2",
         "title": "flags through 40 ns falls of VDD from 1.8 V to 1.3 V (held 20 us) and to 0.6 V (held 10 us) and back",
-        "top": 1.8, "settle": 1e-6, "edge": 40e-9, "after": 40e-6, "ceiling": 20e-9,
+        "top": 1.8, "settle": 1e-6, "edge": 40e-9, "after": 40e-6, "ceiling": 50e-9,
         "dips": [{"level": 1.3, "hold": 20e-6}, {"level": 0.6, "hold": 10e-6}],
     },
     "primitives_mirror_ratio": {

@@ -21,7 +21,7 @@ let simulated = 0
 alterparam low = 1.3
 alterparam hold = 2e-05
 reset
-tran 2e-08 6.108e-05 0 2e-08
+tran 5e-08 6.108e-05 0 5e-08
 let transients = transients + 1
 let simulated = simulated + 6.108e-05
 let vref = v(xdut.vref)
@@ -30,7 +30,7 @@ destroy all
 alterparam low = 0.6
 alterparam hold = 1e-05
 reset
-tran 2e-08 5.108e-05 0 2e-08
+tran 5e-08 5.108e-05 0 5e-08
 let transients = transients + 1
 let simulated = simulated + 5.108e-05
 let vref = v(xdut.vref)
