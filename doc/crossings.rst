@@ -127,9 +127,10 @@ Supply monitor
 
 The monitor was run at the same crossings on its layout, extracted without
 wire resistance, through ``signoff sim studies/monitor_crossings.toml
-thresholds`` and ``step`` with ``--samples 0``, on the tree of commit
-1574d22. Its shortest benches that reach low VDD are the slow ramp
-(thresholds) and the 40 ns steps from 0 V, which include the step to 0.9 V.
+thresholds``, ``step`` and ``dip`` with ``--samples 0``, on the tree of
+commit 0b5ba25 (the sizes of the dip work, with the divider's nodeset in
+every bench). The slow ramp (thresholds) and the 40 ns steps from 0 V reach
+low VDD, and the dips fall from 1.8 V to 1.3 V and to 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -140,61 +141,93 @@ thresholds`` and ``step`` with ``--samples 0``, on the tree of commit
      - VREF hold from 0.9 V
      - VREF settling after a step
      - Flags early, missing
+     - WRITE_OK release, brown-out release
    * - tt (reference)
-     - 0.999 V
-     - 1.604 V
-     - 1.06%
-     - 24.1 us
+     - 1.001 V
+     - 1.606 V
+     - 1.02%
+     - 20.7 us
      - 0, 0
+     - 6.09, 5.06 us
    * - ss, -40 C
-     - 1.003 V
-     - 1.601 V
-     - 0.44%
-     - 26.1 us
+     - 1.004 V
+     - 1.604 V
+     - 0.41%
+     - 24.6 us
      - 0, 0
+     - 7.35, 6.65 us
    * - ff, 85 C
-     - 0.981 V
-     - 1.611 V
-     - 3.99%
-     - 16.5 us
-     - 0, 0
-   * - ss, resistors and capacitors high
-     - 0.635 V
-     - 0.635 V
-     - 1.00%
-     - 32.5 us
-     - 3, 0
-   * - ss, resistors and capacitors low
-     - 0.993 V
-     - 1.600 V
-     - 1.05%
-     - 23.1 us
-     - 0, 0
-   * - ff, resistors and capacitors high
      - 0.999 V
-     - 1.607 V
-     - 1.19%
-     - 25.7 us
+     - 1.627 V
+     - 3.12%
+     - 23.5 us
      - 0, 0
-   * - ff, resistors and capacitors low
+     - 5.60, 4.84 us
+   * - ss, resistors and capacitors high
+     - 1.000 V
+     - 1.609 V
+     - 0.98%
+     - 24.7 us
+     - 0, 0
+     - 7.71, 6.07 us
+   * - ss, resistors and capacitors low
      - 0.995 V
      - 1.602 V
-     - 1.21%
-     - 19.6 us
+     - 1.01%
+     - 19.0 us
      - 0, 0
+     - 6.14, 4.55 us
+   * - ff, resistors and capacitors high
+     - 1.005 V
+     - 1.614 V
+     - 1.13%
+     - 23.9 us
+     - 0, 0
+     - 5.93, 5.63 us
+   * - ff, resistors and capacitors low
+     - 1.000 V
+     - 1.606 V
+     - 1.15%
+     - 18.3 us
+     - 0, 0
+     - 4.75, 4.17 us
 
-At ss with the passive corners high the run fails, but not through the
-circuit. On the slow ramp both flags rise together at 0.635 V and stay high
-down to 0.55 V, and in the steps to 0.9 and 1.2 V flags rise that should
-not. The same deck, run again with more nodes written, shows the divider
-taps at 50 to 135 V while VDD is 0.63 V, so ngspice has accepted a solution
-that no circuit can reach, inside the kit's behavioural res_xhigh_po model.
-It happens only with the settings that sign-off writes into the run's
-.spiceinit (ngbehavior=hsa among them): without them the same deck on the
-same extraction reads 1.000 and 1.605 V, and the schematic at this crossing
-reads 0.988 and 1.597 V (``signoff sim studies/monitor_crossings.toml
-thresholds --corner ss_rc_high --schematic``). The case is listed in
-``signoff/pending`` (amprect:study:crossings) until a setting or a
-model change removes the false solution. VREF settling misses 20 us at every
-crossing but ff at 85 C and ff with the passive corners low, as it does at
-the corners of the specification.
+READ_OK stayed high through the 1.3 V dip, WRITE_OK never rose below
+1.6 V, and both flags were back 40 us after each dip, at every crossing.
+VREF settling misses 20 us at five of the seven crossings, as it does at the
+corners of the specification, and that is the only open item of the study
+(amprect:study:crossings in ``signoff/pending``). The hold row runs only at
+-40 C, so the 3.1% at ff and 85 C is not held to its 1% limit.
+
+At ss with the passive corners high the first run of this study (tree of
+commit 1574d22) failed: both flags rose together at 0.635 V on the slow
+ramp, and flags rose early in the steps. The divider taps sat at 50 to
+135 V while VDD was 0.63 V. This is a false root of the DC solution and not
+a solver setting (*amprect architecture*, Supply monitor). The kit writes
+the res_xhigh_po body as a behavioural resistor scaled by
+1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, so its value
+falls with the voltage across a segment and passes through zero at
+|V| = 6.97 / Efac, about 80 V across a 5.45 um segment. Every monitor bench
+therefore sets ``.nodeset`` on tap_read, tap_write, hyst_read and
+hyst_write at 0 V, which starts the operating point next to the physical
+one.
+
+The thresholds bench was run at this crossing in trial decks outside the
+project, with sign-off's own start-up file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Without the nodeset
+     - With the nodeset
+   * - main at 80879b2
+     - 0.635 and 0.635 V
+     - 1.000 and 1.605 V
+   * - commit 0b5ba25
+     - 1.002 and 1.610 V
+     - 1.000 and 1.609 V
+
+On the extraction of these sizes the solver misses the false root even
+without the nodeset, and the nodeset stays in every bench, so that no
+figure depends on where the solver happens to land.

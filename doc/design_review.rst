@@ -368,3 +368,56 @@ monitor of this release.
        above its level, but VREF took 22.7 to 26.5 us, so step_settle is
        open in signoff/pending. ``studies/monitor_cases.py offset`` repeats the steps with the
        amplifier's offset at +-3 sigma.
+
+Fourth turn
+-----------
+
+The fourth review turn (*Design review of the architecture*, Review of the
+release 2 changes) came with two cases of the monitor of this release, found
+on the extraction of main at 80879b2. Both are faults of release 1 and are
+mended here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 26 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - dip
+     - The flags do not follow a fast fall of VDD.
+     - After a 40 ns fall of VDD from 1.8 to 1.3 V at -40 C, VREF sagged to
+       0.398 V, READ_OK dropped for 0.63 us and WRITE_OK rose again at
+       1.3 V. At the other corners WRITE_OK stayed high 5.6 to 7.0 us after
+       that fall, and both flags stayed high 4.7 to 6.1 us after a fall to
+       0.6 V. The core's gate has about 200 fF of wiring to VSS against
+       roughly 0.75 pF to VDD, so the fall leaves the sources 22% of the step
+       short of gate drive until the amplifier has moved that charge back.
+     - high
+     - The amplifier's tail is 1.5 times the bias diode, so it restores the
+       gate sooner, and the comparators' tails were halved to keep the
+       quiescent current. a_cap went from 0.8 to 1.0 pF to keep the faster
+       loop from ringing (``doc/supply_monitor_sizing.rst``, Supply dips).
+     - The dip bench of ``signoff/supply_monitor.toml`` with the rows
+       dip_read, dip_write_false, dip_write_release, brownout_release and
+       dip_recover at every corner, and the dip bench at the seven crossings
+       of ``doc/crossings.rst``, all met. Its measurement is tested in
+       ``tests/test_dip_measure.py``. The two stretch rows of 2 us are
+       missed (5.4 to 6.9 us and 4.8 to 6.2 us).
+   * - root
+     - The DC solution of the divider has a false root.
+     - At ss with the resistors and capacitors high, the slow ramp of the
+       extracted monitor started with the divider taps at 50 to 135 V and
+       both flags rose at 0.635 V. The kit's res_xhigh_po body passes
+       through zero resistance near 80 V across a segment, so this solution
+       is real in the model and not a solver setting.
+     - high
+     - Every monitor bench sets ``.nodeset`` on the divider and hysteresis
+       nodes at 0 V (``templates/benches/_monitor.j2``).
+     - ``tests/test_benches.py`` checks the nodeset in every monitor bench.
+       On the 80879b2 extraction the crossing reads 0.635 V without it and
+       1.000 and 1.605 V with it, and the crossings of this design pass
+       every figure but VREF settling (``doc/crossings.rst``).

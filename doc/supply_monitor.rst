@@ -7,7 +7,7 @@ current-mode bandgap on a 1:8 pnp_05v5 cluster gives VREF = 0.6 V, a 4 MOhm
 res_xhigh_po divider scales VDD so that each tap equals VREF at its level,
 and two comparators with hysteresis drive READ_OK and WRITE_OK. A
 reference-ready signal is ANDed into both flags, so neither flag is asserted
-before the reference is up. The layout takes 224,140 um2.
+before the reference is up. The layout takes 224,480 um2.
 
 Ports
 -----
@@ -48,27 +48,27 @@ says otherwise, are from the sign-off run named under Specification:
      - READ_OK
      - WRITE_OK
    * - rise threshold
-     - 0.999 V
-     - 1.604 V
+     - 1.001 V
+     - 1.606 V
    * - hysteresis
-     - 40.4 mV
-     - 35.2 mV
+     - 48.6 mV
+     - 40.8 mV
    * - fall threshold
-     - 0.959 V
-     - 1.569 V
+     - 0.953 V
+     - 1.565 V
    * - rise threshold over the five corners
-     - 0.995 to 1.004 V
-     - 1.602 to 1.605 V
+     - 0.999 to 1.005 V
+     - 1.604 to 1.611 V
    * - sigma over 40 mismatch samples at tt
-     - 47.2 mV
-     - 76.0 mV
+     - 44.0 mV
+     - 70.4 mV
 
 Mismatch dominates the threshold spread, mostly through VREF, which both
-thresholds follow. At 3 sigma a single part can sit about 0.14 V (read) and
-0.23 V (write) from its typical threshold. That still lies inside the specification's windows of
+thresholds follow. At 3 sigma a single part can sit about 0.13 V (read) and
+0.21 V (write) from its typical threshold. That still lies inside the specification's windows of
 0.8 to 1.2 V and 1.28 to 1.92 V.
 
-The quiescent current at VDD = 1.8 V with both flags high is 1.165 uA at tt
+The quiescent current at VDD = 1.8 V with both flags high is 1.164 uA at tt
 and at most 1.184 uA (ff). By hand the divider takes about 0.43 uA of it.
 
 Start-up
@@ -82,17 +82,71 @@ core ever stops, the ready signal falls and start-up acts again. A pull-down
 on each output holds the flags low from VDD = 0 V.
 
 On fast ramps from 0 V to 2.0 V (0.1, 3 and 100 us) no flag is high below
-1.186 V at any corner. After a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7
+1.170 V at any corner. After a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7
 or 2.0 V, no flag ever rises at a level below its own, and every flag whose
-level is passed is high at the end of the step. VREF needs 22.7 to 26.5 us
+level is passed is high at the end of the step. VREF needs 20.4 to 22.6 us
 after such a step to stay within 1% of its final value, which is longer than
 the project's own 20 us row (see Open items).
+
+Supply dips
+-----------
+
+The flags follow VDD down as well. From 1.8 V, settled, VDD was dropped in
+40 ns to 1.3 V and held 20 us, or to 0.6 V and held 10 us, and then raised
+again in 40 ns. In the 1.3 V dip READ_OK stays high and WRITE_OK goes low
+without ever rising again below 1.6 V. In the 0.6 V dip both flags go low.
+Both flags are high again 40 us after either return. The figures are from
+the sign-off run named under Specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - READ_OK low in the 1.3 V dip
+     - WRITE_OK rises below 1.6 V
+     - WRITE_OK low after
+     - both flags low after the fall to 0.6 V
+     - least VREF in the 1.3 V dip
+   * - tt
+     - 0 us
+     - 0
+     - 6.08 us
+     - 5.06 us
+     - 0.450 V
+   * - ss
+     - 0 us
+     - 0
+     - 6.93 us
+     - 5.30 us
+     - 0.446 V
+   * - ff
+     - 0 us
+     - 0
+     - 5.34 us
+     - 4.89 us
+     - 0.455 V
+   * - -40 C
+     - 0 us
+     - 0
+     - 6.55 us
+     - 6.15 us
+     - 0.445 V
+   * - 85 C
+     - 0 us
+     - 0
+     - 6.58 us
+     - 4.77 us
+     - 0.437 V
+
+A tag must therefore not start a write within 7 us of a fall of VDD below
+the write level, since WRITE_OK can still be high then. The times are
+counted from the start of the fall.
 
 Specification
 -------------
 
 The table holds the worst value of each row and where it occurred, from
-``signoff run signoff/supply_monitor.toml`` on the tree of commit 1574d22,
+``signoff run signoff/supply_monitor.toml`` on the tree of commit d679655,
 on the layout extracted without wire resistance. It was written from that
 run's ``spec/values.csv`` by ``python3 studies/datasheet_plots.py table
 --values build/signoff/supply_monitor/spec/values.csv --config
@@ -121,16 +175,16 @@ These rows of ``signoff/pending`` and misses of the sign-off run concern the
 monitor:
 
 - The binding row on VREF settling after a step is missed at every corner
-  (22.7 to 26.5 us against 20 us). After the start-up overshoot the loop
-  rings with a period of 6 to 8 us, slowed by about 300 fF of wiring on the
-  core's internal nodes. On the schematic it settled in 10.8 to 13.0 us. No
-  flag rises early during the settling.
-- At ss with resistors and capacitors both high, the extracted monitor fails
-  its slow ramp and steps because ngspice, with the settings that sign-off
-  writes, accepts a non-physical solution inside the PDK's res_xhigh_po model
-  (divider taps at 50 to 135 V with VDD at 0.63 V). Without those settings
-  the same deck reads 1.000 and 1.605 V (``doc/crossings.rst``).
-- The stretch rows on threshold offset (3 sigma at most 30 and 48 mV) are
-  missed, at 47.2 and 76.0 mV sigma, as above.
+  (20.4 to 22.6 us against 20 us). Start-up pulls the core's gate far below
+  its operating point, and the amplifier then slews it back. On the
+  schematic it settled in 10.8 to 13.0 us. No flag rises early during the
+  settling.
+- The binding rows on threshold spread are missed (44.0 and 70.4 mV sigma
+  against 25 and 40 mV), and so are the stretch rows on threshold offset
+  (3 sigma at most 30 and 48 mV).
+- The stretch rows on the dips (WRITE_OK low and both flags low within
+  2 us) are missed, as in the table above.
+- VREF settling also misses 20 us at five of the seven crossings of
+  ``doc/crossings.rst``, and every other crossing figure is met.
 - The xschem symbol (``views/supply_monitor.sym``) and the LEF abstract
   (``views/lef/supply_monitor.lef``) are handed over with the block.

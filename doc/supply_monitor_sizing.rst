@@ -65,7 +65,11 @@ version the tail followed the core current, and on a slow ramp the core
 latched into a second state between 0.6 and 0.95 V: a large core current
 gave a large tail current, which pulled the amplifier's output down and kept
 the sources fully on. A resistor-fed bias has no such loop. Its current
-rises with VDD, by hand about 35 nA at 0.9 V and 110 nA at 1.8 V.
+rises with VDD, by hand about 35 nA at 0.9 V and 110 nA at 1.8 V. The diode
+is 2/4 um, the amplifier's tail 3/4 um (1.5 times the bias current, drawn as
+a BBAABBAABB mirror of 0.5 um units), each comparator's tail 1/8 um (a
+quarter) and each second-stage sink 2/4 um (the whole bias current). The
+tail's 1.5 and the comparators' quarter come from the dip work below.
 
 Ready detector and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -110,6 +114,89 @@ followed VDD below about 0.25 V in the first look at the monitor. A standard pfe
 above anything the comparators decide. Each output also has an nfet to VSS
 driven by sense, and a 4/4 um gate capacitor to VSS that outweighs the
 pfet's coupling from a rising VDD.
+
+Supply dips
+~~~~~~~~~~~
+
+The rectifier's VOUT can fall in tens of nanoseconds, and the 4 pF storage
+capacitor then holds it at the new level. After a 40 ns fall of VDD from 1.8
+to 1.3 V, READ_OK must stay high and WRITE_OK must go low, and after a fall
+to 0.6 V both flags must go low. The sources' gate is held by the amplifier
+alone, so on a fast fall it follows VDD only through its capacitance. On the
+extraction of main at 80879b2 the gate net carries 201 fF of wiring to VSS
+and 41.5 fF to VDD, besides the sources' own gate capacitance to their
+well. In a trial deck at -40 C the gate fell by 0.391 V for the 0.5 V fall,
+so the sources lost 109 mV of gate drive, the core current nearly stopped
+and VREF sagged through R3 and its 330 fF to 0.398 V after 2.2 us. Then the
+ready detector saw the core current low and dropped READ_OK for 0.63 us, and
+the write comparator saw the 0.49 V tap above VREF and raised WRITE_OK again
+at 1.3 V.
+
+The amplifier must move the charge of the gate's wiring to VSS back, about
+0.1 pC for the 0.5 V fall, and its tail current sets how long that takes.
+The tail is therefore 1.5 times the bias current. To keep the quiescent
+current, the comparators' tails were halved (the second-stage sinks carry
+no current while the flags are high). The faster loop rang after the steps
+at ss, so a_cap went from 0.8 to 1.0 pF (four 6.25/5 um fingers). These
+alternatives were run in trial decks outside the project, on the extracted
+netlist with devices and capacitors edited in its text, on the dip and step
+benches at the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Least VREF in the 1.3 V dip
+     - Step settling
+   * - none (main at 80879b2)
+     - 0.398 V at -40 C, READ_OK low 0.63 us
+     - 22.7 to 26.5 us
+   * - the gate's wiring to VSS moved to VDD
+     - 0.521 V at -40 C
+     - 26.5 us at -40 C
+   * - 1 or 2 pF more from the gate to VDD
+     - 0.450 and 0.477 V at -40 C
+     - 37.7 us at -40 C with 2 pF
+   * - the kick nfet next to the sources (201 to 157 fF on the gate),
+       tail 1.5 times
+     - 0.466 to 0.481 V
+     - 21.2 to 35.4 us (rings at 85 C)
+   * - tail twice the bias
+     - 0.446 to 0.474 V
+     - 21.0 to 40.0 us, flags missing at ss
+   * - tail 1.5 times, comparator tails halved, a_cap 0.8 pF (drawn and
+       run through sign-off)
+     - 0.434 to 0.452 V
+     - 20.9 to 30.2 us (rings at ss)
+   * - that with a_cap 1.2 pF (drawn and run through sign-off and the
+       crossings)
+     - 0.440 to 0.457 V
+     - 20.6 to 22.4 us, but two flags early at ff and 85 C
+   * - that with a_cap 1.0 pF (taken)
+     - 0.437 to 0.455 V
+     - 20.4 to 22.6 us
+
+Moving the gate's wiring from VSS to VDD removes the cause, but it needs a
+VDD shield beside every gate track, which the assembler does not draw, and
+it made the settling longer. Added gate capacitance slows the slew after
+start-up. The taken sizes keep VREF at or above 0.437 V (0.445 V at
+-40 C, where READ_OK dropped at 0.398 V before), and leave every other row
+as it was or better, except as listed under Results after extraction.
+
+A fall to 0.6 V stops the core. The flags then fall once VREF has decayed
+below the ready detector's threshold through R3 and its wiring and the sense
+node has charged through its 10 MOhm pull-up, 4.8 to 6.1 us in all. The
+stretch rows of 2 us for both releases would need a faster path than the
+sense node, and are not met. By hand
+at -40 C, VREF falls from 0.6 to about 0.4 V in 8.2 MOhm x 0.33 pF x
+ln(0.6/0.4), or 1.1 us, and sense then rises to about 0.45 V, where the
+hold nfets pull the flags down, from
+a 0.6 V supply in 10 MOhm x 0.35 pF x ln(0.6/0.15), or 4.9 us. The 6.0 us
+sum is within 3% of the 6.15 us that the bench reads there. The other dip
+figures were read again, sample by sample, with a short script outside the
+project on the -40 C run of the 80879b2 extraction: READ_OK low from 4.30
+to 4.94 us and WRITE_OK last low at 6.58 us, against 0.634 us and 5.58 us
+after the fall at 1.00 us from ``amprect.measure dip``.
 
 Sizing
 ------
@@ -261,8 +348,8 @@ supply_monitor_flag.
 
    * - Item
      - Value
-   * - area (sign-off's area_um2, run of the tree of commit 1574d22)
-     - 224,140 um2
+   * - area (sign-off's area_um2, run of the tree of commit d679655)
+     - 224,480 um2
    * - DRC (KLayout deck and Magic full rules), LVS with sizes, extraction
      - clean; LVS matches 121 devices and 4 ports
    * - wiring to VSS on a, b, e8, gate, VREF and sense (the same extraction
@@ -283,6 +370,14 @@ Every bench is written by ``python -m amprect.benches`` from a template under
 wrdata files. A flag counts as high where it is above half of VDD. With
 VDD at 0 V (the first sample of every transient) no flag counts as high,
 because the simulator leaves the flags at about 1e-19 V there.
+
+Every bench sets ``.nodeset`` on tap_read, tap_write, hyst_read and
+hyst_write at 0 V. The kit's res_xhigh_po falls to zero resistance near
+80 V across a segment, and without the nodeset the operating point at ss
+with the resistors high landed on a false root with the taps near 84 and
+135 V (``doc/crossings.rst``). The dip bench's 50 ns ceiling reads its
+figures within 10 ns of the same deck at 5 ns, at -40 C on this extraction
+and on that of main at 80879b2 (trial decks outside the project).
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +408,16 @@ because the simulator leaves the flags at about 1e-19 V there.
        slow-ramp value; early_flags, the flags ever high at a level below
        their own; missing_flags, the flags low at the end of a step above
        their own
+   * - dip
+     - from the operating point at 1.8 V, a 40 ns fall to 1.3 V held 20 us
+       and a 40 ns return, then 40 us; the same to 0.6 V held 10 us;
+       50 ns step ceiling
+     - read_low_us, the time READ_OK is low from the start of the fall to
+       40 us after the return; write_false_rises, WRITE_OK's rising edges
+       below 1.6 V up to the return; write_release_us and
+       brownout_release_us, from the start of the fall until WRITE_OK (or
+       both flags) is low for good; missing_flags, the flags low 40 us
+       after either return; vref_dip_v, the least VREF in the 1.3 V dip
 
 ``studies/monitor_cases.py ramp`` ran the thresholds bench with 5 ms and
 20 ms ramps at the five corners, ss at -40 C and ff at 85 C. No threshold
@@ -323,7 +428,114 @@ Results after extraction
 ------------------------
 
 The figures are from ``signoff run signoff/supply_monitor.toml`` on the tree
-of commit 1574d22, on six cores. Thresholds and hysteresis are in V and mV.
+of commit d679655, on six of the eight cores. Thresholds and hysteresis are
+in V and mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+   * - read_rise (0.8 to 1.2 V)
+     - 1.001
+     - 1.000
+     - 1.003
+     - 1.005
+     - 1.000
+   * - read_hyst (at least 5 mV)
+     - 48.6
+     - 48.2
+     - 48.1
+     - 46.0
+     - 49.5
+   * - write_rise (1.28 to 1.92 V)
+     - 1.606
+     - 1.604
+     - 1.609
+     - 1.606
+     - 1.611
+   * - write_hyst (at least 5 mV)
+     - 40.8
+     - 43.0
+     - 40.2
+     - 40.8
+     - 45.5
+   * - startup_quiet (at least 0.8 V)
+     - 1.181
+     - 1.170
+     - 1.191
+     - 1.181
+     - 1.192
+   * - iq, stretch (at most 2 uA)
+     - 1.164
+     - 1.154
+     - 1.184
+     - 1.150
+     - 1.166
+   * - step_settle (at most 20 us)
+     - 20.7
+     - 21.8
+     - 21.1
+     - 20.4
+     - 22.6
+   * - step_early and step_missing (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - dip_read (0 us)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dip_write_false (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dip_write_release (at most 10 us, stretch 2 us)
+     - 6.08
+     - 6.93
+     - 5.34
+     - 6.55
+     - 6.58
+   * - brownout_release (at most 10 us, stretch 2 us)
+     - 5.06
+     - 5.30
+     - 4.89
+     - 6.15
+     - 4.77
+   * - dip_recover (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - least VREF in the 1.3 V dip
+     - 0.450
+     - 0.446
+     - 0.455
+     - 0.445
+     - 0.437
+
+Every binding row is met but step_settle, read_sigma and write_sigma, which
+stay open in ``signoff/pending``. vref_hold is 0.50% at tt and 0.41% at ss,
+both at -40 C. read_accuracy and write_accuracy are met (0.999 to 1.005 V
+and 1.604 to 1.611 V). read_offset and write_offset are not (44.0 and
+70.4 mV sigma), nor are the two dip stretch rows of 2 us and vstress_3v2
+(3.2 V).
+
+Against the sizes before the dip work (the rows from the sign-off run of
+commit 1574d22, whose layout main at 80879b2 keeps, and the dip rows from
+``signoff sim signoff/supply_monitor.toml dip`` at a 20 ns ceiling on the
+extraction of 80879b2):
 
 .. list-table::
    :header-rows: 1
@@ -376,18 +588,53 @@ of commit 1574d22, on six cores. Thresholds and hysteresis are in V and mV.
      - 22.7
      - 24.8
      - 23.8
-   * - step_early and step_missing (0)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
+   * - dip_read (0 us)
+     - 0
+     - 0
+     - 0
+     - 0.63
+     - 0
+   * - dip_write_false (0)
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+   * - dip_write_release (at most 10 us, stretch 2 us)
+     - 6.00
+     - 6.35
+     - 5.60
+     - 5.58
+     - 6.95
+   * - brownout_release (at most 10 us, stretch 2 us)
+     - 5.03
+     - 5.28
+     - 4.85
+     - 6.14
+     - 4.72
+   * - dip_recover (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - least VREF in the 1.3 V dip
+     - 0.407
+     - 0.401
+     - 0.413
+     - 0.398
+     - 0.399
 
-Every binding row is met. vref_hold is 0.43% at tt and 0.44% at ss, both at
--40 C. The stretch rows read_accuracy and write_accuracy are met (0.995 to
-1.004 V and 1.602 to 1.605 V), read_offset and write_offset are not (47.2
-and 76.0 mV), and vstress_3v2 reads 3.2 V. step_settle is missed at every
-corner and stays open in ``signoff/pending``.
+The new sizes leave iq the same or lower and settle VREF 1.2 to 4.7 us
+sooner at every corner. Three figures moved the other way, all inside their
+rows: vref_hold at tt and -40 C went from 0.43 to 0.50%, startup_quiet fell
+by up to 26 mV (at ss) because READY now rises sooner on the fast ramps,
+and WRITE_OK's release in the dip takes up to 1 us longer at -40 C and ss,
+because the comparators run on half the tail current. The write threshold
+rose by up to 9 mV and the hysteresis by 4 to 12 mV, for the same reason.
+
+Attempts on step_settle
+~~~~~~~~~~~~~~~~~~~~~~~
 
 In trial decks on the extracted netlist (outside the project), VREF settles
 after a step in two parts. Start-up takes 3 to 4 us, because the sense node
@@ -405,7 +652,7 @@ on the step bench at tt (and -40 C and ss where given):
      - Settling over the four steps
    * - none (a_cap 0.4 pF)
      - 23.8 to 25.5 us at tt, and at -40 C the 2.0 V step never settled
-   * - a_cap 0.8 pF (taken)
+   * - a_cap 0.8 pF (taken then)
      - 17.7 to 23.8 us at tt, 21.2 to 24.7 us at -40 C, 22.3 to 26.4 us at ss
    * - a_cap 1.2 pF
      - 13.3 to 28.0 us at -40 C
@@ -424,8 +671,22 @@ on the step bench at tt (and -40 C and ss where given):
    * - start-up current limited by a bias-mirrored nfet, on the same
      - 20.9 to 25.2 us
 
-None met 20 us without breaking another row. A more compact floorplan, with
-shorter channels on a, b, e8 and sense, is the next lever.
+None met 20 us without breaking another row. The dip work added three drawn
+attempts with the amplifier's tail at 1.5 times the bias (Supply dips):
+a_cap 0.8 pF gave 20.9 to 30.2 us, 1.2 pF gave 20.6 to 22.4 us with two
+early flags at ff and 85 C, and 1.0 pF, taken, gives 20.4 to 22.6 us, the
+best figure so far. The settling is now set by the slew of the gate back
+from start-up, which pulls it far below its operating point while VREF
+still lags the core current through R3 and its wiring. The kick nfet was
+then varied on the taken sizes in trial decks outside the project (step
+bench, five corners): L of 2, 4 and 16 um gave 19.2 to 23.0, 19.7 to 22.0
+and 21.3 to 24.2 us against 20.4 to 22.6 us at 8 um, and an lvt kick of 8
+and 16 um gave 19.1 to 21.4 and 20.0 to 22.2 us, so no kick alone meets
+20 us at every corner. Halving the wiring capacitance to VSS on VREF or on
+sense in the same decks gave 22.5 to 24.0 us (and a deeper dip, to 0.384 V)
+and 18.6 to 22.1 us. A start-up that lets go on the core current itself,
+rather than on VREF, and a more compact floorplan with shorter channels on
+a, b, e8 and sense are the next levers.
 
 Results on the schematic
 ------------------------
@@ -532,6 +793,12 @@ start-up. The resistor-only state did not hold the core at any offset.
 Mismatch
 ~~~~~~~~
 
+On the extraction of the dip sizes the read threshold has a sigma of 44.0 mV
+and the write threshold 70.4 mV over the 40 samples at tt (the run under
+Results after extraction), against the binding 25 and 40 mV of read_sigma
+and write_sigma. Both rows stay open for the redesign of the next issue. The
+paragraphs below are on the schematic.
+
 Over 40 samples at tt the read threshold has a sigma of 38.3 mV and the write
 threshold 61.7 mV, against 10 and 16 mV in the stretch rows. VREF itself has
 a sigma of 22.5 mV (3.7%), and the thresholds follow it. By hand the largest
@@ -596,16 +863,19 @@ On two cores, ``signoff run signoff/supply_monitor.toml`` on the schematic
 took 84 s in ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 316c5d4, against the monitor's share of 10 minutes. On the extraction the
 same spec group took 367 core-seconds (the run of commit 1574d22, six
-cores).
+cores). With the dip bench it took 430 core-seconds on the tree of commit
+d679655 (six of eight cores): thresholds 283, step 56, dip 42, startup 35,
+iq 12 and overvoltage 2.
 
 Open findings
 -------------
 
-- step_settle is missed after extraction (22.7 to 26.5 us against 20 us),
+- step_settle is missed after extraction (20.4 to 22.6 us against 20 us),
   as above, and stays open in ``signoff/pending``.
-- At ss with the passive corners high the extracted monitor's crossing run
-  fails on a non-physical simulator solution inside the kit's res_xhigh_po
-  model (``doc/crossings.rst``). It is listed in ``signoff/pending``.
+- read_sigma and write_sigma are missed (44.0 and 70.4 mV against 25 and
+  40 mV) and stay open until the monitor's mismatch redesign.
+- The dip stretch rows of 2 us are missed (WRITE_OK released in 5.3 to
+  6.9 us, both flags in 4.8 to 6.1 us after a fall to 0.6 V).
 - vstress_3v2 (stretch) reads 3.2 V, against 1.98 V. Every inverter and
   every source sees the whole supply, so no sizing can meet it while VDD is
   3.2 V. This waits for the shunt limiter of the next release.

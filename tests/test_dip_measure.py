@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amprect.measure.cli import main
+from test_monitor_measure import fails, run
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ["read_low_us", "write_false_rises", "write_release_us", "brownout_release_us", "missing_flags",
@@ -20,19 +20,6 @@ SLOPE = 1e6  # V/s of (flag - VDD/2) through a crossing, so that interpolation i
 def write(path, data, fmt="%.17g"):
     np.savetxt(path, np.column_stack(list(data.values())), fmt=fmt, header=" ".join(data), comments="")
     return path
-
-
-def run(capsys, *words):
-    code = main([str(word) for word in words])
-    out, err = capsys.readouterr()
-    return code, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}, err
-
-
-def fails(capsys, words, *args):
-    code, figures, err = run(capsys, *args)
-    assert code == 1
-    assert figures == {}
-    assert words in err
 
 
 def flag(time, vdd, lows):

@@ -36,7 +36,7 @@ The Python packages are jinja2, numpy and klayout (the klayout wheel from PyPI),
 |---|---|
 | `amprect/` | `tech` (the SKY130 rules, named after the kit's rule numbers), `pattern`, `geometry`, `route`, `magic`, `netlist`, `build`, `primitives/` (matched pair, cross-coupled pair, current mirror, MiM array, res_xhigh_po array, pnp 1:8 cluster, guard ring), `blocks/`, `sizing/`, `measure/`, `verify/` (geometry report and layout invariants, in KLayout Python) |
 | `templates/` | one SPICE template per primitive and block |
-| `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study); for the monitor `supply_monitor_thresholds.sp` (slow ramp), `supply_monitor_startup.sp` (fast rises), `supply_monitor_iq.sp`, `supply_monitor_overvoltage.sp` (VDD at 3.2 V) and `supply_monitor_step.sp` (40 ns steps) |
+| `benches/` | ngspice decks written by `make benches` from `templates/benches/`: `rectifier_vout.sp` (the -10 dBm point), `rectifier_sweep.sp` (-20 to -5 dBm), `rectifier_zin.sp` (input R and C), `rectifier_sens.sp` (the power for 1.0 V into 1 MOhm), `rectifier_read.sp` and `rectifier_write.sp` (the power for 1.0 V and 1.6 V into 50 kOhm), `rectifier_vmax.sp` and `rectifier_vmax_1meg.sp` (the power for 2.0 V), `rectifier_sens_free.sp` (one free run from 0 V, the second computation of the sens figure), `rectifier_body.sp` (stage 2 gate voltages, for the body study); for the monitor `supply_monitor_thresholds.sp` (slow ramp), `supply_monitor_startup.sp` (fast rises), `supply_monitor_iq.sp`, `supply_monitor_overvoltage.sp` (VDD at 3.2 V), `supply_monitor_step.sp` (40 ns steps) and `supply_monitor_dip.sp` (40 ns falls from 1.8 V to 1.3 V and to 0.6 V and back); every monitor bench starts the divider at 0 V with a `.nodeset`, which keeps the solver off a false root of the kit's res_xhigh_po model |
 | `signoff/` | `rectifier.toml`, `supply_monitor.toml`, `primitives.toml` (one sample of each primitive, with the project's own limits), the locked limits files copied from the lock, `pending`, and `geometry.listed` (the geometry misses that `pending` carries) |
 | `views/` | `report/rectifier.json`, the rectifier's geometry report as `make check-geometry` writes it; `lef/rectifier.lef` and `lef/supply_monitor.lef`, the abstracts that `python -m amprect.lef` writes with Magic; `rectifier.sym` and `supply_monitor.sym`, the xschem symbols; `verilog_a/rectifier.va`, a behavioural model of the rectifier's VOUT and PCE against absorbed power and load, written by `studies/rectifier_va_fit.py` and checked against the transistor bench in `tests/test_verilog_a.py`. Sign-off checks that the report and the LEF equal the ones just built |
 | `doc/` | `design_review.rst` (review findings and what covers each), `rectifier_sizing.rst` (sizing record and layout), `rectifier_benches.rst` (benches, measured rows, faults), `crossings.rst` (crossings and the 2.0 V point), `supply_monitor_sizing.rst` (the monitor's circuit, sizing, benches and results), `primitives.rst`, and the datasheets `rectifier.rst` and `supply_monitor.rst` |
