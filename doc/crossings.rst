@@ -128,7 +128,7 @@ Supply monitor
 The monitor was run at the same crossings on its layout, extracted without
 wire resistance, through ``signoff sim studies/monitor_crossings.toml
 thresholds``, ``step`` and ``dip`` with ``--samples 0``, on the tree of
-commit 0b5ba25 (the sizes of the dip work, with the divider's nodeset in
+commit 99879cc (the sizes of the dip work, with the divider's nodeset in
 every bench). The slow ramp (thresholds) and the 40 ns steps from 0 V reach
 low VDD, and the dips fall from 1.8 V to 1.3 V and to 0.6 V.
 
@@ -143,54 +143,54 @@ low VDD, and the dips fall from 1.8 V to 1.3 V and to 0.6 V.
      - Flags early, missing
      - WRITE_OK release, brown-out release
    * - tt (reference)
-     - 1.001 V
-     - 1.606 V
+     - 0.999 V
+     - 1.608 V
      - 1.02%
      - 20.7 us
      - 0, 0
-     - 6.09, 5.06 us
+     - 6.08, 5.05 us
    * - ss, -40 C
-     - 1.004 V
-     - 1.604 V
+     - 1.001 V
+     - 1.607 V
      - 0.41%
      - 24.6 us
      - 0, 0
-     - 7.35, 6.65 us
+     - 7.34, 6.63 us
    * - ff, 85 C
-     - 0.999 V
+     - 0.998 V
      - 1.627 V
      - 3.12%
-     - 23.5 us
+     - 23.4 us
      - 0, 0
-     - 5.60, 4.84 us
+     - 5.59, 4.83 us
    * - ss, resistors and capacitors high
-     - 1.000 V
-     - 1.609 V
+     - 1.002 V
+     - 1.608 V
      - 0.98%
      - 24.7 us
      - 0, 0
-     - 7.71, 6.07 us
+     - 7.70, 6.05 us
    * - ss, resistors and capacitors low
-     - 0.995 V
-     - 1.602 V
+     - 0.997 V
+     - 1.601 V
      - 1.01%
      - 19.0 us
      - 0, 0
-     - 6.14, 4.55 us
+     - 6.13, 4.54 us
    * - ff, resistors and capacitors high
-     - 1.005 V
-     - 1.614 V
+     - 1.006 V
+     - 1.613 V
      - 1.13%
      - 23.9 us
      - 0, 0
-     - 5.93, 5.63 us
+     - 5.93, 5.62 us
    * - ff, resistors and capacitors low
-     - 1.000 V
-     - 1.606 V
+     - 0.998 V
+     - 1.607 V
      - 1.15%
      - 18.3 us
      - 0, 0
-     - 4.75, 4.17 us
+     - 4.75, 4.16 us
 
 READ_OK stayed high through the 1.3 V dip, WRITE_OK never rose below
 1.6 V, and both flags were back 40 us after each dip, at every crossing.
@@ -224,7 +224,7 @@ project, with sign-off's own start-up file:
    * - main at 80879b2
      - 0.635 and 0.635 V
      - 1.000 and 1.605 V
-   * - commit 0b5ba25
+   * - commit 0b5ba25 (the dip sizes with READY's delay at 0.4 pF)
      - 1.002 and 1.610 V
      - 1.000 and 1.609 V
 

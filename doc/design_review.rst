@@ -366,8 +366,10 @@ monitor of this release.
        and since then on the extracted layout (tree of commit 1574d22): no
        flag rose early and every flag was high at the end of each step
        above its level, but VREF took 22.7 to 26.5 us, so step_settle is
-       open in signoff/pending. ``studies/monitor_cases.py offset`` repeats the steps with the
-       amplifier's offset at +-3 sigma.
+       open in signoff/pending. With the dip sizes (tree of commit 99879cc)
+       it takes 20.4 to 22.6 us, still open. ``studies/monitor_cases.py
+       offset`` repeats the steps with the amplifier's offset at +-3 sigma,
+       on the sizes before the dip work.
 
 Fourth turn
 -----------
@@ -406,7 +408,7 @@ mended here.
        dip_recover at every corner, and the dip bench at the seven crossings
        of ``doc/crossings.rst``, all met. Its measurement is tested in
        ``tests/test_dip_measure.py``. The two stretch rows of 2 us are
-       missed (5.4 to 6.9 us and 4.8 to 6.2 us).
+       missed (5.3 to 6.9 us and 4.8 to 6.1 us).
    * - root
      - The DC solution of the divider has a false root.
      - At ss with the resistors and capacitors high, the slow ramp of the

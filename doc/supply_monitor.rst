@@ -48,28 +48,28 @@ says otherwise, are from the sign-off run named under Specification:
      - READ_OK
      - WRITE_OK
    * - rise threshold
-     - 1.001 V
-     - 1.606 V
+     - 0.999 V
+     - 1.608 V
    * - hysteresis
-     - 48.6 mV
-     - 40.8 mV
+     - 46.2 mV
+     - 42.4 mV
    * - fall threshold
      - 0.953 V
      - 1.565 V
    * - rise threshold over the five corners
-     - 0.999 to 1.005 V
-     - 1.604 to 1.611 V
+     - 0.998 to 1.005 V
+     - 1.607 to 1.611 V
    * - sigma over 40 mismatch samples at tt
      - 44.0 mV
-     - 70.4 mV
+     - 70.2 mV
 
 Mismatch dominates the threshold spread, mostly through VREF, which both
 thresholds follow. At 3 sigma a single part can sit about 0.13 V (read) and
 0.21 V (write) from its typical threshold. That still lies inside the specification's windows of
 0.8 to 1.2 V and 1.28 to 1.92 V.
 
-The quiescent current at VDD = 1.8 V with both flags high is 1.164 uA at tt
-and at most 1.184 uA (ff). By hand the divider takes about 0.43 uA of it.
+The quiescent current at VDD = 1.8 V with both flags high is 1.166 uA at tt
+and at most 1.187 uA (ff). By hand the divider takes about 0.43 uA of it.
 
 Start-up
 --------
@@ -77,7 +77,7 @@ Start-up
 The reference has a second stable state with no current, in which VREF is
 near 0 V. A start-up device pulls the core out of it, and the ready signal
 (the core current compared continuously with a fraction of its design value,
-then delayed by about 2.8 us) holds both flags low until VREF is up. If the
+then delayed by about 5.5 us) holds both flags low until VREF is up. If the
 core ever stops, the ready signal falls and start-up acts again. A pull-down
 on each output holds the flags low from VDD = 0 V.
 
@@ -111,13 +111,13 @@ the sign-off run named under Specification:
      - 0 us
      - 0
      - 6.08 us
-     - 5.06 us
+     - 5.05 us
      - 0.450 V
    * - ss
      - 0 us
      - 0
      - 6.93 us
-     - 5.30 us
+     - 5.29 us
      - 0.446 V
    * - ff
      - 0 us
@@ -129,13 +129,13 @@ the sign-off run named under Specification:
      - 0 us
      - 0
      - 6.55 us
-     - 6.15 us
+     - 6.13 us
      - 0.445 V
    * - 85 C
      - 0 us
      - 0
      - 6.58 us
-     - 4.77 us
+     - 4.76 us
      - 0.437 V
 
 A tag must therefore not start a write within 7 us of a fall of VDD below
@@ -146,7 +146,7 @@ Specification
 -------------
 
 The table holds the worst value of each row and where it occurred, from
-``signoff run signoff/supply_monitor.toml`` on the tree of commit d679655,
+``signoff run signoff/supply_monitor.toml`` on the tree of commit 99879cc,
 on the layout extracted without wire resistance. It was written from that
 run's ``spec/values.csv`` by ``python3 studies/datasheet_plots.py table
 --values build/signoff/supply_monitor/spec/values.csv --config
@@ -179,7 +179,7 @@ monitor:
   its operating point, and the amplifier then slews it back. On the
   schematic it settled in 10.8 to 13.0 us. No flag rises early during the
   settling.
-- The binding rows on threshold spread are missed (44.0 and 70.4 mV sigma
+- The binding rows on threshold spread are missed (44.0 and 70.2 mV sigma
   against 25 and 40 mV), and so are the stretch rows on threshold offset
   (3 sigma at most 30 and 48 mV).
 - The stretch rows on the dips (WRITE_OK low and both flags low within

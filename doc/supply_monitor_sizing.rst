@@ -52,8 +52,9 @@ The loop has two paths from the gate back to the amplifier. The one through
 b is negative and passes the mirror's pole. The one through a is positive and
 skips it, so with equal node capacitances the positive path wins at high
 frequency. Without it the core oscillated at about 500 kHz after a step to
-2.0 V at -40 C, in trial decks outside the project. A 0.4 pF MOS capacitor
-on a (a_cap) slows that path below the other one. The
+2.0 V at -40 C, in trial decks outside the project. A MOS capacitor on a
+(a_cap) slows that path below the other one. It was 0.4 pF on the
+schematic, 0.8 pF on the first layout and is 1.0 pF since the dip work. The
 sources' own gate area (about 4 pF) is the dominant pole.
 
 Bias
@@ -85,14 +86,16 @@ above the largest VREF of the resistor-only state, so start-up lets go only
 once the pnps carry current. By hand that VREF is R3 / R2 times a, or about
 0.29 V at -40 C, where a reaches 0.65 V before the pnps conduct.
 
-READY follows sense through a delay. A 10 MOhm string charges a 0.4 pF MOS
-capacitor (node delay) and sense empties it at once through an nfet, so
-READY rises about 2.8 us (0.69 R C) after VREF has come up and falls as soon
-as it drops. In trial decks without the delay, READY rose at -40 C while the
-comparators, biased at a few tens of nA, still showed the state from before
-the core started, and WRITE_OK was high for 0.4 us after a step to 1.2 V. VREF approaches from above after a
-step (the start-up overshoots it), which is the safe side, because a VREF
-above its value keeps both flags low.
+READY follows sense through a delay. A 10 MOhm string charges a 0.8 pF MOS
+capacitor (node delay, two 7/7 um fingers) and sense empties it at once
+through an nfet, so READY rises about 5.5 us (0.69 R C) after VREF has come
+up and falls as soon as it drops. In trial decks without the delay, READY
+rose at -40 C while the comparators, biased at a few tens of nA, still
+showed the state from before the core started, and WRITE_OK was high for
+0.4 us after a step to 1.2 V. The start-up overshoots VREF, which keeps both
+flags low, but the loop then swings below VREF's final value. With the
+faster amplifier of the dip work that swing reached 0.35 V at ff and 85 C in
+the offset study below, so the delay was doubled from 2.8 us.
 
 Flags
 ~~~~~
@@ -348,7 +351,7 @@ supply_monitor_flag.
 
    * - Item
      - Value
-   * - area (sign-off's area_um2, run of the tree of commit d679655)
+   * - area (sign-off's area_um2, run of the tree of commit 99879cc)
      - 224,480 um2
    * - DRC (KLayout deck and Magic full rules), LVS with sizes, extraction
      - clean; LVS matches 121 devices and 4 ports
@@ -428,7 +431,7 @@ Results after extraction
 ------------------------
 
 The figures are from ``signoff run signoff/supply_monitor.toml`` on the tree
-of commit d679655, on six of the eight cores. Thresholds and hysteresis are
+of commit 99879cc, on four of the eight cores. Thresholds and hysteresis are
 in V and mV.
 
 .. list-table::
@@ -441,41 +444,41 @@ in V and mV.
      - cold
      - hot
    * - read_rise (0.8 to 1.2 V)
-     - 1.001
-     - 1.000
+     - 0.999
+     - 0.998
      - 1.003
      - 1.005
-     - 1.000
+     - 0.998
    * - read_hyst (at least 5 mV)
-     - 48.6
-     - 48.2
-     - 48.1
-     - 46.0
-     - 49.5
+     - 46.2
+     - 47.4
+     - 48.0
+     - 46.2
+     - 47.6
    * - write_rise (1.28 to 1.92 V)
-     - 1.606
-     - 1.604
+     - 1.608
+     - 1.607
      - 1.609
-     - 1.606
+     - 1.607
      - 1.611
    * - write_hyst (at least 5 mV)
-     - 40.8
-     - 43.0
-     - 40.2
-     - 40.8
-     - 45.5
+     - 42.4
+     - 45.6
+     - 40.5
+     - 44.0
+     - 46.2
    * - startup_quiet (at least 0.8 V)
-     - 1.181
+     - 1.180
      - 1.170
      - 1.191
      - 1.181
      - 1.192
    * - iq, stretch (at most 2 uA)
-     - 1.164
-     - 1.154
-     - 1.184
-     - 1.150
      - 1.166
+     - 1.156
+     - 1.187
+     - 1.152
+     - 1.168
    * - step_settle (at most 20 us)
      - 20.7
      - 21.8
@@ -507,11 +510,11 @@ in V and mV.
      - 6.55
      - 6.58
    * - brownout_release (at most 10 us, stretch 2 us)
-     - 5.06
-     - 5.30
+     - 5.05
+     - 5.29
      - 4.89
-     - 6.15
-     - 4.77
+     - 6.13
+     - 4.76
    * - dip_recover (0)
      - 0
      - 0
@@ -527,9 +530,9 @@ in V and mV.
 
 Every binding row is met but step_settle, read_sigma and write_sigma, which
 stay open in ``signoff/pending``. vref_hold is 0.50% at tt and 0.41% at ss,
-both at -40 C. read_accuracy and write_accuracy are met (0.999 to 1.005 V
-and 1.604 to 1.611 V). read_offset and write_offset are not (44.0 and
-70.4 mV sigma), nor are the two dip stretch rows of 2 us and vstress_3v2
+both at -40 C. read_accuracy and write_accuracy are met (0.998 to 1.005 V
+and 1.607 to 1.611 V). read_offset and write_offset are not (44.0 and
+70.2 mV sigma), nor are the two dip stretch rows of 2 us and vstress_3v2
 (3.2 V).
 
 Against the sizes before the dip work (the rows from the sign-off run of
@@ -625,13 +628,16 @@ extraction of 80879b2):
      - 0.398
      - 0.399
 
-The new sizes leave iq the same or lower and settle VREF 1.2 to 4.7 us
-sooner at every corner. Three figures moved the other way, all inside their
-rows: vref_hold at tt and -40 C went from 0.43 to 0.50%, startup_quiet fell
-by up to 26 mV (at ss) because READY now rises sooner on the fast ramps,
-and WRITE_OK's release in the dip takes up to 1 us longer at -40 C and ss,
-because the comparators run on half the tail current. The write threshold
-rose by up to 9 mV and the hysteresis by 4 to 12 mV, for the same reason.
+The new sizes settle VREF 1.2 to 4.7 us sooner at every corner. Some
+figures moved the other way, all inside their rows: vref_hold at tt and
+-40 C went from 0.43 to 0.50%, startup_quiet fell by up to 26 mV (at ss),
+and WRITE_OK's release in the dip takes up
+to 1 us longer at -40 C and ss, because the comparators run on a quarter of
+the bias current. The write threshold rose by 3 to 9 mV and the hysteresis
+by 4 to 13 mV, for the same reason. iq is within 1 nA of its old value at
+tt, ss and -40 C, 7 nA lower at 85 C and 3 nA higher at ff. In the run of
+commit d679655, which had READY's delay capacitor at 0.4 pF, iq at ff read
+1.184 uA, so the 3 nA come with the 0.8 pF of the delay.
 
 Attempts on step_settle
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -782,19 +788,35 @@ both signs: 3 sigma of the input pair (3.17 mV, from A_VT and its 64 um2) and
 3 sigma of the pair with the mirror referred to the input (6.82 mV, the
 mirror's 2.92 mV sigma scaled by the ratio of the slope factors, 1.55/2.25).
 
-The core started at every corner and offset, and VREF settled within 1% in
-8.7 to 13.4 us. With +-3.17 mV every step row held, and READ_OK rose at
-0.926 to 1.030 V. With +-6.82 mV VREF moved by about 7%, so the thresholds
-moved with it (READ_OK 0.884 to 1.069 V, WRITE_OK 1.465 to 1.718 V). Then
-READ_OK rose in the 0.9 V step at ff and 85 C, and WRITE_OK stayed low in the
-1.7 V step at every corner. Both follow from the moved threshold and not from
-start-up. The resistor-only state did not hold the core at any offset.
+On the sizes before the dip work the core started at every corner and
+offset, and VREF settled within 1% in 8.7 to 13.4 us. With +-3.17 mV every
+step row held, and READ_OK rose at 0.926 to 1.030 V. With +-6.82 mV VREF
+moved by about 7%, so the thresholds moved with it (READ_OK 0.884 to
+1.069 V, WRITE_OK 1.465 to 1.718 V). Then READ_OK rose in the 0.9 V step at
+ff and 85 C, and WRITE_OK stayed low in the 1.7 V step at every corner.
+Both follow from the moved threshold and not from start-up. The
+resistor-only state did not hold the core at any offset.
+
+On the dip sizes (``python3 studies/monitor_cases.py offset -j 4`` on the
+schematic of the taken sizes, READY delay 5.5 us) the core started in every
+case and VREF settled in 7.2 to 18.7 us. READ_OK rose at 0.944 to 1.030 V
+with +-3.17 mV and at 0.903 to 1.071 V with +-6.82 mV. With -6.82 mV
+WRITE_OK stayed low in the 1.7 V step at every corner, from the moved
+threshold as before. At ff and 85 C, and only there, READ_OK rose in the
+0.9 V step at every offset, 5.6 to 10.6 us after the step. It fell again
+4.4 to 5.6 us later, except with +6.82 mV, where the threshold has moved
+to 0.905 V. That is the start-up's swing below VREF's final value (down to
+0.33 to 0.38 V), which the faster amplifier deepens. With READY's
+delay at 2.8 us the same study also showed such early flags at ff and at
+ss and -40 C, and with 11 us it still showed them at ff and 85 C. The
+sizes before the dip work showed none at +-3.17 mV. This is a weakness of
+the taken sizes that no row holds, so it is listed here and not mended.
 
 Mismatch
 ~~~~~~~~
 
 On the extraction of the dip sizes the read threshold has a sigma of 44.0 mV
-and the write threshold 70.4 mV over the 40 samples at tt (the run under
+and the write threshold 70.2 mV over the 40 samples at tt (the run under
 Results after extraction), against the binding 25 and 40 mV of read_sigma
 and write_sigma. Both rows stay open for the redesign of the next issue. The
 paragraphs below are on the schematic.
@@ -863,19 +885,21 @@ On two cores, ``signoff run signoff/supply_monitor.toml`` on the schematic
 took 84 s in ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 316c5d4, against the monitor's share of 10 minutes. On the extraction the
 same spec group took 367 core-seconds (the run of commit 1574d22, six
-cores). With the dip bench it took 430 core-seconds on the tree of commit
-d679655 (six of eight cores): thresholds 283, step 56, dip 42, startup 35,
-iq 12 and overvoltage 2.
+cores). With the dip bench it took 385 core-seconds on the tree of commit
+99879cc (four of eight cores): thresholds 251, step 45, dip 43, startup 33,
+iq 11 and overvoltage 3.
 
 Open findings
 -------------
 
 - step_settle is missed after extraction (20.4 to 22.6 us against 20 us),
   as above, and stays open in ``signoff/pending``.
-- read_sigma and write_sigma are missed (44.0 and 70.4 mV against 25 and
+- read_sigma and write_sigma are missed (44.0 and 70.2 mV against 25 and
   40 mV) and stay open until the monitor's mismatch redesign.
 - The dip stretch rows of 2 us are missed (WRITE_OK released in 5.3 to
   6.9 us, both flags in 4.8 to 6.1 us after a fall to 0.6 V).
+- At ff and 85 C the offset study shows READ_OK high for about 5 us in the
+  0.9 V step at every offset (Amplifier offset, above). No row holds it.
 - vstress_3v2 (stretch) reads 3.2 V, against 1.98 V. Every inverter and
   every source sees the whole supply, so no sizing can meet it while VDD is
   3.2 V. This waits for the shunt limiter of the next release.
