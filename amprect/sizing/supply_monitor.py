@@ -30,8 +30,8 @@ DELAY_OHMS = 10.0e6          # charges the delay capacitor of READY
 
 # R2 and R3 against their hand figures, from the temperature sweep of the core at tt
 # (python3 studies/monitor_cases.py temperature).
-# R3 is 0.38% below that trim, which takes back the rise of VREF that the doubled amplifier tail gave on the
-# extraction (0.6015 to 0.6037 V at tt).
+# R3 is 0.38% below that trim, which takes back the rise of VREF that the amplifier tail at 1.5 times the bias
+# gave on the extraction (0.6015 to 0.6037 V at tt).
 R2_TRIM = 1.10
 R3_TRIM = 0.9932
 
