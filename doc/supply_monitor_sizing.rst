@@ -887,7 +887,11 @@ took 84 s in ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 same spec group took 367 core-seconds (the run of commit 1574d22, six
 cores). With the dip bench it took 385 core-seconds on the tree of commit
 99879cc (four of eight cores): thresholds 251, step 45, dip 43, startup 33,
-iq 11 and overvoltage 3.
+iq 11 and overvoltage 3. On two cores the whole ``signoff run
+signoff/supply_monitor.toml`` took 183 s in ``taskset -c 0,1 bash .ci/run``
+on a clean clone of commit b40144e, against the monitor's share of
+4 minutes. The same run on commit 0b5ba25, with the dip bench at a 20 ns
+ceiling, took 228 s.
 
 Open findings
 -------------
