@@ -182,7 +182,10 @@ benches at the five corners:
 Moving the gate's wiring from VSS to VDD removes the cause, but it needs a
 VDD shield beside every gate track, which the assembler does not draw, and
 it made the settling longer. Added gate capacitance slows the slew after
-start-up. The taken sizes keep VREF at or above 0.437 V (0.445 V at
+start-up. More capacitance from VREF to VSS filters the sag (0.2, 0.4 and
+0.8 pF gave a least VREF of 0.44 to 0.51 V with the old amplifier and 0.47
+to 0.54 V with the taken one) but lengthens step settling to 26 to 40 us,
+in the same trial decks. The taken sizes keep VREF at or above 0.437 V (0.445 V at
 -40 C, where READ_OK dropped at 0.398 V before), and leave every other row
 as it was or better, except as listed under Results after extraction.
 
