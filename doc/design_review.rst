@@ -395,14 +395,19 @@ mended here.
        0.398 V, READ_OK dropped for 0.63 us and WRITE_OK rose again at
        1.3 V. At the other corners WRITE_OK stayed high 5.6 to 7.0 us after
        that fall, and both flags stayed high 4.7 to 6.1 us after a fall to
-       0.6 V. The core's gate has about 200 fF of wiring to VSS against
-       roughly 0.75 pF to VDD, so the fall leaves the sources 22% of the step
-       short of gate drive until the amplifier has moved that charge back.
+       0.6 V (``signoff sim signoff/supply_monitor.toml dip`` on the
+       extraction of main at 80879b2, 20 ns ceiling). The core's gate has
+       about 200 fF of wiring to VSS against roughly 0.75 pF to VDD, so the fall leaves the sources 22% of the step
+       short of gate drive until the amplifier has moved that charge back
+       (a trial deck at -40 C outside the project; the 0.75 pF is estimated
+       from that 22% and the 201 fF).
      - high
      - The amplifier's tail is 1.5 times the bias diode, so it restores the
        gate sooner, and the comparators' tails were halved to keep the
        quiescent current. a_cap went from 0.8 to 1.0 pF to keep the faster
-       loop from ringing (``doc/supply_monitor_sizing.rst``, Supply dips).
+       loop from ringing, and READY's delay from 2.8 to 5.5 us to wait out
+       the deeper swing of VREF after start-up
+       (``doc/supply_monitor_sizing.rst``, Supply dips).
      - The dip bench of ``signoff/supply_monitor.toml`` with the rows
        dip_read, dip_write_false, dip_write_release, brownout_release and
        dip_recover at every corner, and the dip bench at the seven crossings

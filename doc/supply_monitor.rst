@@ -7,7 +7,8 @@ current-mode bandgap on a 1:8 pnp_05v5 cluster gives VREF = 0.6 V, a 4 MOhm
 res_xhigh_po divider scales VDD so that each tap equals VREF at its level,
 and two comparators with hysteresis drive READ_OK and WRITE_OK. A
 reference-ready signal is ANDed into both flags, so neither flag is asserted
-before the reference is up. The layout takes 224,480 um2.
+before the reference is up. The layout takes 224,480 um2 (sign-off's
+area_um2 in the run named under Specification).
 
 Ports
 -----
@@ -82,7 +83,7 @@ core ever stops, the ready signal falls and start-up acts again. A pull-down
 on each output holds the flags low from VDD = 0 V.
 
 On fast ramps from 0 V to 2.0 V (0.1, 3 and 100 us) no flag is high below
-1.170 V at any corner. After a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7
+1.170 V at any corner, in the sign-off run named under Specification. After a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7
 or 2.0 V, no flag ever rises at a level below its own, and every flag whose
 level is passed is high at the end of the step. VREF needs 20.4 to 22.6 us
 after such a step to stay within 1% of its final value, which is longer than

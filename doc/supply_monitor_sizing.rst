@@ -126,8 +126,9 @@ capacitor then holds it at the new level. After a 40 ns fall of VDD from 1.8
 to 1.3 V, READ_OK must stay high and WRITE_OK must go low, and after a fall
 to 0.6 V both flags must go low. The sources' gate is held by the amplifier
 alone, so on a fast fall it follows VDD only through its capacitance. On the
-extraction of main at 80879b2 the gate net carries 201 fF of wiring to VSS
-and 41.5 fF to VDD, besides the sources' own gate capacitance to their
+extraction of main at 80879b2 (``signoff extract signoff/supply_monitor.toml
+supply_monitor``) the gate net carries 201 fF of wiring to VSS and 41.5 fF
+to VDD, besides the sources' own gate capacitance to their
 well. In a trial deck at -40 C the gate fell by 0.391 V for the 0.5 V fall,
 so the sources lost 109 mV of gate drive, the core current nearly stopped
 and VREF sagged through R3 and its 330 fF to 0.398 V after 2.2 us. Then the
@@ -801,7 +802,7 @@ Both follow from the moved threshold and not from start-up. The
 resistor-only state did not hold the core at any offset.
 
 On the dip sizes (``python3 studies/monitor_cases.py offset -j 4`` on the
-schematic of the taken sizes, READY delay 5.5 us) the core started in every
+schematic of the sizes of commit 99879cc, READY delay 5.5 us) the core started in every
 case and VREF settled in 7.2 to 18.7 us. READ_OK rose at 0.944 to 1.030 V
 with +-3.17 mV and at 0.903 to 1.071 V with +-6.82 mV. With -6.82 mV
 WRITE_OK stayed low in the 1.7 V step at every corner, from the moved

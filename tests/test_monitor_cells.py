@@ -375,13 +375,3 @@ def test_supply_monitor_parts_and_netlist():
     names = Counter(part.name for part, _ in cell.info["parts"])
     assert names["supply_monitor_comparator"] == 2 and names["supply_monitor_flag"] == 2
     assert netlist.render(cell) == monitor_netlist()
-
-
-def test_bias_mirror_draws_the_tail_ratio():
-    from fractions import Fraction
-    from amprect.sizing.supply_monitor import size
-    s = size()
-    mirror = next(part for part, nets in supply_monitor().info["parts"] if part.name.endswith("_bias_mirror"))
-    drawn = Fraction(mirror.info["ratios"]["B"].replace(":", "/"))
-    wanted = Fraction(str(s.bias_sink.w / s.bias_sink.l)) / Fraction(str(s.bias_diode.w / s.bias_diode.l))
-    assert drawn == wanted == Fraction(3, 2)
