@@ -153,11 +153,11 @@ def size(**changes):
     taps = divider()
     sizes = dict(
         core_source=Mos(8.0, 4.0, 4), gate_cap=Mos(4.0, 4.0), a_cap=Mos(6.25, 5.0, 4),
-        amp_input=Mos(4.0, 16.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(3.0, 4.0), bias_diode=Mos(2.0, 4.0),
+        amp_input=Mos(8.0, 8.0), amp_load=Mos(6.0, 2.0, 2), bias_sink=Mos(3.0, 4.0), bias_diode=Mos(2.0, 4.0),
         comparator_input=Mos(4.0, 4.0), comparator_load=Mos(4.0, 8.0), comparator_gain=Mos(1.0, 2.0),
         comparator_tail=Mos(1.0, 8.0), comparator_sink=Mos(2.0, 4.0),
         logic_p=Mos(0.42, 0.5), logic_n=Mos(0.42, 0.5), output_p=Mos(0.42, 0.5),
-        sense_down=Mos(1.0, 1.0), kick=Mos(0.42, 8.0), reset=Mos(0.42, 0.5), delay_cap=Mos(7.0, 7.0, 2),
+        sense_down=Mos(1.0, 1.0), kick=Mos(0.42, 8.0), reset=Mos(0.42, 0.5), delay_cap=Mos(7.0, 7.0, 4),
         switch=Mos(1.0, 0.5), hold=Mos(4.0, 0.5), hold_cap=Mos(4.0, 4.0),
         ptat=segments(resistors["r1"], 2), ctat=segments(resistors["r2"], 8), ref=segments(resistors["r3"], 4),
         sense=segments(SENSE_OHMS, 4), bias=segments(BIAS_OHMS, 4), delay=segments(DELAY_OHMS, 4),
