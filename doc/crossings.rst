@@ -125,12 +125,13 @@ its open-circuit voltage.
 Supply monitor
 --------------
 
-The monitor was run at the same crossings on its layout, extracted without
-wire resistance, through ``signoff sim studies/monitor_crossings.toml
-thresholds``, ``step`` and ``dip`` with ``--samples 0``, on the tree of
-commit 99879cc (the sizes of the dip work, with the divider's nodeset in
-every bench). The slow ramp (thresholds) and the 40 ns steps from 0 V reach
-low VDD, and the dips fall from 1.8 V to 1.3 V and to 0.6 V.
+The monitor was run at the same crossings, and at ss and 85 C, on its
+layout, extracted without wire resistance, through ``signoff sim
+studies/monitor_crossings.toml thresholds``, ``step`` and ``dip`` with
+``--samples 0``, on the tree of commit 8838c13 (8/8 um amplifier pair,
+READY's delay at 1.6 pF, the divider's nodeset in every bench). The slow
+ramp (thresholds) and the 40 ns steps from 0 V reach low VDD, and the dips
+fall from 1.8 V to 1.3 V and to 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -143,61 +144,80 @@ low VDD, and the dips fall from 1.8 V to 1.3 V and to 0.6 V.
      - Flags early, missing
      - WRITE_OK release, brown-out release
    * - tt (reference)
-     - 0.999 V
-     - 1.608 V
-     - 1.02%
-     - 20.7 us
-     - 0, 0
-     - 6.08, 5.05 us
-   * - ss, -40 C
-     - 1.001 V
-     - 1.607 V
-     - 0.41%
-     - 24.6 us
-     - 0, 0
-     - 7.34, 6.63 us
-   * - ff, 85 C
-     - 0.998 V
-     - 1.627 V
-     - 3.12%
-     - 23.4 us
-     - 0, 0
-     - 5.59, 4.83 us
-   * - ss, resistors and capacitors high
      - 1.002 V
-     - 1.608 V
-     - 0.98%
-     - 24.7 us
+     - 1.606 V
+     - 0.96%
+     - 20.2 us
      - 0, 0
-     - 7.70, 6.05 us
+     - 5.72, 4.86 us
+   * - ss, -40 C
+     - 1.002 V
+     - 1.606 V
+     - 0.38%
+     - 23.7 us
+     - 0, 0
+     - 6.97, 6.35 us
+   * - ff, 85 C
+     - 1.001 V
+     - 1.627 V
+     - 2.91%
+     - 25.3 us
+     - 0, 0
+     - 4.84, 4.70 us
+   * - ss, 85 C
+     - 0.998 V
+     - 1.609 V
+     - 1.43%
+     - 20.9 us (see below)
+     - 0, 0
+     - 6.41, 4.64 us
+   * - ss, resistors and capacitors high
+     - 1.001 V
+     - 1.609 V
+     - 0.93%
+     - 25.9 us
+     - 0, 0
+     - 7.28, 5.82 us
    * - ss, resistors and capacitors low
-     - 0.997 V
-     - 1.601 V
-     - 1.01%
+     - 0.995 V
+     - 1.602 V
+     - 0.97%
      - 19.0 us
      - 0, 0
-     - 6.13, 4.54 us
+     - 5.76, 4.36 us
    * - ff, resistors and capacitors high
      - 1.006 V
      - 1.613 V
-     - 1.13%
-     - 23.9 us
+     - 1.05%
+     - 21.9 us
      - 0, 0
-     - 5.93, 5.62 us
+     - 5.52, 5.42 us
    * - ff, resistors and capacitors low
-     - 0.998 V
+     - 1.000 V
      - 1.607 V
-     - 1.15%
-     - 18.3 us
+     - 1.07%
+     - 16.2 us
      - 0, 0
-     - 4.75, 4.16 us
+     - 4.41, 4.01 us
 
 READ_OK stayed high through the 1.3 V dip, WRITE_OK never rose below
 1.6 V, and both flags were back 40 us after each dip, at every crossing.
-VREF settling misses 20 us at five of the seven crossings, as it does at the
+VREF settling misses 20 us at six of the eight crossings, as it does at the
 corners of the specification, and that is the only open item of the study
 (amprect:study:crossings in ``signoff/pending``). The hold row runs only at
--40 C, so the 3.1% at ff and 85 C is not held to its 1% limit.
+-40 C, so the 2.9% at ff and 85 C and the 1.4% at ss and 85 C are not held
+to its 1% limit.
+
+At ss and 85 C the step bench's slow ramp, which gives the reference values
+of VREF, lands on the false root of the resistor model described below at
+VDD = 1.606 V, where WRITE_OK switches: in one time step the divider taps
+jump to 9 kV and beyond, and VREF to 2.17 V. Above 1.6 V that reference is void,
+so the bench prints the whole 40 us as the settling of the 1.7 and 2.0 V
+steps. The steps themselves are sound. Against VREF's own value at 40 us,
+read with a short script outside the project, they settle within 1% in 16.5
+to 20.9 us, and the flags of every step are right. The same deck with a
+ceiling of 5 or 20 us instead of 10 us passes that point on the physical
+solution (trial runs outside the project).
 
 At ss with the passive corners high the first run of this study (tree of
 commit 1574d22) failed: both flags rose together at 0.635 V on the slow

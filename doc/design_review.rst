@@ -428,3 +428,27 @@ mended here.
        On the 80879b2 extraction the crossing reads 0.635 V without it and
        1.000 and 1.605 V with it, and the crossings of this design pass
        every figure but VREF settling (``doc/crossings.rst``).
+
+Crossing at ss and 85 C
+-----------------------
+
+A crossing run outside the review, on the extraction of main at 63a82c7,
+found one more fault of the monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 26 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss-hot
+     - Oscillation after a fast rise at ss, 85 C.
+     - After 40 ns steps to 1.95 or 2.0 V, the extracted core oscillated
+       and both flags stayed low.
+     - high
+     - Amplifier pair 8/8 um; READY delay 1.6 pF.
+     - step_missing_ss_hot; ss, 85 C crossing.

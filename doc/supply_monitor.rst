@@ -7,7 +7,7 @@ current-mode bandgap on a 1:8 pnp_05v5 cluster gives VREF = 0.6 V, a 4 MOhm
 res_xhigh_po divider scales VDD so that each tap equals VREF at its level,
 and two comparators with hysteresis drive READ_OK and WRITE_OK. A
 reference-ready signal is ANDed into both flags, so neither flag is asserted
-before the reference is up. The layout takes 224,480 um2 (sign-off's
+before the reference is up. The layout takes 209,399 um2 (sign-off's
 area_um2 in the run named under Specification).
 
 Ports
@@ -49,28 +49,31 @@ says otherwise, are from the sign-off run named under Specification:
      - READ_OK
      - WRITE_OK
    * - rise threshold
-     - 0.999 V
-     - 1.608 V
+     - 1.001 V
+     - 1.606 V
    * - hysteresis
-     - 46.2 mV
-     - 42.4 mV
+     - 48.1 mV
+     - 40.9 mV
    * - fall threshold
      - 0.953 V
      - 1.565 V
    * - rise threshold over the five corners
-     - 0.998 to 1.005 V
-     - 1.607 to 1.611 V
+     - 0.998 to 1.006 V
+     - 1.605 to 1.610 V
    * - sigma over 40 mismatch samples at tt
-     - 44.0 mV
-     - 70.2 mV
+     - 44.7 mV
+     - 68.3 mV
 
 Mismatch dominates the threshold spread, mostly through VREF, which both
 thresholds follow. At 3 sigma a single part can sit about 0.13 V (read) and
-0.21 V (write) from its typical threshold. That still lies inside the specification's windows of
+0.20 V (write) from its typical threshold. That still lies inside the specification's windows of
 0.8 to 1.2 V and 1.28 to 1.92 V.
 
-The quiescent current at VDD = 1.8 V with both flags high is 1.166 uA at tt
-and at most 1.187 uA (ff). By hand the divider takes about 0.43 uA of it.
+The quiescent current at VDD = 1.8 V with both flags high is 1.179 uA at tt
+and at most 1.218 uA (ff), read 55 to 60 us after VDD starts to rise, while
+READY's delay node is still charging. At tt it falls to 1.166 uA by 200 us
+(a trial deck on the extraction). By hand the divider takes about 0.43 uA
+of it.
 
 Start-up
 --------
@@ -78,16 +81,19 @@ Start-up
 The reference has a second stable state with no current, in which VREF is
 near 0 V. A start-up device pulls the core out of it, and the ready signal
 (the core current compared continuously with a fraction of its design value,
-then delayed by about 5.5 us) holds both flags low until VREF is up. If the
+then delayed, by 7.2 us at ss and -40 C in a trial deck on the extraction)
+holds both flags low until VREF is up. If the
 core ever stops, the ready signal falls and start-up acts again. A pull-down
 on each output holds the flags low from VDD = 0 V.
 
 On fast ramps from 0 V to 2.0 V (0.1, 3 and 100 us) no flag is high below
-1.170 V at any corner, in the sign-off run named under Specification. After a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7
-or 2.0 V, no flag ever rises at a level below its own, and every flag whose
-level is passed is high at the end of the step. VREF needs 20.4 to 22.6 us
-after such a step to stay within 1% of its final value, which is longer than
-the project's own 20 us row (see Open items).
+1.163 V at any corner, in the sign-off run named under Specification. After
+a 40 ns step of VDD from 0 V to 0.9, 1.2, 1.7 or 2.0 V, no flag ever rises
+at a level below its own, and every flag whose level is passed is high at
+the end of the step. The same holds at ss and 85 C, and at the crossings of
+``doc/crossings.rst``. VREF needs 18.8 to 22.8 us after such a step to stay
+within 1% of its final value, which is longer than the project's own 20 us
+row at every corner but ff (see Open items).
 
 Supply dips
 -----------
@@ -111,33 +117,33 @@ the sign-off run named under Specification:
    * - tt
      - 0 us
      - 0
-     - 6.08 us
-     - 5.05 us
-     - 0.450 V
+     - 5.72 us
+     - 4.86 us
+     - 0.460 V
    * - ss
      - 0 us
      - 0
-     - 6.93 us
-     - 5.29 us
-     - 0.446 V
+     - 6.53 us
+     - 5.09 us
+     - 0.456 V
    * - ff
      - 0 us
      - 0
-     - 5.34 us
-     - 4.89 us
-     - 0.455 V
+     - 4.98 us
+     - 4.71 us
+     - 0.464 V
    * - -40 C
      - 0 us
      - 0
-     - 6.55 us
-     - 6.13 us
-     - 0.445 V
+     - 6.26 us
+     - 5.88 us
+     - 0.454 V
    * - 85 C
      - 0 us
      - 0
-     - 6.58 us
-     - 4.76 us
-     - 0.437 V
+     - 5.54 us
+     - 4.62 us
+     - 0.463 V
 
 A tag must therefore not start a write within 7 us of a fall of VDD below
 the write level, since WRITE_OK can still be high then. The times are
@@ -147,7 +153,7 @@ Specification
 -------------
 
 The table holds the worst value of each row and where it occurred, from
-``signoff run signoff/supply_monitor.toml`` on the tree of commit 99879cc,
+``signoff run signoff/supply_monitor.toml`` on the tree of commit 8838c13,
 on the layout extracted without wire resistance. It was written from that
 run's ``spec/values.csv`` by ``python3 studies/datasheet_plots.py table
 --values build/signoff/supply_monitor/spec/values.csv --config
@@ -176,16 +182,18 @@ These rows of ``signoff/pending`` and misses of the sign-off run concern the
 monitor:
 
 - The binding row on VREF settling after a step is missed at every corner
-  (20.4 to 22.6 us against 20 us). Start-up pulls the core's gate far below
-  its operating point, and the amplifier then slews it back. On the
-  schematic it settled in 10.8 to 13.0 us. No flag rises early during the
-  settling.
-- The binding rows on threshold spread are missed (44.0 and 70.2 mV sigma
+  but ff (18.8 to 22.8 us against 20 us). Start-up pulls the core's gate far
+  below its operating point, and the amplifier then slews it back. On the
+  schematic of commit bc20cc7 it settled in 10.8 to 13.0 us. No flag rises
+  early during the settling.
+- The binding rows on threshold spread are missed (44.7 and 68.3 mV sigma
   against 25 and 40 mV), and so are the stretch rows on threshold offset
   (3 sigma at most 30 and 48 mV).
+- The binding row on start-up over 40 mismatch samples at ff and 85 C
+  (start_early_mc) has no bench yet.
 - The stretch rows on the dips (WRITE_OK low and both flags low within
   2 us) are missed, as in the table above.
-- VREF settling also misses 20 us at five of the seven crossings of
+- VREF settling also misses 20 us at six of the eight crossings of
   ``doc/crossings.rst``, and every other crossing figure is met.
 - The xschem symbol (``views/supply_monitor.sym``) and the LEF abstract
   (``views/lef/supply_monitor.lef``) are handed over with the block.

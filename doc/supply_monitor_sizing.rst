@@ -42,11 +42,29 @@ Three equal pfet_01v8_lvt sources (four 8/4 um fingers each) share one gate.
 The first feeds node a, which holds the unit pnp_05v5 and an R2 string to
 VSS. The second feeds node b, which holds R1 in series with eight pnps in
 parallel and a second R2 string. The third feeds R3, whose top is VREF. An
-amplifier with an nfet_01v8_lvt pair (4/16 um) and a pfet_01v8_lvt mirror
+amplifier with an nfet_01v8_lvt pair (8/8 um) and a pfet_01v8_lvt mirror
 holds a and b equal, with b on the diode side so that the common gate rises
 with b - a. The pnps are the 3.40 um emitter, which sits about 60 mV lower
 than the 0.68 um one at the same current and so leaves the sources their
 headroom at VDD = 0.9 V and -40 C.
+
+The pair must keep its tail current running with a and b well below their
+operating point. After a fast rise of VDD the start-up overshoots, the
+amplifier lifts the gate to within about 0.2 V of VDD, and a and b sink
+toward 0.35 V before the loop turns the sources on again. A pair that
+cannot carry the tail there has almost no gain, cannot pull the gate (about
+4 pF) back down, and leaves the core to start-up, which kicks it into the
+next overshoot. At ss and 85 C, with a 4/16 um pair, that repeated every
+7 us after a step to 1.95 or 2.0 V (trial decks outside the project on the
+extraction of main at 63a82c7). The square pair has the same area, and so
+the same offset, at four times the W/L. In weak inversion it carries the
+same current with n kT/q ln 4 less gate drive, 56 mV at 27 C with n = 1.55,
+and the tail node rises by that much. At tt and 1.8 V the tail node sits at
+0.130 V on the extraction of 63a82c7 and at 0.183 V on that of 8838c13,
+52 mV higher (trial decks). A wider and shorter pair (16/4 um) lifts the
+tail node so far that the amplifier runs out of headroom at VDD = 0.9 V
+and -40 C. Drawn and run through sign-off (a working tree, not committed),
+it gave a vref_hold of 1.67% at ss against the 1% row.
 
 The loop has two paths from the gate back to the amplifier. The one through
 b is negative and passes the mirror's pole. The one through a is positive and
@@ -86,16 +104,25 @@ above the largest VREF of the resistor-only state, so start-up lets go only
 once the pnps carry current. By hand that VREF is R3 / R2 times a, or about
 0.29 V at -40 C, where a reaches 0.65 V before the pnps conduct.
 
-READY follows sense through a delay. A 10 MOhm string charges a 0.8 pF MOS
-capacitor (node delay, two 7/7 um fingers) and sense empties it at once
-through an nfet, so READY rises about 5.5 us (0.69 R C) after VREF has come
-up and falls as soon as it drops. In trial decks without the delay, READY
+READY follows sense through a delay. A 10 MOhm string charges a 1.6 pF MOS
+capacitor (node delay, four 7/7 um fingers) and sense empties it at once
+through an nfet, so READY rises after VREF has come up, by hand 11 us later
+(0.69 R C), and falls as soon as it drops. At ss and -40 C on the
+extraction READY rises 7.2 us after sense falls (a trial deck outside the
+project). In trial decks without the delay, READY
 rose at -40 C while the comparators, biased at a few tens of nA, still
 showed the state from before the core started, and WRITE_OK was high for
 0.4 us after a step to 1.2 V. The start-up overshoots VREF, which keeps both
-flags low, but the loop then swings below VREF's final value. With the
-faster amplifier of the dip work that swing reached 0.35 V at ff and 85 C in
-the offset study below, so the delay was doubled from 2.8 us.
+flags low, but the loop then swings below VREF's final value, and the delay
+must outlast that swing and the comparators' recovery from it. The hard
+case is a step to 0.9 V at ff and 85 C, where the read tap (0.54 V) lies
+only 45 mV below VREF. On the extraction VREF swings down to 0.505 V and
+is back above the tap 12.2 us after the step, and the read comparator, at
+VDD = 0.9 V, takes a few microseconds more to turn. With the delay at
+0.8 pF (a drawn trial of the 8/8 um pair) READY rose 0.6 us after VREF's
+return, and the crossings study saw READ_OK high for 2 us. With 1.6 pF
+READY rises 4.6 us after it (trial decks outside the project on the
+extraction of 8838c13).
 
 Flags
 ~~~~~
@@ -186,20 +213,21 @@ it made the settling longer. Added gate capacitance slows the slew after
 start-up. More capacitance from VREF to VSS filters the sag (0.2, 0.4 and
 0.8 pF gave a least VREF of 0.44 to 0.51 V with the old amplifier and 0.47
 to 0.54 V with the taken one) but lengthens step settling to 26 to 40 us,
-in the same trial decks. The taken sizes keep VREF at or above 0.437 V (0.445 V at
--40 C, where READ_OK dropped at 0.398 V before), and leave every other row
-as it was or better, except as listed under Results after extraction.
+in the same trial decks. With the 8/8 um amplifier pair of the present
+sizes the least VREF in the dip is 0.454 V at -40 C and at most 0.464 V
+elsewhere (Results after extraction).
 
 A fall to 0.6 V stops the core. The flags then fall once VREF has decayed
 below the ready detector's threshold through R3 and its wiring and the sense
-node has charged through its 10 MOhm pull-up, 4.8 to 6.1 us in all. The
+node has charged through its 10 MOhm pull-up, 4.6 to 5.9 us in all. The
 stretch rows of 2 us for both releases would need a faster path than the
 sense node, and are not met. By hand
 at -40 C, VREF falls from 0.6 to about 0.4 V in 8.2 MOhm x 0.33 pF x
 ln(0.6/0.4), or 1.1 us, and sense then rises to about 0.45 V, where the
 hold nfets pull the flags down, from
 a 0.6 V supply in 10 MOhm x 0.35 pF x ln(0.6/0.15), or 4.9 us. The 6.0 us
-sum is within 3% of the 6.15 us that the bench reads there. The other dip
+sum was within 3% of the 6.15 us that the bench read there with the
+4/16 um pair (5.88 us with the 8/8 um pair). The other dip
 figures were read again, sample by sample, with a short script outside the
 project on the -40 C run of the 80879b2 extraction: READ_OK low from 4.30
 to 4.94 us and WRITE_OK last low at 6.58 us, against 0.634 us and 5.58 us
@@ -355,10 +383,11 @@ supply_monitor_flag.
 
    * - Item
      - Value
-   * - area (sign-off's area_um2, run of the tree of commit 99879cc)
-     - 224,480 um2
+   * - area (sign-off's area_um2, run of the tree of commit 8838c13)
+     - 209,399 um2
    * - DRC (KLayout deck and Magic full rules), LVS with sizes, extraction
-     - clean; LVS matches 121 devices and 4 ports
+       (the same run)
+     - clean; netgen matches the circuits uniquely
    * - wiring to VSS on a, b, e8, gate, VREF and sense (the same extraction
        of the shielded layout before a_cap was doubled)
      - 300, 293, 273, 201, 331 and 340 fF
@@ -435,8 +464,8 @@ Results after extraction
 ------------------------
 
 The figures are from ``signoff run signoff/supply_monitor.toml`` on the tree
-of commit 99879cc, on four of the eight cores. Thresholds and hysteresis are
-in V and mV.
+of commit 8838c13, on all eight cores. Thresholds and hysteresis are in V
+and mV.
 
 .. list-table::
    :header-rows: 1
@@ -448,47 +477,47 @@ in V and mV.
      - cold
      - hot
    * - read_rise (0.8 to 1.2 V)
-     - 0.999
+     - 1.001
      - 0.998
      - 1.003
-     - 1.005
-     - 0.998
+     - 1.006
+     - 0.999
    * - read_hyst (at least 5 mV)
-     - 46.2
-     - 47.4
-     - 48.0
-     - 46.2
+     - 48.1
      - 47.6
-   * - write_rise (1.28 to 1.92 V)
-     - 1.608
-     - 1.607
-     - 1.609
-     - 1.607
-     - 1.611
-   * - write_hyst (at least 5 mV)
-     - 42.4
-     - 45.6
-     - 40.5
-     - 44.0
+     - 47.8
      - 46.2
+     - 44.9
+   * - write_rise (1.28 to 1.92 V)
+     - 1.606
+     - 1.605
+     - 1.610
+     - 1.606
+     - 1.610
+   * - write_hyst (at least 5 mV)
+     - 40.9
+     - 43.9
+     - 40.9
+     - 43.3
+     - 43.7
    * - startup_quiet (at least 0.8 V)
-     - 1.180
-     - 1.170
-     - 1.191
-     - 1.181
-     - 1.192
-   * - iq, stretch (at most 2 uA)
-     - 1.166
-     - 1.156
+     - 1.174
+     - 1.163
+     - 1.183
+     - 1.171
      - 1.187
-     - 1.152
+   * - iq, stretch (at most 2 uA)
+     - 1.179
      - 1.168
+     - 1.218
+     - 1.163
+     - 1.209
    * - step_settle (at most 20 us)
-     - 20.7
-     - 21.8
-     - 21.1
-     - 20.4
-     - 22.6
+     - 20.2
+     - 22.8
+     - 18.8
+     - 22.5
+     - 20.0
    * - step_early and step_missing (0)
      - 0, 0
      - 0, 0
@@ -508,17 +537,17 @@ in V and mV.
      - 0
      - 0
    * - dip_write_release (at most 10 us, stretch 2 us)
-     - 6.08
-     - 6.93
-     - 5.34
-     - 6.55
-     - 6.58
+     - 5.72
+     - 6.53
+     - 4.98
+     - 6.26
+     - 5.54
    * - brownout_release (at most 10 us, stretch 2 us)
-     - 5.05
-     - 5.29
-     - 4.89
-     - 6.13
-     - 4.76
+     - 4.86
+     - 5.09
+     - 4.71
+     - 5.88
+     - 4.62
    * - dip_recover (0)
      - 0
      - 0
@@ -526,122 +555,30 @@ in V and mV.
      - 0
      - 0
    * - least VREF in the 1.3 V dip
-     - 0.450
-     - 0.446
-     - 0.455
-     - 0.445
-     - 0.437
+     - 0.460
+     - 0.456
+     - 0.464
+     - 0.454
+     - 0.463
 
 Every binding row is met but step_settle, read_sigma and write_sigma, which
-stay open in ``signoff/pending``. vref_hold is 0.50% at tt and 0.41% at ss,
-both at -40 C. read_accuracy and write_accuracy are met (0.998 to 1.005 V
-and 1.607 to 1.611 V). read_offset and write_offset are not (44.0 and
-70.2 mV sigma), nor are the two dip stretch rows of 2 us and vstress_3v2
-(3.2 V).
+stay open in ``signoff/pending``, and start_early_mc, whose bench is not
+built yet. step_settle is met only at ff. step_missing_ss_hot, the steps at
+ss and 85 C, reads 0. vref_hold is 0.51% at tt and 0.38% at ss, both at
+-40 C. read_accuracy and write_accuracy are met (0.998 to 1.006 V and
+1.605 to 1.610 V). read_offset and write_offset are not (44.7 and 68.3 mV
+sigma), nor are the two dip stretch rows of 2 us and vstress_3v2 (3.2 V).
 
-Against the sizes before the dip work (the rows from the sign-off run of
-commit 1574d22, whose layout main at 80879b2 keeps, and the dip rows from
-``signoff sim signoff/supply_monitor.toml dip`` at a 20 ns ceiling on the
-extraction of 80879b2):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss
-     - ff
-     - cold
-     - hot
-   * - read_rise (0.8 to 1.2 V)
-     - 0.999
-     - 0.998
-     - 0.999
-     - 1.004
-     - 0.995
-   * - read_hyst (at least 5 mV)
-     - 40.4
-     - 40.7
-     - 40.1
-     - 39.2
-     - 43.7
-   * - write_rise (1.28 to 1.92 V)
-     - 1.604
-     - 1.604
-     - 1.605
-     - 1.603
-     - 1.602
-   * - write_hyst (at least 5 mV)
-     - 35.2
-     - 38.6
-     - 35.4
-     - 36.7
-     - 33.2
-   * - startup_quiet (at least 0.8 V)
-     - 1.189
-     - 1.196
-     - 1.186
-     - 1.192
-     - 1.191
-   * - iq, stretch (at most 2 uA)
-     - 1.165
-     - 1.156
-     - 1.184
-     - 1.152
-     - 1.175
-   * - step_settle (at most 20 us)
-     - 24.1
-     - 26.5
-     - 22.7
-     - 24.8
-     - 23.8
-   * - dip_read (0 us)
-     - 0
-     - 0
-     - 0
-     - 0.63
-     - 0
-   * - dip_write_false (0)
-     - 0
-     - 0
-     - 0
-     - 1
-     - 0
-   * - dip_write_release (at most 10 us, stretch 2 us)
-     - 6.00
-     - 6.35
-     - 5.60
-     - 5.58
-     - 6.95
-   * - brownout_release (at most 10 us, stretch 2 us)
-     - 5.03
-     - 5.28
-     - 4.85
-     - 6.14
-     - 4.72
-   * - dip_recover (0)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - least VREF in the 1.3 V dip
-     - 0.407
-     - 0.401
-     - 0.413
-     - 0.398
-     - 0.399
-
-The new sizes settle VREF 1.2 to 4.7 us sooner at every corner. Some
-figures moved the other way, all inside their rows: vref_hold at tt and
--40 C went from 0.43 to 0.50%, startup_quiet fell by up to 26 mV (at ss),
-and WRITE_OK's release in the dip takes up
-to 1 us longer at -40 C and ss, because the comparators run on a quarter of
-the bias current. The write threshold rose by 3 to 9 mV and the hysteresis
-by 4 to 13 mV, for the same reason. iq is within 1 nA of its old value at
-tt, ss and -40 C, 7 nA lower at 85 C and 3 nA higher at ff. In the run of
-commit d679655, which had READY's delay capacitor at 0.4 pF, iq at ff read
-1.184 uA, so the 3 nA come with the 0.8 pF of the delay.
+Against the run of commit 99879cc, before the amplifier pair went from
+4/16 to 8/8 um and READY's delay capacitor from 0.8 to 1.6 pF, the dips
+improved at every corner (WRITE_OK released 0.4 to 1.0 us sooner, the least
+VREF 4 to 26 mV higher). These figures moved the other way, all inside their
+rows: step_settle by 1.0 us at ss and 2.1 us at cold, the hysteresis by up
+to 2.7 mV (44.9 mV at hot), startup_quiet by up to 10 mV, and iq by 11 to
+41 nA. iq's window (55 to 60 us) still sees the delay node charging through
+its 10 MOhm. At tt the supply current is 1.179 uA there and 1.166 uA at
+200 us, as it was with 0.8 pF (a trial deck outside the project on this
+extraction).
 
 Attempts on step_settle
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -684,11 +621,12 @@ on the step bench at tt (and -40 C and ss where given):
 None met 20 us without breaking another row. The dip work added three drawn
 attempts with the amplifier's tail at 1.5 times the bias (Supply dips):
 a_cap 0.8 pF gave 20.9 to 30.2 us, 1.2 pF gave 20.6 to 22.4 us with two
-early flags at ff and 85 C, and 1.0 pF, taken, gives 20.4 to 22.6 us, the
-best figure so far. The settling is now set by the slew of the gate back
+early flags at ff and 85 C, and 1.0 pF, taken, gave 20.4 to 22.6 us with
+the 4/16 um pair. The 8/8 um pair and the 1.6 pF delay give 18.8 to
+22.8 us (Results after extraction). The settling is set by the slew of the gate back
 from start-up, which pulls it far below its operating point while VREF
 still lags the core current through R3 and its wiring. The kick nfet was
-then varied on the taken sizes in trial decks outside the project (step
+then varied on the 4/16 um sizes in trial decks outside the project (step
 bench, five corners): L of 2, 4 and 16 um gave 19.2 to 23.0, 19.7 to 22.0
 and 21.3 to 24.2 us against 20.4 to 22.6 us at 8 um, and an lvt kick of 8
 and 16 um gave 19.1 to 21.4 and 20.0 to 22.2 us, so no kick alone meets
@@ -801,29 +739,32 @@ ff and 85 C, and WRITE_OK stayed low in the 1.7 V step at every corner.
 Both follow from the moved threshold and not from start-up. The
 resistor-only state did not hold the core at any offset.
 
-On the dip sizes (``python3 studies/monitor_cases.py offset -j 4`` on the
-schematic of the sizes of commit 99879cc, READY delay 5.5 us) the core started in every
-case and VREF settled in 7.2 to 18.7 us. READ_OK rose at 0.944 to 1.030 V
-with +-3.17 mV and at 0.903 to 1.071 V with +-6.82 mV. With -6.82 mV
-WRITE_OK stayed low in the 1.7 V step at every corner, from the moved
-threshold as before. At ff and 85 C, and only there, READ_OK rose in the
-0.9 V step at every offset, 5.6 to 10.6 us after the step. It fell again
-4.4 to 5.6 us later, except with +6.82 mV, where the threshold has moved
-to 0.905 V. That is the start-up's swing below VREF's final value (down to
-0.33 to 0.38 V), which the faster amplifier deepens. With READY's
-delay at 2.8 us the same study also showed such early flags at ff and at
-ss and -40 C, and with 11 us it still showed them at ff and 85 C. The
-sizes before the dip work showed none at +-3.17 mV. This is a weakness of
-the taken sizes that no row holds, so it is listed here and not mended.
+On the present sizes (``python3 studies/monitor_cases.py offset -j 6`` on
+the schematic of the tree of commit 8838c13, 8/8 um pair, READY's delay at
+1.6 pF) the core started in every case and VREF settled in 9.0 to 16.7 us.
+READ_OK rose at 0.946 to 1.032 V with +-3.17 mV and at 0.849 to 1.070 V
+with +-6.82 mV. With -6.82 mV WRITE_OK stayed low in the 1.7 V step at
+every corner, because the threshold has moved to 1.71 to 1.72 V. READ_OK
+rose in the 0.9 V step at ff (27 C) at every offset, at 85 C (tt) with
++3.17 and +6.82 mV, and at ff and 85 C with +6.82 mV. On the schematic the
+start-up swings VREF far lower than on the extraction (0.876 V and then
+0.400 V at ff with +3.17 mV), so READY, 9 us after the step, still finds
+VREF below the read tap. The sizes of commit 99879cc (4/16 um pair, READY
+at 0.8 pF) showed the same early READ_OK at ff and 85 C at every offset and
+none at ff or at 85 C. No row holds this case, and on the extraction the
+0.9 V step at ff, at 85 C and at ff and 85 C raises no flag (the run under
+Results after extraction and ``doc/crossings.rst``). It is listed here and
+not mended. start_early_mc, whose bench is not built yet, will hold the
+same start-up over 40 mismatch samples at ff and 85 C.
 
 Mismatch
 ~~~~~~~~
 
-On the extraction of the dip sizes the read threshold has a sigma of 44.0 mV
-and the write threshold 70.2 mV over the 40 samples at tt (the run under
-Results after extraction), against the binding 25 and 40 mV of read_sigma
-and write_sigma. Both rows stay open for the redesign of the next issue. The
-paragraphs below are on the schematic.
+On the extraction the read threshold has a sigma of 44.7 mV and the write
+threshold 68.3 mV over the 40 samples at tt (the run under Results after
+extraction), against the binding 25 and 40 mV of read_sigma and
+write_sigma. Both rows stay open for the monitor's mismatch redesign. The
+paragraphs below are on the schematic of commit 316c5d4, with the 4/16 um pair.
 
 Over 40 samples at tt the read threshold has a sigma of 38.3 mV and the write
 threshold 61.7 mV, against 10 and 16 mV in the stretch rows. VREF itself has
@@ -895,19 +836,23 @@ iq 11 and overvoltage 3. On two cores the whole ``signoff run
 signoff/supply_monitor.toml`` took 183 s in ``taskset -c 0,1 bash .ci/run``
 on a clean clone of commit b40144e, against the monitor's share of
 4 minutes. The same run on commit 0b5ba25, with the dip bench at a 20 ns
-ceiling, took 228 s.
+ceiling, took 228 s. With the step bench also run at ss and 85 C the spec
+group took 473 core-seconds on the tree of commit 8838c13 (eight cores):
+thresholds 308, step 53, dip 51, startup 48, iq 11 and overvoltage 2.
 
 Open findings
 -------------
 
-- step_settle is missed after extraction (20.4 to 22.6 us against 20 us),
-  as above, and stays open in ``signoff/pending``.
-- read_sigma and write_sigma are missed (44.0 and 70.2 mV against 25 and
+- step_settle is missed after extraction at tt, ss, cold and hot (18.8 to
+  22.8 us against 20 us), as above, and stays open in ``signoff/pending``.
+- read_sigma and write_sigma are missed (44.7 and 68.3 mV against 25 and
   40 mV) and stay open until the monitor's mismatch redesign.
-- The dip stretch rows of 2 us are missed (WRITE_OK released in 5.3 to
-  6.9 us, both flags in 4.8 to 6.1 us after a fall to 0.6 V).
-- At ff and 85 C the offset study shows READ_OK high for about 5 us in the
-  0.9 V step at every offset (Amplifier offset, above). No row holds it.
+- start_early_mc has no bench yet and stays open in ``signoff/pending``.
+- The dip stretch rows of 2 us are missed (WRITE_OK released in 5.0 to
+  6.5 us, both flags in 4.6 to 5.9 us after a fall to 0.6 V).
+- On the schematic the offset study shows READ_OK high in the 0.9 V step
+  at ff, at 85 C and at ff and 85 C (Amplifier offset, above). No row holds
+  it, and the extraction shows none.
 - vstress_3v2 (stretch) reads 3.2 V, against 1.98 V. Every inverter and
   every source sees the whole supply, so no sizing can meet it while VDD is
   3.2 V. This waits for the shunt limiter of the next release.
