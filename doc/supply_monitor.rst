@@ -35,10 +35,12 @@ Ports
 Operation
 ---------
 
-On a slow ramp of VDD, READ_OK rises at the read threshold and falls again
-at that threshold less the hysteresis, and WRITE_OK does the same at the
-write threshold. The hysteresis comes from two segments at the foot of the
-divider that are shorted while their flag is low. A flag counts as high
+On a ramp of VDD from 0 to 2.0 V in 5 ms and back, READ_OK rises at the
+read threshold and falls again at that threshold less the hysteresis, and
+WRITE_OK does the same at the write threshold. The hysteresis comes from two
+segments at the foot of the divider that are shorted while their flag is
+low. The comparators lag the ramp, so on a slower ramp the hysteresis is
+smaller, down to the divider's own of about 25 mV. A flag counts as high
 above half of VDD. The figures on the extracted layout, at tt unless a row
 says otherwise, are from the sign-off run named under Specification:
 

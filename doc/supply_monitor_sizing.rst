@@ -456,9 +456,10 @@ and on that of main at 80879b2 (trial decks outside the project).
        after either return; vref_dip_v, the least VREF in the 1.3 V dip
 
 ``studies/monitor_cases.py ramp`` ran the thresholds bench with 5 ms and
-20 ms ramps at the five corners, ss at -40 C and ff at 85 C. No threshold
-moved by more than 2.1 mV and no hysteresis by more than 3.0 mV, so the
-5 ms ramp is slow enough.
+20 ms ramps on the schematic, at the five corners, ss at -40 C and ff at
+85 C. There no threshold moved by more than 2.1 mV and no hysteresis by more
+than 3.0 mV. On the extracted layout the comparators lag more, and a slower
+ramp gives a smaller hysteresis.
 
 Results after extraction
 ------------------------
