@@ -111,6 +111,12 @@ let delay_cap_0_ds = 0 - 0
 let delay_cap_1_gs = v(xdut.delay) - 0
 let delay_cap_1_gd = v(xdut.delay) - 0
 let delay_cap_1_ds = 0 - 0
+let delay_cap_2_gs = v(xdut.delay) - 0
+let delay_cap_2_gd = v(xdut.delay) - 0
+let delay_cap_2_ds = 0 - 0
+let delay_cap_3_gs = v(xdut.delay) - 0
+let delay_cap_3_gd = v(xdut.delay) - 0
+let delay_cap_3_ds = 0 - 0
 let ready_bp_gs = v(xdut.delay) - v(vdd)
 let ready_bp_gd = v(xdut.delay) - v(xdut.ready_b)
 let ready_bp_ds = v(xdut.ready_b) - v(vdd)
@@ -237,7 +243,7 @@ let flag_write_hold_ds = v(write_ok) - 0
 let flag_write_hold_cap_gs = v(write_ok) - 0
 let flag_write_hold_cap_gd = v(write_ok) - 0
 let flag_write_hold_cap_ds = 0 - 0
-wrdata overvoltage.dat vdd src_a_0_gs src_a_0_gd src_a_0_ds src_a_1_gs src_a_1_gd src_a_1_ds src_a_2_gs src_a_2_gd src_a_2_ds src_a_3_gs src_a_3_gd src_a_3_ds src_b_0_gs src_b_0_gd src_b_0_ds src_b_1_gs src_b_1_gd src_b_1_ds src_b_2_gs src_b_2_gd src_b_2_ds src_b_3_gs src_b_3_gd src_b_3_ds src_vref_0_gs src_vref_0_gd src_vref_0_ds src_vref_1_gs src_vref_1_gd src_vref_1_ds src_vref_2_gs src_vref_2_gd src_vref_2_ds src_vref_3_gs src_vref_3_gd src_vref_3_ds gate_cap_gs gate_cap_gd gate_cap_ds a_cap_0_gs a_cap_0_gd a_cap_0_ds a_cap_1_gs a_cap_1_gd a_cap_1_ds a_cap_2_gs a_cap_2_gd a_cap_2_ds a_cap_3_gs a_cap_3_gd a_cap_3_ds amp_b_gs amp_b_gd amp_b_ds amp_a_gs amp_a_gd amp_a_ds amp_ld_0_gs amp_ld_0_gd amp_ld_0_ds amp_ld_1_gs amp_ld_1_gd amp_ld_1_ds amp_lm_0_gs amp_lm_0_gd amp_lm_0_ds amp_lm_1_gs amp_lm_1_gd amp_lm_1_ds amp_tail_gs amp_tail_gd amp_tail_ds bias_diode_gs bias_diode_gd bias_diode_ds sense_down_gs sense_down_gd sense_down_ds kick_gs kick_gd kick_ds reset_gs reset_gd reset_ds delay_cap_0_gs delay_cap_0_gd delay_cap_0_ds delay_cap_1_gs delay_cap_1_gd delay_cap_1_ds ready_bp_gs ready_bp_gd ready_bp_ds ready_bn_gs ready_bn_gd ready_bn_ds ready_p_gs ready_p_gd ready_p_ds ready_n_gs ready_n_gd ready_n_ds ready_hold_gs ready_hold_gd ready_hold_ds ready_cap_gs ready_cap_gd ready_cap_ds short_read_gs short_read_gd short_read_ds short_write_gs short_write_gd short_write_ds cmp_read_in_p_gs cmp_read_in_p_gd cmp_read_in_p_ds cmp_read_in_n_gs cmp_read_in_n_gd cmp_read_in_n_ds cmp_read_load_d_gs cmp_read_load_d_gd cmp_read_load_d_ds cmp_read_load_m_gs cmp_read_load_m_gd cmp_read_load_m_ds cmp_read_tail_gs cmp_read_tail_gd cmp_read_tail_ds cmp_read_gain_p_gs cmp_read_gain_p_gd cmp_read_gain_p_ds cmp_read_gain_n_gs cmp_read_gain_n_gd cmp_read_gain_n_ds cmp_write_in_p_gs cmp_write_in_p_gd cmp_write_in_p_ds cmp_write_in_n_gs cmp_write_in_n_gd cmp_write_in_n_ds cmp_write_load_d_gs cmp_write_load_d_gd cmp_write_load_d_ds cmp_write_load_m_gs cmp_write_load_m_gd cmp_write_load_m_ds cmp_write_tail_gs cmp_write_tail_gd cmp_write_tail_ds cmp_write_gain_p_gs cmp_write_gain_p_gd cmp_write_gain_p_ds cmp_write_gain_n_gs cmp_write_gain_n_gd cmp_write_gain_n_ds flag_read_inv_p_gs flag_read_inv_p_gd flag_read_inv_p_ds flag_read_inv_n_gs flag_read_inv_n_gd flag_read_inv_n_ds flag_read_nand_pa_gs flag_read_nand_pa_gd flag_read_nand_pa_ds flag_read_nand_pb_gs flag_read_nand_pb_gd flag_read_nand_pb_ds flag_read_nand_na_gs flag_read_nand_na_gd flag_read_nand_na_ds flag_read_nand_nb_gs flag_read_nand_nb_gd flag_read_nand_nb_ds flag_read_out_p_gs flag_read_out_p_gd flag_read_out_p_ds flag_read_out_n_gs flag_read_out_n_gd flag_read_out_n_ds flag_read_hold_gs flag_read_hold_gd flag_read_hold_ds flag_read_hold_cap_gs flag_read_hold_cap_gd flag_read_hold_cap_ds flag_write_inv_p_gs flag_write_inv_p_gd flag_write_inv_p_ds flag_write_inv_n_gs flag_write_inv_n_gd flag_write_inv_n_ds flag_write_nand_pa_gs flag_write_nand_pa_gd flag_write_nand_pa_ds flag_write_nand_pb_gs flag_write_nand_pb_gd flag_write_nand_pb_ds flag_write_nand_na_gs flag_write_nand_na_gd flag_write_nand_na_ds flag_write_nand_nb_gs flag_write_nand_nb_gd flag_write_nand_nb_ds flag_write_out_p_gs flag_write_out_p_gd flag_write_out_p_ds flag_write_out_n_gs flag_write_out_n_gd flag_write_out_n_ds flag_write_hold_gs flag_write_hold_gd flag_write_hold_ds flag_write_hold_cap_gs flag_write_hold_cap_gd flag_write_hold_cap_ds
+wrdata overvoltage.dat vdd src_a_0_gs src_a_0_gd src_a_0_ds src_a_1_gs src_a_1_gd src_a_1_ds src_a_2_gs src_a_2_gd src_a_2_ds src_a_3_gs src_a_3_gd src_a_3_ds src_b_0_gs src_b_0_gd src_b_0_ds src_b_1_gs src_b_1_gd src_b_1_ds src_b_2_gs src_b_2_gd src_b_2_ds src_b_3_gs src_b_3_gd src_b_3_ds src_vref_0_gs src_vref_0_gd src_vref_0_ds src_vref_1_gs src_vref_1_gd src_vref_1_ds src_vref_2_gs src_vref_2_gd src_vref_2_ds src_vref_3_gs src_vref_3_gd src_vref_3_ds gate_cap_gs gate_cap_gd gate_cap_ds a_cap_0_gs a_cap_0_gd a_cap_0_ds a_cap_1_gs a_cap_1_gd a_cap_1_ds a_cap_2_gs a_cap_2_gd a_cap_2_ds a_cap_3_gs a_cap_3_gd a_cap_3_ds amp_b_gs amp_b_gd amp_b_ds amp_a_gs amp_a_gd amp_a_ds amp_ld_0_gs amp_ld_0_gd amp_ld_0_ds amp_ld_1_gs amp_ld_1_gd amp_ld_1_ds amp_lm_0_gs amp_lm_0_gd amp_lm_0_ds amp_lm_1_gs amp_lm_1_gd amp_lm_1_ds amp_tail_gs amp_tail_gd amp_tail_ds bias_diode_gs bias_diode_gd bias_diode_ds sense_down_gs sense_down_gd sense_down_ds kick_gs kick_gd kick_ds reset_gs reset_gd reset_ds delay_cap_0_gs delay_cap_0_gd delay_cap_0_ds delay_cap_1_gs delay_cap_1_gd delay_cap_1_ds delay_cap_2_gs delay_cap_2_gd delay_cap_2_ds delay_cap_3_gs delay_cap_3_gd delay_cap_3_ds ready_bp_gs ready_bp_gd ready_bp_ds ready_bn_gs ready_bn_gd ready_bn_ds ready_p_gs ready_p_gd ready_p_ds ready_n_gs ready_n_gd ready_n_ds ready_hold_gs ready_hold_gd ready_hold_ds ready_cap_gs ready_cap_gd ready_cap_ds short_read_gs short_read_gd short_read_ds short_write_gs short_write_gd short_write_ds cmp_read_in_p_gs cmp_read_in_p_gd cmp_read_in_p_ds cmp_read_in_n_gs cmp_read_in_n_gd cmp_read_in_n_ds cmp_read_load_d_gs cmp_read_load_d_gd cmp_read_load_d_ds cmp_read_load_m_gs cmp_read_load_m_gd cmp_read_load_m_ds cmp_read_tail_gs cmp_read_tail_gd cmp_read_tail_ds cmp_read_gain_p_gs cmp_read_gain_p_gd cmp_read_gain_p_ds cmp_read_gain_n_gs cmp_read_gain_n_gd cmp_read_gain_n_ds cmp_write_in_p_gs cmp_write_in_p_gd cmp_write_in_p_ds cmp_write_in_n_gs cmp_write_in_n_gd cmp_write_in_n_ds cmp_write_load_d_gs cmp_write_load_d_gd cmp_write_load_d_ds cmp_write_load_m_gs cmp_write_load_m_gd cmp_write_load_m_ds cmp_write_tail_gs cmp_write_tail_gd cmp_write_tail_ds cmp_write_gain_p_gs cmp_write_gain_p_gd cmp_write_gain_p_ds cmp_write_gain_n_gs cmp_write_gain_n_gd cmp_write_gain_n_ds flag_read_inv_p_gs flag_read_inv_p_gd flag_read_inv_p_ds flag_read_inv_n_gs flag_read_inv_n_gd flag_read_inv_n_ds flag_read_nand_pa_gs flag_read_nand_pa_gd flag_read_nand_pa_ds flag_read_nand_pb_gs flag_read_nand_pb_gd flag_read_nand_pb_ds flag_read_nand_na_gs flag_read_nand_na_gd flag_read_nand_na_ds flag_read_nand_nb_gs flag_read_nand_nb_gd flag_read_nand_nb_ds flag_read_out_p_gs flag_read_out_p_gd flag_read_out_p_ds flag_read_out_n_gs flag_read_out_n_gd flag_read_out_n_ds flag_read_hold_gs flag_read_hold_gd flag_read_hold_ds flag_read_hold_cap_gs flag_read_hold_cap_gd flag_read_hold_cap_ds flag_write_inv_p_gs flag_write_inv_p_gd flag_write_inv_p_ds flag_write_inv_n_gs flag_write_inv_n_gd flag_write_inv_n_ds flag_write_nand_pa_gs flag_write_nand_pa_gd flag_write_nand_pa_ds flag_write_nand_pb_gs flag_write_nand_pb_gd flag_write_nand_pb_ds flag_write_nand_na_gs flag_write_nand_na_gd flag_write_nand_na_ds flag_write_nand_nb_gs flag_write_nand_nb_gd flag_write_nand_nb_ds flag_write_out_p_gs flag_write_out_p_gd flag_write_out_p_ds flag_write_out_n_gs flag_write_out_n_gd flag_write_out_n_ds flag_write_hold_gs flag_write_hold_gd flag_write_hold_ds flag_write_hold_cap_gs flag_write_hold_cap_gd flag_write_hold_cap_ds
 let microseconds = simulated*1e6
 echo "transients = $&transients"
 echo "simulated_us = $&microseconds"
