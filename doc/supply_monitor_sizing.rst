@@ -572,8 +572,8 @@ sigma), nor are the two dip stretch rows of 2 us and vstress_3v2 (3.2 V).
 
 Against the run of commit 99879cc, before the amplifier pair went from
 4/16 to 8/8 um and READY's delay capacitor from 0.8 to 1.6 pF, the dips
-improved at every corner (WRITE_OK released 0.4 to 1.0 us sooner, the least
-VREF 4 to 26 mV higher). These figures moved the other way, all inside their
+improved at every corner (WRITE_OK released 0.3 to 1.0 us sooner, the least
+VREF 9 to 26 mV higher). These figures moved the other way, all inside their
 rows: step_settle by 1.0 us at ss and 2.1 us at cold, the hysteresis by up
 to 2.7 mV (44.9 mV at hot), startup_quiet by up to 10 mV, and iq by 11 to
 41 nA. iq's window (55 to 60 us) still sees the delay node charging through
@@ -839,7 +839,11 @@ on a clean clone of commit b40144e, against the monitor's share of
 4 minutes. The same run on commit 0b5ba25, with the dip bench at a 20 ns
 ceiling, took 228 s. With the step bench also run at ss and 85 C the spec
 group took 473 core-seconds on the tree of commit 8838c13 (eight cores):
-thresholds 308, step 53, dip 51, startup 48, iq 11 and overvoltage 2.
+thresholds 308, step 53, dip 51, startup 48, iq 11 and overvoltage 2. On
+two cores the whole ``signoff run signoff/supply_monitor.toml`` took 260 s
+in ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 93843fc,
+against the monitor's share of 5 minutes, and its spec group 496
+core-seconds.
 
 Open findings
 -------------
