@@ -210,7 +210,7 @@ to its 1% limit.
 
 At ss and 85 C the step bench's slow ramp, which gives the reference values
 of VREF, lands on the false root of the resistor model described below at
-VDD = 1.606 V, where WRITE_OK switches: in one time step the divider taps
+VDD = 1.606 V, where WRITE_OK switches. In one time step the divider taps
 jump to 9 kV and beyond, and VREF to 2.17 V. Above 1.6 V that reference is void,
 so the bench prints the whole 40 us as the settling of the 1.7 and 2.0 V
 steps. The steps themselves are sound. Against VREF's own value at 40 us,
@@ -218,6 +218,14 @@ read with a short script outside the project, they settle within 1% in 16.5
 to 20.9 us, and the flags of every step are right. The same deck with a
 ceiling of 5 or 20 us instead of 10 us passes that point on the physical
 solution (trial runs outside the project).
+
+The steps at ss and 85 C were also run over 40 mismatch samples
+(``signoff sim signoff/supply_monitor.toml step --corner ss --at temp=85
+--samples 40`` on the tree of commit 8838c13). Every step of every sample
+settled, in 13.8 to 21.6 us. WRITE_OK was low at the end of the 1.7 V step
+in samples 2, 6 and 28, and READ_OK high to the end of the 0.9 V step in
+sample 13, as thresholds moved by mismatch past those levels would leave
+them.
 
 At ss with the passive corners high the first run of this study (tree of
 commit 1574d22) failed: both flags rose together at 0.635 V on the slow
