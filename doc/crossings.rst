@@ -211,7 +211,9 @@ to its 1% limit.
 At ss and 85 C the step bench's slow ramp, which gives the reference values
 of VREF, lands on the false root of the resistor model described below at
 VDD = 1.606 V, where WRITE_OK switches. In one time step the divider taps
-jump to 9 kV and beyond, and VREF to 2.17 V. Above 1.6 V that reference is void,
+jump to 9 kV and beyond, and VREF to 2.17 V (the step deck of the sign-off
+run of 8838c13 at ss and 85 C, run again outside the project with the
+divider nodes written out). Above 1.6 V that reference is void,
 so the bench prints the whole 40 us as the settling of the 1.7 and 2.0 V
 steps. The steps themselves are sound. Against VREF's own value at 40 us,
 read with a short script outside the project, they settle within 1% in 16.5

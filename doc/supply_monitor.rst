@@ -73,8 +73,8 @@ thresholds follow. At 3 sigma a single part can sit about 0.13 V (read) and
 
 The quiescent current at VDD = 1.8 V with both flags high is 1.179 uA at tt
 and at most 1.218 uA (ff), read 55 to 60 us after VDD starts to rise, while
-READY's delay node is still charging. At tt it falls to 1.166 uA by 200 us
-(a trial deck on the extraction). By hand the divider takes about 0.43 uA
+READY's delay node is still charging. From 195 to 200 us it is 1.166 uA at
+tt and 1.186 uA at ff (trial decks on the extraction). By hand the divider takes about 0.43 uA
 of it.
 
 Start-up

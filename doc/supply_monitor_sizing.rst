@@ -577,9 +577,12 @@ VREF 9 to 26 mV higher). These figures moved the other way, all inside their
 rows: step_settle by 1.0 us at ss and 2.1 us at cold, the hysteresis by up
 to 2.7 mV (44.9 mV at hot), startup_quiet by up to 10 mV, and iq by 11 to
 41 nA. iq's window (55 to 60 us) still sees the delay node charging through
-its 10 MOhm. At tt the supply current is 1.179 uA there and 1.166 uA at
-200 us, as it was with 0.8 pF (a trial deck outside the project on this
-extraction).
+its 10 MOhm. From 195 to 200 us the supply current is 1.166, 1.186 and
+1.184 uA at tt, ff and 85 C, the same as with 0.8 pF on the 8/8 um pair
+(trial decks outside the project on the extractions of both). vstress_3v2
+reads 3.2 V in this run, whose overvoltage deck still lacked the two added
+delay-capacitor fingers, and 3.2 V again in the two-core run of commit
+93843fc, with the deck written for these sizes (Cost).
 
 Attempts on step_settle
 ~~~~~~~~~~~~~~~~~~~~~~~
